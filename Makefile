@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+PYTHON ?= python3
+JOBS ?= 8
+
+.PHONY: all rtl models gmid gmid-plot test signoff startup clean
+
+all: rtl models gmid
+
+# SEQUENCER FOR D_COSIM
+rtl: build/sialdo_ctrl
+
+build/sialdo_ctrl: rtl/sialdo_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# MODEL HEADERS FOR BLOCK BENCHES
+models: build/models_tt.spice build/models_ss.spice build/models_ff.spice
+
+build/models_tt.spice: CORNER = tt
+build/models_tt.spice: PASSIVE = typ
+build/models_ss.spice: CORNER = ss
+build/models_ss.spice: PASSIVE = wcs
+build/models_ff.spice: CORNER = ff
+build/models_ff.spice: PASSIVE = bcs
+build/models_%.spice:
+	@mkdir -p build
+	printf '%s\n' \
+	  '.lib $(MODELS)/cornerMOShv.lib mos_$(CORNER)' \
+	  '.lib $(MODELS)/cornerMOSlv.lib mos_$(CORNER)' \
+	  '.lib $(MODELS)/cornerRES.lib res_$(PASSIVE)' \
+	  '.lib $(MODELS)/cornerCAP.lib cap_$(PASSIVE)' > $@
+
+# GM/ID TABLES
+gmid: build/models_tt.spice
+	$(PYTHON) scripts/gmid.py --out build/gmid --models build/models_tt.spice
+
+gmid-plot: build/models_tt.spice
+	$(PYTHON) scripts/gmid.py --out build/gmid --models build/models_tt.spice --plot doc/gmid.png
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/sialdo.toml -j $(JOBS)
+
+startup: all
+	signoff sim signoff/sialdo.toml startup --corner tt --samples 0
+
+clean:
+	rm -rf build

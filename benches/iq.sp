@@ -1,0 +1,45 @@
+* sialdo ground current at 0.1 mA after calibration
+.include ../cells/sialdo_ms.spice
+
+.param vddd=1.2
+.param iload=100u
+
+* SUPPLIES
+VIN vin 0 {vdd}
+VDDD vddd 0 {vddd}
+VBSUP bsup 0 {vdd}
+
+* REFERENCE AND BIAS
+VREF vref_src 0 0.6
+RREF vref_src vref 1k
+CREF vref 0 1p
+IBIAS bsup ibias 1u
+CIBIAS ibias 0 1p
+
+* CLOCK AND ENABLE
+VCLK clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+RCLK clk_src clk 50
+CCLK clk 0 20f
+VEN en_src 0 pwl(0 0 1u 0 1.001u {vddd})
+REN en_src en 1k
+CEN en 0 20f
+
+* TIA LOAD
+ILOAD vout 0 {iload}
+CLOAD vout 0 2p
+
+XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
+
+.option method=gear reltol=1e-4
+.control
+save i(vin) i(vddd) v(ready) v(vout)
+tran 5n 20u
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran vin_mean avg i(vin) from=17.5u to=19.5u
+meas tran vddd_mean avg i(vddd) from=17.5u to=19.5u
+let ground_ua = -1e6*vin_mean - 100
+let vddd_ua = -1e6*vddd_mean
+print ground_ua
+print vddd_ua
+.endc
+.end

@@ -1,0 +1,39 @@
+* sialdo output noise at 5 mA, 10 Hz to 1 MHz
+.include ../cells/sialdo.spice
+
+.param vddd=1.2
+
+* SUPPLIES
+VIN vin 0 {vdd}
+VDDD vddd 0 {vddd}
+VBSUP bsup 0 {vdd}
+
+* REFERENCE AND BIAS
+* bench resistors are noiseless so that only the regulator is measured
+VREF vref_src 0 0.6
+RREF vref_src vref 1k noisy=0
+CREF vref 0 1p
+IBIAS bsup ibias 1u
+CIBIAS ibias 0 1p
+
+* LOGIC PINNED
+VHIGH high_src 0 {vddd}
+RHIGH high_src high 1k noisy=0
+VLOW low_src 0 0
+RLOW low_src low 1k noisy=0
+
+* TIA LOAD
+ILOAD vout 0 5m
+CLOAD vout 0 2p
+
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp sialdo
+
+.option method=gear reltol=1e-4
+.control
+noise v(vout) vref_src dec 20 10 1meg 1
+setplot noise1
+wrdata noise.txt onoise_spectrum
+setplot noise2
+print onoise_total
+.endc
+.end

@@ -1,0 +1,38 @@
+* sialdo supply rejection at 5 mA
+.include ../cells/sialdo.spice
+
+.param vddd=1.2
+
+* SUPPLIES
+VIN vin 0 dc {vdd} ac 1
+VDDD vddd 0 {vddd}
+VBSUP bsup 0 {vdd}
+
+* REFERENCE AND BIAS
+VREF vref_src 0 0.6
+RREF vref_src vref 1k
+CREF vref 0 1p
+IBIAS bsup ibias 1u
+CIBIAS ibias 0 1p
+
+* LOGIC PINNED
+VHIGH high_src 0 {vddd}
+RHIGH high_src high 1k
+VLOW low_src 0 0
+RLOW low_src low 1k
+
+* TIA LOAD
+ILOAD vout 0 5m
+CLOAD vout 0 2p
+
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp sialdo
+
+.option method=gear reltol=1e-4
+.control
+save v(vout)
+ac dec 20 10 10meg
+let rejection = -db(v(vout))
+meas ac dc_db find rejection at=10
+meas ac at_100k_db find rejection at=100k
+.endc
+.end

@@ -1,0 +1,39 @@
+.include bias.spice
+.include refsel.spice
+.include ea.spice
+.include fastpath.spice
+.include trimdac.spice
+.include levelshift.spice
+
+.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+
+* LEVEL SHIFTERS
+XLSEN VIN VSS VDDD EN EN_H ENB_H levelshift
+XLSCAL VIN VSS VDDD CAL CAL_H CALB_H levelshift
+XLSSS VIN VSS VDDD SSDONE SSDONE_H SSDONEB_H levelshift
+XLST4 VIN VSS VDDD TRIM4 T4 TB4 levelshift
+XLST3 VIN VSS VDDD TRIM3 T3 TB3 levelshift
+XLST2 VIN VSS VDDD TRIM2 T2 TB2 levelshift
+XLST1 VIN VSS VDDD TRIM1 T1 TB1 levelshift
+XLST0 VIN VSS VDDD TRIM0 T0 TB0 levelshift
+
+* HOLD = CAL OR NOT EN
+XMHN1 HOLDB_H CAL_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHN2 HOLDB_H ENB_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHP1 HOLDM_H CAL_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the NMOS width
+XMHP2 HOLDB_H ENB_H HOLDM_H VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHN3 HOLD_H HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHP3 HOLD_H HOLDB_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ANALOG BLOCKS
+XBIAS VIN VSS IBIAS EN_H CAL_H GATE NBIAS PBIAS NADAPT bias
+XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H refsel
+XEA VIN VSS INP INN S1A S1B GATE NBIAS PBIAS NADAPT CAL_H HOLD_H ea
+XFAST VIN VSS VOUT GATE NBIAS PBIAS NADAPT EN_H fastpath
+XTRIM VSS T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS trimdac
+
+* WIRE LOADS
+XCWGATE GATE VSS cparasitic c=100f $ route from the core edge to the pass array
+XCWINP INP VSS cparasitic c=10f
+XCWINN INN VSS cparasitic c=10f
+.ends

@@ -1,0 +1,128 @@
+// Enable sequencer and 5-bit SAR offset search of the sialdo regulator.
+`timescale 1ns / 1ps
+
+module sialdo_ctrl #(
+    parameter int SYNC_CLOCKS = 2,       // EN synchroniser depth
+    parameter int BIAS_CLOCKS = 20,      // bias settling with CAL high
+    parameter int BIT_CLOCKS = 12,       // 11 settling clocks and one STROBE clock a bit
+    parameter int RAMP_CLOCKS = 40,      // soft start
+    parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY
+    parameter bit KEEP_ON_HIGH = 1'b1    // cmp high means S1B is low, so the trial bit stays
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic       ready,
+    output logic       strobe,
+    output logic       cal,
+    output logic       ss_done,
+    output logic [4:0] trim
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    BIAS,
+    SEARCH,
+    RAMP,
+    SETTLE,
+    DONE
+  } state_t;
+
+  localparam int COUNT_BITS = 6;
+  localparam logic [4:0] MID_CODE = 5'b10000;
+
+  // EN SYNCHRONISER
+  // EN low resets everything at once; its release is taken through two flops.
+  logic [SYNC_CLOCKS-1:0] en_sync;
+  logic enabled;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) en_sync <= '0;
+    else en_sync <= {en_sync[SYNC_CLOCKS-2:0], 1'b1};
+  end
+
+  assign enabled = en_sync[SYNC_CLOCKS-1];
+
+  // SEQUENCER AND SAR
+  state_t state;
+  logic [COUNT_BITS-1:0] count;
+  logic [2:0] bit_index;
+  logic [4:0] trial;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state     <= IDLE;
+      count     <= '0;
+      bit_index <= 3'd4;
+      trim      <= MID_CODE;
+      trial     <= MID_CODE;
+      cal       <= 1'b0;
+      strobe    <= 1'b0;
+      ss_done   <= 1'b0;
+      ready     <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (enabled) begin
+            state <= BIAS;
+            cal   <= 1'b1;
+            count <= '0;
+          end
+        end
+
+        BIAS: begin
+          if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
+            state     <= SEARCH;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trial     <= MID_CODE;
+            trim      <= MID_CODE;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        SEARCH: begin
+          strobe <= (count == COUNT_BITS'(BIT_CLOCKS - 2));
+          if (count == COUNT_BITS'(BIT_CLOCKS - 1)) begin
+            // cmp was sampled at the end of the STROBE clock
+            count <= '0;
+            if (bit_index == 3'd0) begin
+              trim  <= (cmp == KEEP_ON_HIGH) ? trim : (trim & ~5'b00001);
+              state <= RAMP;
+              cal   <= 1'b0;
+            end else begin
+              trim      <= ((cmp == KEEP_ON_HIGH) ? trim : (trim & ~trial)) | (trial >> 1);
+              trial     <= trial >> 1;
+              bit_index <= bit_index - 1'b1;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        RAMP: begin
+          if (count == COUNT_BITS'(RAMP_CLOCKS - 1)) begin
+            state   <= SETTLE;
+            count   <= '0;
+            ss_done <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        SETTLE: begin
+          if (count == COUNT_BITS'(SETTLE_CLOCKS - 1)) begin
+            state <= DONE;
+            ready <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        default: state <= DONE;
+      endcase
+    end
+  end
+
+endmodule

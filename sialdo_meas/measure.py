@@ -1,0 +1,278 @@
+"""Measurements of the sialdo benches, run as each bench's post over the data that its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The data can't give the figure: a missing file or column, a garbled line, or no crossing."""
+
+
+# READING
+
+
+def wrdata_names(scale, vectors, complex_values=False):
+    """Column names of an ngspice wrdata file: the scale before every vector, and a real and an
+    imaginary column for each complex vector. Repeated scale columns get empty names."""
+    names = []
+    for index, vector in enumerate(vectors):
+        names.append(scale if index == 0 else "")
+        names += [vector + "_re", vector + "_im"] if complex_values else [vector]
+    return names
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file into {name: array}, every row with exactly len(names) columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(rows[-1]) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(rows[-1])} columns where {len(names)} were expected")
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not a finite number")
+    return {name: table[:, index] for index, name in enumerate(names) if name}
+
+
+# LOOP GAIN
+
+
+def tian_return_ratio(current_v, voltage_v, current_i, voltage_i):
+    """Loop gain T from Tian's two injections at one break.
+
+    The probe is a voltage source from the loaded side x to the driving side y, with a current source
+    into x. The first run drives the voltage source (current_v through it, voltage_v at x), the second
+    the current source (current_i, voltage_i). T is positive at DC for a negative-feedback loop.
+    """
+    a1, b1, a2, b2 = (np.asarray(value, dtype=complex) for value in (current_v, voltage_v, current_i, voltage_i))
+    return -1 / (1 - 1 / (2 * (a1 * b2 - b1 * a2) + b1 + a2))
+
+
+def stability(frequency, loop_gain):
+    """(phase margin in degrees, crossover in Hz, gain margin in dB, or nan where the phase never reaches -180).
+
+    Phase is unwrapped from the lowest frequency. The crossover is the last fall of |T| through one,
+    interpolated on a log frequency axis.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) != len(loop_gain) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the loop gain needs rising frequencies with one value each")
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if not len(falls):
+        raise MeasureError("|T| never falls through one in the swept band")
+    index = falls[-1]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    log_f = np.log10(frequency)
+    crossover = 10 ** (log_f[index] + share * (log_f[index + 1] - log_f[index]))
+    margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    gain_margin = math.nan
+    if len(below):
+        where = below[0]
+        part = (phase[where] + 180) / (phase[where] - phase[where + 1])
+        gain_margin = -(magnitude[where] + part * (magnitude[where + 1] - magnitude[where]))
+    return margin, crossover, gain_margin
+
+
+def magnitude_at(frequency, values, at):
+    """|values| at one frequency, interpolated on log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the swept band")
+    return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(values)))
+
+
+# NOISE
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (V/rtHz) from low to high, trapezoids on the squared density."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"the noise sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+
+# TRANSIENTS
+
+
+def mean_between(time, values, start, stop):
+    """Time-weighted mean over a window that the run covers."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def undershoot(time, values, start, stop, before):
+    """How far the lowest value in [start, stop] falls below the level 'before' (positive when it falls)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return before - float(np.min(values[inside]))
+
+
+def overshoot(time, values, start, stop, before):
+    """How far the highest value in [start, stop] rises above the level 'before'."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return float(np.max(values[inside])) - before
+
+
+def settling_time(time, values, start, final, band, stop=None, allowed=None):
+    """Time from start until values last enter final +- band and stay there until stop.
+
+    allowed, where given, is a boolean array: samples where it is false count as outside the band.
+    Returns 0 when the values never leave the band after start.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    stop = time[-1] if stop is None else stop
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    outside = np.abs(values - final) > band
+    if allowed is not None:
+        outside |= ~np.asarray(allowed, dtype=bool)
+    window = (time >= start) & (time <= stop)
+    late = np.nonzero(outside & window)[0]
+    if not len(late):
+        return 0.0
+    last = late[-1]
+    if time[last] >= stop or last + 1 >= len(time):
+        raise MeasureError("the values are still outside the band at the end of the window")
+    # interpolate the entry between the last sample outside and the next one inside
+    edge = final + band * np.sign(values[last] - final) if abs(values[last] - final) > band else None
+    entry = time[last + 1]
+    if edge is not None and values[last + 1] != values[last]:
+        share = (edge - values[last]) / (values[last + 1] - values[last])
+        entry = time[last] + min(max(share, 0.0), 1.0) * (time[last + 1] - time[last])
+    return entry - start
+
+
+def crossing_time(time, values, level, rising=True, after=None):
+    """First time that values cross level in the given sense after 'after'."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if not len(edges):
+        raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
+    index = edges[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# BENCH POSTS
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def post_startup(folder):
+    data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
+    time, vout = data["time"], data["vout"]
+    logic_high = 0.5 * float(np.median(data["vddd"]))
+    en_time = crossing_time(time, data["en"], logic_high)
+    cal_fall = crossing_time(time, data["cal"], logic_high, rising=False, after=en_time)
+    target = 1.2
+    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - target))
+    calibrated = time > cal_fall
+    settle = settling_time(time, vout, en_time, target, 0.01 * target, allowed=calibrated)
+    figure("t_ready_us", 1e6 * settle)
+    figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], target)))
+
+
+def post_loadstep(folder):
+    data = read_columns(folder / "loadstep.txt", wrdata_names("time", ["vout"]))
+    time, vout = data["time"], data["vout"]
+    rise, back, edge = (float(os.environ.get(name, default)) for name, default in
+                        (("LOADSTEP_RISE", 5e-6), ("LOADSTEP_BACK", 15e-6), ("LOADSTEP_EDGE", 1e-6)))
+    before = mean_between(time, vout, rise - 1e-6, rise)
+    final = mean_between(time, vout, back - 1e-6, back)
+    figure("undershoot_mv", 1e3 * undershoot(time, vout, rise, back, before))
+    figure("settle_us", 1e6 * settling_time(time, vout, rise, final, 0.01 * final, stop=back))
+    figure("overshoot_mv", 1e3 * overshoot(time, vout, back, time[-1], final))
+    inside = time >= back
+    figure("peak_back_v", float(np.max(vout[inside])))
+
+
+def post_loopgain(folder):
+    vectors = ["ilight", "vlight", "iheavy", "vheavy"]
+    first = read_columns(folder / "loop_v.txt", wrdata_names("frequency", [name + "_v" for name in vectors], True))
+    second = read_columns(folder / "loop_i.txt", wrdata_names("frequency", [name + "_i" for name in vectors], True))
+    frequency = first["frequency"]
+    if len(frequency) != len(second["frequency"]) or not np.allclose(frequency, second["frequency"]):
+        raise MeasureError("the two injections were swept over different frequencies")
+
+    def join(table, name):
+        return table[name + "_re"] + 1j * table[name + "_im"]
+
+    for load in ("light", "heavy"):
+        gain = tian_return_ratio(join(first, f"i{load}_v"), join(first, f"v{load}_v"), join(second, f"i{load}_i"), join(second, f"v{load}_i"))
+        margin, crossover, gain_margin = stability(frequency, gain)
+        figure(f"pm_{load}_deg", margin)
+        figure(f"crossover_{load}_mhz", crossover / 1e6)
+        figure(f"gain_margin_{load}_db", gain_margin)
+        figure(f"t_100k_{load}_db", 20 * math.log10(magnitude_at(frequency, gain, 1e5)))
+        figure(f"t_dc_{load}_db", 20 * math.log10(abs(gain[0])))
+
+
+def post_noise(folder):
+    data = read_columns(folder / "noise.txt", wrdata_names("frequency", ["total", "gate"]))
+    total = integrated_noise(data["frequency"], data["total"], 10, 1e6)
+    gate = integrated_noise(data["frequency"], data["gate"], 10, 1e6)
+    figure("out_uvrms", 1e6 * total)
+    figure("gate_share_pct", 100 * gate**2 / total**2)
+
+
+POSTS = {"startup": post_startup, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m sialdo_meas.measure {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        POSTS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"Error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,221 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sialdo_meas import measure
+from sialdo_meas.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# LOOP GAIN
+
+
+def tian_runs(gain, resistance, capacitance, frequency):
+    """Both injections into a loop of gain -gain driving a capacitor through a resistor, worked by hand."""
+    s = 2j * np.pi * frequency
+    voltage_v = 1 / (1 + gain + s * capacitance * resistance)
+    current_v = -s * capacitance * voltage_v
+    voltage_i = 1 / (s * capacitance + (1 + gain) / resistance)
+    current_i = (1 + gain) / resistance * voltage_i
+    return current_v, voltage_v, current_i, voltage_i
+
+
+def test_tian_matches_the_loop_worked_by_hand():
+    frequency = np.logspace(2, 8, 61)
+    runs = tian_runs(10.0, 1e3, 1e-9, frequency)
+    expected = 10.0 / (1 + 2j * np.pi * frequency * 1e-6)
+    assert np.allclose(measure.tian_return_ratio(*runs), expected, rtol=1e-9)
+
+
+def test_tian_with_the_runs_swapped_is_not_the_loop_gain():
+    frequency = np.logspace(2, 8, 61)
+    current_v, voltage_v, current_i, voltage_i = tian_runs(10.0, 1e3, 1e-9, frequency)
+    expected = 10.0 / (1 + 2j * np.pi * frequency * 1e-6)
+    swapped = measure.tian_return_ratio(current_i, voltage_i, current_v, voltage_v)
+    assert not np.allclose(swapped, expected, rtol=0.1)
+
+
+def integrator_with_poles(frequency, unity, pole, poles=1):
+    s = 2j * np.pi * frequency
+    return (2 * np.pi * unity / s) / (1 + s / (2 * np.pi * pole)) ** poles
+
+
+def test_phase_margin_of_an_integrator_and_one_pole():
+    frequency = np.logspace(3, 9, 1201)
+    margin, crossover, _ = measure.stability(frequency, integrator_with_poles(frequency, 1e6, 1e6))
+    expected_crossover = 1e6 * math.sqrt((math.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected_crossover / 1e6)), abs=0.5)
+
+
+def test_phase_margin_falls_when_the_unity_gain_doubles():
+    frequency = np.logspace(3, 9, 1201)
+    low, _, _ = measure.stability(frequency, integrator_with_poles(frequency, 1e6, 1e6))
+    high, _, _ = measure.stability(frequency, integrator_with_poles(frequency, 2e6, 1e6))
+    assert low == pytest.approx(51.8, abs=0.5)
+    assert high < low - 10
+
+
+def test_gain_margin_with_a_double_pole():
+    frequency = np.logspace(3, 9, 1201)
+    _, _, gain_margin = measure.stability(frequency, integrator_with_poles(frequency, 0.5e6, 1e6, poles=2))
+    assert gain_margin == pytest.approx(20 * math.log10(4), abs=0.1)
+
+
+def test_stability_refuses_a_loop_that_never_crosses_unity():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasureError):
+        measure.stability(frequency, integrator_with_poles(frequency, 1e8, 1e9))
+
+
+def test_stability_refuses_falling_frequencies():
+    frequency = np.logspace(6, 3, 31)
+    with pytest.raises(MeasureError):
+        measure.stability(frequency, integrator_with_poles(frequency, 1e4, 1e9))
+
+
+# NOISE
+
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    frequency = np.logspace(1, 6, 101)
+    density = np.full_like(frequency, 10e-9)
+    assert measure.integrated_noise(frequency, density, 10, 1e6) == pytest.approx(10e-9 * math.sqrt(1e6 - 10), rel=1e-6)
+
+
+def test_flicker_noise_integrates_to_a_logarithm():
+    frequency = np.logspace(1, 6, 5001)
+    density = np.sqrt(1e-12 / frequency)
+    assert measure.integrated_noise(frequency, density, 10, 1e6) == pytest.approx(math.sqrt(1e-12 * math.log(1e5)), rel=1e-3)
+
+
+def test_noise_outside_the_sweep_fails():
+    frequency = np.logspace(2, 6, 41)
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(frequency, np.full_like(frequency, 1e-9), 10, 1e6)
+
+
+def test_negative_noise_density_fails():
+    frequency = np.logspace(1, 6, 51)
+    density = np.full_like(frequency, 1e-9)
+    density[10] = -1e-9
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(frequency, density, 10, 1e6)
+
+
+# TRANSIENTS
+
+
+def dips(first, second):
+    time = np.linspace(0, 20e-6, 20001)
+    values = np.full_like(time, 1.2)
+    values -= first * np.exp(-(((time - 6e-6) / 0.2e-6) ** 2))
+    values -= second * np.exp(-(((time - 12e-6) / 0.2e-6) ** 2))
+    return time, values
+
+
+@pytest.mark.parametrize("first, second", [(0.10, 0.04), (0.04, 0.10)])
+def test_undershoot_takes_the_deeper_dip_in_either_order(first, second):
+    time, values = dips(first, second)
+    assert measure.undershoot(time, values, 5e-6, 15e-6, 1.2) == pytest.approx(0.10, abs=1e-4)
+
+
+def test_undershoot_of_a_rise_is_negative():
+    time, values = dips(-0.05, 0.0)
+    assert measure.undershoot(time, values, 5e-6, 8e-6, 1.2) == pytest.approx(0.0, abs=1e-4)
+    assert measure.overshoot(time, values, 5e-6, 8e-6, 1.2) == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.03), (0.03, 0.08)])
+def test_overshoot_takes_the_higher_peak_in_either_order(first, second):
+    time, values = dips(-first, -second)
+    assert measure.overshoot(time, values, 5e-6, 15e-6, 1.2) == pytest.approx(0.08, abs=1e-4)
+
+
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 10e-6, 100001)
+    start, tau = 1e-6, 0.5e-6
+    values = 1.2 - 0.1 * np.exp(-np.clip(time - start, 0, None) / tau) * (time >= start)
+    expected = tau * math.log(0.1 / 0.012)
+    assert measure.settling_time(time, values, start, 1.2, 0.012) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_counts_the_last_entry_not_the_first():
+    time = np.linspace(0, 10e-6, 10001)
+    values = np.full_like(time, 1.2)
+    values[(time > 1e-6) & (time < 2e-6)] = 1.1
+    values[(time > 4e-6) & (time < 5e-6)] = 1.3
+    assert measure.settling_time(time, values, 0.5e-6, 1.2, 0.012) == pytest.approx(4.5e-6, abs=2e-9)
+
+
+def test_settling_respects_the_allowed_mask():
+    time = np.linspace(0, 10e-6, 10001)
+    values = np.full_like(time, 1.2)
+    allowed = time > 3e-6
+    assert measure.settling_time(time, values, 1e-6, 1.2, 0.012, allowed=allowed) == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_settling_that_never_happens_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.where(time > 5e-6, 1.1, 1.2)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, values, 1e-6, 1.2, 0.012)
+
+
+def test_crossing_time_in_both_senses():
+    time = np.linspace(0, 4e-6, 4001)
+    values = np.where((time > 1e-6) & (time < 3e-6), 1.2, 0.0)
+    assert measure.crossing_time(time, values, 0.6) == pytest.approx(1e-6, abs=2e-9)
+    assert measure.crossing_time(time, values, 0.6, rising=False) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_mean_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, np.ones_like(time), 0.5e-6, 2e-6)
+
+
+# FILES AND POSTS
+
+
+def test_wrdata_names_for_real_and_complex_vectors():
+    assert measure.wrdata_names("time", ["a", "b"]) == ["time", "a", "", "b"]
+    assert measure.wrdata_names("f", ["a"], True) == ["f", "a_re", "a_im"]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_wrong_columns.txt", "wrdata_nan.txt", "absent.txt"])
+def test_bad_wrdata_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / name, ["time", "vout"])
+
+
+def write_startup(folder, final):
+    time = np.linspace(0, 30e-6, 30001)
+    en = np.where(time > 1e-6, 1.2, 0.0)
+    cal = np.where((time > 1.2e-6) & (time < 9.2e-6), 1.2, 0.0)
+    vout = np.where(time > 9.2e-6, final * (1 - np.exp(-np.clip(time - 9.2e-6, 0, None) / 1e-6)), 0.0)
+    vddd = np.full_like(time, 1.2)
+    rows = np.column_stack([time, vout, time, en, time, cal, time, vddd])
+    np.savetxt(folder / "startup.txt", rows)
+
+
+def test_startup_post_gives_error_and_ready_time(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, 1.203)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "startup"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["vout_err_mv"]) == pytest.approx(3.0, abs=0.01)
+    expected = 8.2e-6 + 1e-6 * math.log(1.203 / (1.203 - 1.188))
+    assert float(figures["t_ready_us"]) == pytest.approx(1e6 * expected, abs=0.01)
+
+
+def test_a_post_without_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "loadstep"]) == 1
+
+
+def test_an_unknown_post_is_refused():
+    assert measure.main(["measure", "nothing"]) == 2
