@@ -3,7 +3,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot test signoff startup clean
+.PHONY: all rtl models gmid gmid-plot test signoff check startup clean
 
 all: rtl models gmid
 
@@ -43,7 +43,15 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/sialdo.toml -j $(JOBS)
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# CI: tests, every sign-off configuration, then the open list
+check: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 startup: all
 	signoff sim signoff/sialdo.toml startup --corner tt --samples 0

@@ -230,18 +230,14 @@ def post_loadstep(folder):
 
 
 def post_loopgain(folder):
-    vectors = ["ilight", "vlight", "iheavy", "vheavy"]
-    first = read_columns(folder / "loop_v.txt", wrdata_names("frequency", [name + "_v" for name in vectors], True))
-    second = read_columns(folder / "loop_i.txt", wrdata_names("frequency", [name + "_i" for name in vectors], True))
-    frequency = first["frequency"]
-    if len(frequency) != len(second["frequency"]) or not np.allclose(frequency, second["frequency"]):
-        raise MeasureError("the two injections were swept over different frequencies")
-
-    def join(table, name):
-        return table[name + "_re"] + 1j * table[name + "_im"]
-
     for load in ("light", "heavy"):
-        gain = tian_return_ratio(join(first, f"i{load}_v"), join(first, f"v{load}_v"), join(second, f"i{load}_i"), join(second, f"v{load}_i"))
+        first = read_columns(folder / f"loop_{load}_v.txt", wrdata_names("frequency", ["current", "voltage"], True))
+        second = read_columns(folder / f"loop_{load}_i.txt", wrdata_names("frequency", ["current", "voltage"], True))
+        frequency = first["frequency"]
+        if len(frequency) != len(second["frequency"]) or not np.allclose(frequency, second["frequency"]):
+            raise MeasureError("the two injections were swept over different frequencies")
+        runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in (first, second) for name in ("current", "voltage")]
+        gain = tian_return_ratio(*runs)
         margin, crossover, gain_margin = stability(frequency, gain)
         figure(f"pm_{load}_deg", margin)
         figure(f"crossover_{load}_mhz", crossover / 1e6)

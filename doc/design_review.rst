@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan and working
+concrete cases by hand. Each fault below was shown with its failing case, and the plan was changed for it.
+The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
+S4. The last column names the run that covers each finding and whether that run has been made. A figure
+quoted here names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Slow-loop crossover under the 150 kHz light-load output pole needs a Miller cap near 1.4 nF.
+     - high
+     - PI loop. The error amplifier integrates with Cm of 6 pF through a series switch that is also the nulling
+       resistor, and the fast path is the proportional term.
+     - loopgain pm_light_deg and pm_heavy_deg at every corner (run in CI).
+   * - DR2
+     - A proportional fast path alone leaves a droop of 0.33 to 0.76 V on the 0.1 to 5 mA step.
+     - high
+     - Integral gain k = beta gm1 gm_p / Cm of at least 4.5e4 S/s, so the droop tends to S/k.
+     - loadstep undershoot_mv at every corner (run in CI). The model comparison is not built yet.
+   * - DR3
+     - A 4 us slow-loop time constant leaves 0.5 V of error 3 us after the step.
+     - high
+     - The PI loop of DR2 closes the loop at 5 mA well under 0.1 us.
+     - loadstep settle_us at every corner (run in CI).
+   * - DR4
+     - At 1.8 V and 5 mA, 100 kHz, VIN reached VOUT with gain.
+     - high
+     - The PI loop keeps abs(T) high at 100 kHz.
+     - psrr at every corner at 1.8 V; loopgain prints abs(T) at 100 kHz (both run in CI).
+   * - DR5
+     - At 5 mA the fast crossover passes the gate pole.
+     - medium
+     - NADAPT raises the second stage's current with the load.
+     - loopgain pm_heavy_deg at every corner (run in CI, schematic). The extracted run waits for the layout.
+   * - DR6
+     - With Cm on S1B during calibration every decision reads the same sign.
+     - high
+     - Cm leaves S1B while CAL is high and its plate is held at S1A.
+     - startup at every corner prints S1B-S1A before each STROBE and the code (run in CI). The comparison with
+       a 32-code search at the same seed is not built yet.
+   * - DR7
+     - A slow crossover at 1 mA makes the output lag the soft start by 0.6 V.
+     - high
+     - The PI loop, with the sequence of 2 us bias, 6 us SAR, 4 us soft start and 2 us settle.
+     - startup t_ready_us and overshoot_mv at every corner, with VOUT at the ramp's end printed (run in CI).
+   * - DR8
+     - A sink-only fast path leaves the pass on after the step back to 0.1 mA.
+     - high
+     - The fast path drives GATE both ways (class AB).
+     - loadstep overshoot_mv and peak_back_v at every corner (run in CI).
+   * - DR9
+     - Calibration with VDDD absent ends at a rail code.
+     - medium
+     - EN must rise after VIN and VDDD. The level shifters default to hold when VDDD is absent.
+     - levelshift block bench with VDDD absent and VDDD late by 20 us (run). The whole-regulator start-up
+       with VDDD late has not been run.
+   * - DR10
+     - The up-shifter does not flip at ss, -20 C, VIN 3.3 V, VDDD 1.08 V.
+     - medium
+     - Shifter sized and checked at that crossing, with current-limited loads.
+     - levelshift block bench at that crossing (run). The start-up run there has not been made.
+   * - DR11
+     - Bias current noise mirrored into GATE gives about 85 uVrms.
+     - high
+     - Bias lines of every stage that drives GATE are RC-filtered below 5 kHz.
+     - noise at every corner with the share of GATE printed (run in CI).
+   * - DR12
+     - Narrow divider units give 9.8 mV of ratio error that calibration cannot see.
+     - medium
+     - Divider units 2 um wide, interleaved with dummies.
+     - trimmed_error and untrimmed_error mismatch runs (run in CI).
+   * - DR13
+     - The CI budget was 26 minutes, not 20.
+     - low
+     - Budget corrected.
+     - CI prints its wall time.
+   * - S1
+     - A trim DAC that never steers still meets the 6 mV accuracy row at most seeds.
+     - high
+     - Start-up runs with a bench current on S1A, then on S1B, equal to about 4 mV at the input, held to 6 mV.
+     - Not built yet, listed in signoff/pending.
+   * - S2
+     - Phase margin is lowest at middle loads, where no row looks.
+     - medium
+     - A loop-gain sweep at 0.3, 1 and 2 mA held to 45 degrees.
+     - Not built yet, listed in signoff/pending.
+   * - S3
+     - A bias filter below 5 kHz cannot settle within the 2 us bias phase.
+     - high
+     - bias takes CAL_H and shorts its filter resistors while it is high. NADAPT is not filtered.
+     - startup at every corner (run in CI).
+   * - S4
+     - Nothing ends the soft start, so its current may load VREF.
+     - medium
+     - The sequencer drives SSDONE, which ties INP to VREF through a switch. The ramp is an RC charge from
+       VREF that draws no DC current once settled.
+     - refsel block bench prints the DC current of VREF after SSDONE (run).
