@@ -25,12 +25,14 @@ REN en_src en 1k
 CEN en 0 20f
 
 * TIA LOAD
-ILOAD vout 0 {iload}
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 {iload}
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save i(vin) i(vddd) v(ready) v(vout)
 tran 5n 20u

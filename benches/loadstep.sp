@@ -23,12 +23,14 @@ RLOW low_src low 1k
 
 * TIA LOAD
 * rise at 5 us and fall at 15 us; the post reads the same times
-ILOAD vout 0 pwl(0 100u 5u 100u 6u 5m 15u 5m 16u 100u)
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 pwl(0 100u 5u 100u 6u 5m 15u 5m 16u 100u)
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp sialdo
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vout)
 tran 2n 25u

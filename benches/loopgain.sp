@@ -30,10 +30,12 @@ IPROBE 0 gpass dc 0 ac 0
 XPASS vin 0 gpass vout vfb passfb
 
 * TIA LOAD
-ILOAD vout 0 100u
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 100u
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(gpass) i(vprobe) v(vout)
 op
@@ -45,7 +47,7 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10 1g
 wrdata loop_light_i.txt i(vprobe) v(gpass)
-alter iload dc=5m
+alter vload dc=5m
 alter vprobe acmag=1
 alter iprobe acmag=0
 op

@@ -23,12 +23,14 @@ VLOW low_src 0 0
 RLOW low_src low 1k noisy=0
 
 * TIA LOAD
-ILOAD vout 0 5m
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 5m
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp sialdo
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 noise v(vout) vref_src dec 20 10 1meg 1
 setplot noise1

@@ -28,12 +28,14 @@ CEN en 0 20f
 EHALF half 0 vddd 0 0.5
 
 * TIA LOAD
-ILOAD vout 0 {iload}
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 {iload}
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)

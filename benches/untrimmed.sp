@@ -24,12 +24,14 @@ VLOW low_src 0 0
 RLOW low_src low 1k
 
 * TIA LOAD
-ILOAD vout 0 {iload}
+* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
+VLOAD iset 0 {iload}
+BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp sialdo
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vout)
 tran 10n 8u
