@@ -33,9 +33,11 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 
 .option method=gear reltol=1e-4 rshunt=1e12
+* as in the start-up bench, to keep the run short
+.option reltol=1e-3
 .control
 save i(vin) i(vddd) v(ready) v(vout)
-tran 5n 20u
+tran 20n 20u
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran vin_mean avg i(vin) from=17.5u to=19.5u
 meas tran vddd_mean avg i(vddd) from=17.5u to=19.5u

@@ -10,7 +10,7 @@ VBSUP bsup 0 {vdd}
 
 * REFERENCE AND BIAS
 * bench resistors are noiseless so that only the regulator is measured
-VREF vref_src 0 0.6
+VREF vref_src 0 dc 0.6 ac 1
 RREF vref_src vref 1k noisy=0
 CREF vref 0 1p
 IBIAS bsup ibias 1u
@@ -32,10 +32,12 @@ XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp siald
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-noise v(vout) vref_src dec 20 10 1meg 1
+noise v(vout) vref dec 20 10 1meg 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
+set filetype=ascii
+write noise_totals.raw
 print onoise_total
 .endc
 .end

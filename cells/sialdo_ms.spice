@@ -3,8 +3,9 @@
 .subckt sialdo_ms VIN VSS VDDD VREF VOUT IBIAS EN CLK READY
 
 * INPUT BRIDGES
+* One threshold and no unknown band: a 0 to X to 1 input is two rising edges in the logic.
 AIN [CLK EN CMP] [CLK_D EN_D CMP_D] sense
-.model sense adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=100p fall_delay=100p
+.model sense adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p
 
 * SEQUENCER
 ACTRL [CLK_D EN_D CMP_D] [READY_D STROBE_D CAL_D SS_D T4_D T3_D T2_D T1_D T0_D] ctrl

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +48,39 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not a finite number")
     return {name: table[:, index] for index, name in enumerate(names) if name}
+
+
+def read_raw_scalars(path):
+    """Read an ngspice ASCII raw file of one point (the noise2 plot) into {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        first = lines.index("Variables:")
+        last = lines.index("Values:")
+    except ValueError:
+        raise MeasureError(f"{path} has no Variables or Values section") from None
+    names = []
+    for number, line in enumerate(lines[first + 1 : last], first + 2):
+        match = re.fullmatch(r"\s*(\d+)\s+v\((.*)\)\s+\w+", line)
+        if not match or int(match.group(1)) != len(names):
+            raise MeasureError(f"{path}:{number}: not a variable line: {line[:60]!r}")
+        names.append(match.group(2))
+    values = []
+    for number, line in enumerate(lines[last + 1 :], last + 2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values.append(float(words[-1]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a value: {line[:60]!r}") from None
+    if len(values) != len(names) or not names:
+        raise MeasureError(f"{path}: {len(values)} values for {len(names)} variables")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path} holds a value that is not a finite number")
+    return dict(zip(names, values))
 
 
 # LOOP GAIN
@@ -114,6 +148,27 @@ def integrated_noise(frequency, density, low, high):
         raise MeasureError("a noise density is negative")
     inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
     return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+
+def device_noise(totals, prefix="onoise_total_"):
+    """Integrated output noise of each device, from the noise2 totals. ngspice also lists each
+    device's generators as the device's name plus a suffix, and those are left out."""
+    devices = {}
+    for name in sorted(name for name in totals if name.startswith(prefix)):
+        device = name[len(prefix) :]
+        if not any(device.startswith(kept + "_") for kept in devices):
+            devices[device] = totals[name]
+    if not devices:
+        raise MeasureError("the noise totals hold no device")
+    return devices
+
+
+def noise_share(devices, pattern):
+    """Share of the summed noise power that comes from the devices whose names match pattern."""
+    matched = [value**2 for name, value in devices.items() if re.search(pattern, name)]
+    if not matched:
+        raise MeasureError(f"no device matches {pattern!r}")
+    return sum(matched) / sum(value**2 for value in devices.values())
 
 
 # TRANSIENTS
@@ -246,12 +301,17 @@ def post_loopgain(folder):
         figure(f"t_dc_{load}_db", 20 * math.log10(abs(gain[0])))
 
 
+# Current noise at GATE: the second stage, its adaptive current, the fast path and the bias
+# lines that feed them.
+GATE_DEVICES = r"\.xcore\.(xbias|xfast|xea\.xm(2|2s|l2|an|ad|ao|hold))\."
+
+
 def post_noise(folder):
-    data = read_columns(folder / "noise.txt", wrdata_names("frequency", ["total", "gate"]))
+    data = read_columns(folder / "noise.txt", wrdata_names("frequency", ["total"]))
     total = integrated_noise(data["frequency"], data["total"], 10, 1e6)
-    gate = integrated_noise(data["frequency"], data["gate"], 10, 1e6)
+    devices = device_noise(read_raw_scalars(folder / "noise_totals.raw"))
     figure("out_uvrms", 1e6 * total)
-    figure("gate_share_pct", 100 * gate**2 / total**2)
+    figure("gate_share_pct", 100 * noise_share(devices, GATE_DEVICES))
 
 
 POSTS = {"startup": post_startup, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}
