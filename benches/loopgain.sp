@@ -38,26 +38,67 @@ CLOAD vout 0 2p
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(gpass) i(vprobe) v(vout)
-op
-let vout_light_v = v(vout)
-print vout_light_v
+
+* 0.1 mA
+alter vload dc=100u
+alter vprobe acmag=1
+alter iprobe acmag=0
 ac dec 40 10 1g
 wrdata loop_light_v.txt i(vprobe) v(gpass)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10 1g
 wrdata loop_light_i.txt i(vprobe) v(gpass)
+op
+let vout_light_v = v(vout)
+print vout_light_v
+
+* 0.3 mA
+alter vload dc=300u
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 10 1g
+wrdata loop_0m3_v.txt i(vprobe) v(gpass)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+wrdata loop_0m3_i.txt i(vprobe) v(gpass)
+
+* 1 mA
+alter vload dc=1m
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 10 1g
+wrdata loop_1m_v.txt i(vprobe) v(gpass)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+wrdata loop_1m_i.txt i(vprobe) v(gpass)
+
+* 2 mA
+alter vload dc=2m
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 10 1g
+wrdata loop_2m_v.txt i(vprobe) v(gpass)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+wrdata loop_2m_i.txt i(vprobe) v(gpass)
+
+* 5 mA
 alter vload dc=5m
 alter vprobe acmag=1
 alter iprobe acmag=0
-op
-let vout_heavy_v = v(vout)
-print vout_heavy_v
 ac dec 40 10 1g
 wrdata loop_heavy_v.txt i(vprobe) v(gpass)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10 1g
 wrdata loop_heavy_i.txt i(vprobe) v(gpass)
+op
+let vout_heavy_v = v(vout)
+print vout_heavy_v
+
 .endc
 .end

@@ -7,12 +7,12 @@ XMHLDP HOLDB HOLD_H VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 XMHLDN HOLDB HOLD_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * FIRST STAGE
-XMT TAIL PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 PBIAS units, 20 uA
+XMT TAIL PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=30 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 30 PBIAS units, 30 uA, so gm1 and the integral gain rise together
 XMP1A S1A INP TAIL VIN sg13_hv_pmos w=50u l=2u as=17p ad=17p ps=100.68u pd=100.68u $ two 100 um2 units a side, gm/ID 13 at 10 uA
 XMP1B S1A INP TAIL VIN sg13_hv_pmos w=50u l=2u as=17p ad=17p ps=100.68u pd=100.68u
 XMP2A S1B INN TAIL VIN sg13_hv_pmos w=50u l=2u as=17p ad=17p ps=100.68u pd=100.68u
 XMP2B S1B INN TAIL VIN sg13_hv_pmos w=50u l=2u as=17p ad=17p ps=100.68u pd=100.68u
-XMLA1 S1A S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror load, gm/ID 11 at 5 uA a unit
+XMLA1 S1A S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror load, 7.5 uA a unit
 XMLA2 S1A S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLB1 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLB2 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -20,7 +20,7 @@ XCWA S1A VSS cparasitic c=20f
 XCWB S1B VSS cparasitic c=20f
 
 * SECOND STAGE
-XM2 G2D S1B VSS VSS sg13_hv_nmos w=10u l=2u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ eight mirror units at the mirror density, 40 uA
+XM2 G2D S1B VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ five mirror units, 40 uA at about the mirror density
 XM2S GATE HOLDB G2D VSS sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ opens the second stage while HOLD_H, about 25 mV drop at 240 uA
 XML2 GATE PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 PBIAS units
 
@@ -31,7 +31,7 @@ XMAD ADP ADP VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMAO GATE ADP VIN VIN sg13_hv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 I_adapt, 200 uA at 5 mA
 
 * MILLER CAPACITOR
-XCM CMX GATE cap_cmim w=63.2u l=63.2u $ 6 pF
+XCM CMX GATE cap_cmim w=54.7u l=54.7u $ 4.5 pF, integral gain high enough for the step at ss_cold
 * The switch is a transmission gate because S1B reaches 1 V at 5 mA. At ss, -20 C and
 * 1.8 V the NMOS alone is then cut off by body effect, and the PMOS sits in its own well
 * (tied to CMX) to stay clear of it. Together they stay under 1.5 kOhm from 0.5 to 1.2 V.

@@ -7,7 +7,8 @@ module sialdo_ctrl #(
     parameter int BIT_CLOCKS = 12,       // 11 settling clocks and one STROBE clock a bit
     parameter int RAMP_CLOCKS = 40,      // soft start
     parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY
-    parameter bit KEEP_ON_HIGH = 1'b1    // cmp high means S1B is low, so the trial bit stays
+    parameter bit KEEP_ON_HIGH = 1'b1,   // cmp high means S1B is low, so the trial bit stays
+    parameter int FINAL_STEP = 1         // codes added after the search
 ) (
     input  logic       clk,
     input  logic       en,
@@ -48,6 +49,13 @@ module sialdo_ctrl #(
   logic [COUNT_BITS-1:0] count;
   logic [2:0] bit_index;
   logic [4:0] trial;
+  logic [4:0] last_code;
+  logic [5:0] raised_code;
+
+  // The search ends on the last code below balance, and the regulated balance sits near
+  // one code above the calibrated one, so the code is raised by FINAL_STEP, short of 31.
+  assign last_code = (cmp == KEEP_ON_HIGH) ? trim : (trim & ~5'b00001);
+  assign raised_code = {1'b0, last_code} + 6'(FINAL_STEP);
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -88,7 +96,7 @@ module sialdo_ctrl #(
             // cmp was sampled at the end of the STROBE clock
             count <= '0;
             if (bit_index == 3'd0) begin
-              trim  <= (cmp == KEEP_ON_HIGH) ? trim : (trim & ~5'b00001);
+              trim  <= raised_code[5] ? 5'd31 : raised_code[4:0];
               state <= RAMP;
               cal   <= 1'b0;
             end else begin

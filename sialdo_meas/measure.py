@@ -13,6 +13,10 @@ class MeasureError(Exception):
     """The data can't give the figure: a missing file or column, a garbled line, or no crossing."""
 
 
+class NotSettled(MeasureError):
+    """The values are still outside the band when the window ends."""
+
+
 # READING
 
 
@@ -224,7 +228,7 @@ def settling_time(time, values, start, final, band, stop=None, allowed=None):
         return 0.0
     last = late[-1]
     if time[last] >= stop or last + 1 >= len(time):
-        raise MeasureError("the values are still outside the band at the end of the window")
+        raise NotSettled("the values are still outside the band at the end of the window")
     # interpolate the entry between the last sample outside and the next one inside
     edge = final + band * np.sign(values[last] - final) if abs(values[last] - final) > band else None
     entry = time[last + 1]
@@ -256,6 +260,17 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settling_or_window(name, time, values, start, final, band, stop=None, allowed=None):
+    """Settling time, or the whole window when the values never settle. The window's length is then
+    only a lower bound, which is said on stderr; it still fails any limit shorter than the window."""
+    try:
+        return settling_time(time, values, start, final, band, stop=stop, allowed=allowed)
+    except NotSettled:
+        end = time[-1] if stop is None else stop
+        print(f"note: {name} did not settle by the window's end; the window's length is printed", file=sys.stderr)
+        return end - start
+
+
 def post_startup(folder):
     data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
     time, vout = data["time"], data["vout"]
@@ -265,7 +280,7 @@ def post_startup(folder):
     target = 1.2
     figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - target))
     calibrated = time > cal_fall
-    settle = settling_time(time, vout, en_time, target, 0.01 * target, allowed=calibrated)
+    settle = settling_or_window("t_ready_us", time, vout, en_time, target, 0.01 * target, allowed=calibrated)
     figure("t_ready_us", 1e6 * settle)
     figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], target)))
 
@@ -274,18 +289,24 @@ def post_loadstep(folder):
     data = read_columns(folder / "loadstep.txt", wrdata_names("time", ["vout"]))
     time, vout = data["time"], data["vout"]
     rise, back, edge = (float(os.environ.get(name, default)) for name, default in
-                        (("LOADSTEP_RISE", 5e-6), ("LOADSTEP_BACK", 15e-6), ("LOADSTEP_EDGE", 1e-6)))
+                        (("LOADSTEP_RISE", 12e-6), ("LOADSTEP_BACK", 22e-6), ("LOADSTEP_EDGE", 1e-6)))
     before = mean_between(time, vout, rise - 1e-6, rise)
+    if abs(before - 1.2) > 0.024:
+        raise MeasureError(f"VOUT is {before:.4f} V before the step, more than 2% from 1.2 V, so the regulator is not regulating")
     final = mean_between(time, vout, back - 1e-6, back)
     figure("undershoot_mv", 1e3 * undershoot(time, vout, rise, back, before))
-    figure("settle_us", 1e6 * settling_time(time, vout, rise, final, 0.01 * final, stop=back))
+    figure("settle_us", 1e6 * settling_or_window("settle_us", time, vout, rise, final, 0.01 * final, stop=back))
     figure("overshoot_mv", 1e3 * overshoot(time, vout, back, time[-1], final))
     inside = time >= back
     figure("peak_back_v", float(np.max(vout[inside])))
 
 
+LOOP_LOADS = ("light", "0m3", "1m", "2m", "heavy")  # 0.1, 0.3, 1, 2 and 5 mA
+
+
 def post_loopgain(folder):
-    for load in ("light", "heavy"):
+    margins = []
+    for load in LOOP_LOADS:
         first = read_columns(folder / f"loop_{load}_v.txt", wrdata_names("frequency", ["current", "voltage"], True))
         second = read_columns(folder / f"loop_{load}_i.txt", wrdata_names("frequency", ["current", "voltage"], True))
         frequency = first["frequency"]
@@ -294,11 +315,13 @@ def post_loopgain(folder):
         runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in (first, second) for name in ("current", "voltage")]
         gain = tian_return_ratio(*runs)
         margin, crossover, gain_margin = stability(frequency, gain)
+        margins.append(margin)
         figure(f"pm_{load}_deg", margin)
         figure(f"crossover_{load}_mhz", crossover / 1e6)
         figure(f"gain_margin_{load}_db", gain_margin)
         figure(f"t_100k_{load}_db", 20 * math.log10(magnitude_at(frequency, gain, 1e5)))
         figure(f"t_dc_{load}_db", 20 * math.log10(abs(gain[0])))
+    figure("pm_sweep_min_deg", min(margins))
 
 
 # Current noise at GATE: the second stage, its adaptive current, the fast path and the bias

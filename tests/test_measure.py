@@ -250,3 +250,22 @@ def test_noise_share_with_no_matching_device_fails():
 def test_bad_noise_totals_fail(name):
     with pytest.raises(MeasureError):
         measure.read_raw_scalars(CASES / name)
+
+
+def test_loadstep_post_prints_the_window_when_vout_never_settles(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 30e-6, 3001)
+    vout = 1.2 + 0.3 * np.cos(2 * np.pi * 1e6 * (time - 12e-6)) * (time > 12e-6)
+    np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, vout]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "loadstep"]) == 0
+    printed = capsys.readouterr()
+    assert "settle_us = 10\n" in printed.out
+    assert "undershoot_mv = 300" in printed.out
+    assert "did not settle" in printed.err
+
+
+def test_loadstep_post_refuses_a_regulator_that_is_off(tmp_path, monkeypatch):
+    time = np.linspace(0, 30e-6, 3001)
+    np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, 0.002 * np.exp(-time / 1e-6)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "loadstep"]) == 1

@@ -1,0 +1,14 @@
+# Start-up run time
+
+The start-up bench took 108 s at tt (30 us at a 20 ns step, reltol 1e-4), against 90 s for one start-up run. That bench runs 31 times at each corner in CI for the mismatch row.
+
+We measured four variants of the same deck, four at once on this machine:
+
+| Variant | Time (s) | VOUT mean, last 2 us (mV from 1.2 V) |
+|---|---|---|
+| reltol 1e-4, 1 ns clock edges | 108 | -1.98781 |
+| reltol 1e-3, 1 ns clock edges | 80 | -1.98787 |
+| reltol 1e-4, 5 ns clock edges | 135 | -1.98789 |
+| reltol 1e-3, 5 ns clock edges | 78 | -1.98793 |
+
+The start-up deck and the quiescent-current deck now set reltol to 1e-3 after the sign-off options, which changed VOUT by under 0.2 uV. The start-up run also ends at 25 us instead of 30 us. READY rises at 15.2 us, so 10 us of regulation remain for the error and the ready time. The clock keeps its 1 ns edges.
