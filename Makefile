@@ -15,7 +15,7 @@ build/sialdo_ctrl: rtl/sialdo_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # MODEL HEADERS FOR BLOCK BENCHES
-models: build/models_tt.spice build/models_ss.spice build/models_ff.spice
+models: build/models_tt.spice build/models_ss.spice build/models_ff.spice build/models_tt_mismatch.spice
 
 build/models_tt.spice: CORNER = tt
 build/models_tt.spice: PASSIVE = typ
@@ -30,6 +30,14 @@ build/models_%.spice:
 	  '.lib $(MODELS)/cornerMOSlv.lib mos_$(CORNER)' \
 	  '.lib $(MODELS)/cornerRES.lib res_$(PASSIVE)' \
 	  '.lib $(MODELS)/cornerCAP.lib cap_$(PASSIVE)' > $@
+
+build/models_tt_mismatch.spice:
+	@mkdir -p build
+	printf '%s\n' \
+	  '.lib $(MODELS)/cornerMOShv.lib mos_tt_mismatch' \
+	  '.lib $(MODELS)/cornerMOSlv.lib mos_tt_mismatch' \
+	  '.lib $(MODELS)/cornerRES.lib res_typ' \
+	  '.lib $(MODELS)/cornerCAP.lib cap_typ' > $@
 
 # GM/ID TABLES
 gmid: build/models_tt.spice

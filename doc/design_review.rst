@@ -85,23 +85,29 @@ quoted here names its run.
      - Budget corrected.
      - CI prints its wall time.
    * - S1
-     - A trim DAC that never steers still meets the 6 mV accuracy row at most seeds.
+     - A trim DAC that never steers still meets the 6 mV accuracy row at most seeds, because corner runs
+       have almost no offset to null.
      - high
-     - Start-up runs with a bench current on S1A, then on S1B, equal to about 4 mV at the input, held to 6 mV.
-     - Not built yet, listed in signoff/pending.
+     - Start-up benches with about 4.6 mV of input offset planted by a bench current on S1A, and on S1B,
+       held to 6 mV by two project rows. At tt with the trim pinned at 10000 that offset moves VOUT by 9.2 mV.
+     - offset_a and offset_b at every corner, rows offset_nulled_s1a and offset_nulled_s1b (run in CI).
    * - S2
-     - Phase margin is lowest at middle loads, where no row looks.
+     - Phase margin may be lowest at middle loads, where no row looks.
      - medium
-     - A loop-gain sweep at 0.3, 1 and 2 mA held to 45 degrees.
-     - Not built yet, listed in signoff/pending.
+     - The loop-gain bench also runs 0.3, 1 and 2 mA, and a project row holds the lowest margin of the five
+       loads to 45 degrees. The sweep showed the margin falling steadily with load at every corner, so the
+       lowest is at 5 mA for this loop, and the case did not hold. The row stays as a guard.
+     - loopgain at every corner, row phase_margin_sweep (run in CI).
    * - S3
-     - A bias filter below 5 kHz cannot settle within the 2 us bias phase.
+     - A bias filter below 5 kHz cannot settle within the 2 us bias phase, so the search judges a first
+       stage that is not running.
      - high
-     - bias takes CAL_H and shorts its filter resistors while it is high. NADAPT is not filtered.
+     - While CAL_H is high, 10 uA copies of the bias lines at the unit density precharge the filter
+       capacitors, so they hold the final voltage when CAL_H falls. NADAPT is not filtered.
      - startup at every corner (run in CI).
    * - S4
      - Nothing ends the soft start, so its current may load VREF.
      - medium
      - The sequencer drives SSDONE, which ties INP to VREF through a switch. The ramp is an RC charge from
        VREF that draws no DC current once settled.
-     - refsel block bench prints the DC current of VREF after SSDONE (run).
+     - refsel block bench prints the DC current of VREF after SSDONE (run by hand at tt, ss_cold and ff_hot).

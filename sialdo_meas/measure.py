@@ -285,20 +285,34 @@ def post_startup(folder):
     figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], target)))
 
 
+TARGET_V = 1.2
+STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
+STEP_BACK_S = 22e-6
+
+
+def regulated_level(time, vout, start, stop, name):
+    """Mean VOUT over a window, or the 1.2 V target when that mean is more than 2% off, so that an
+    output that is off or oscillating is measured against the target and fails its rows."""
+    level = mean_between(time, vout, start, stop)
+    if abs(level - TARGET_V) <= 0.02 * TARGET_V:
+        return level, True
+    print(f"note: {name}: VOUT averages {level:.4f} V, not regulated, so 1.2 V is the reference", file=sys.stderr)
+    return TARGET_V, False
+
+
 def post_loadstep(folder):
     data = read_columns(folder / "loadstep.txt", wrdata_names("time", ["vout"]))
     time, vout = data["time"], data["vout"]
-    rise, back, edge = (float(os.environ.get(name, default)) for name, default in
-                        (("LOADSTEP_RISE", 12e-6), ("LOADSTEP_BACK", 22e-6), ("LOADSTEP_EDGE", 1e-6)))
-    before = mean_between(time, vout, rise - 1e-6, rise)
-    if abs(before - 1.2) > 0.024:
-        raise MeasureError(f"VOUT is {before:.4f} V before the step, more than 2% from 1.2 V, so the regulator is not regulating")
-    final = mean_between(time, vout, back - 1e-6, back)
-    figure("undershoot_mv", 1e3 * undershoot(time, vout, rise, back, before))
-    figure("settle_us", 1e6 * settling_or_window("settle_us", time, vout, rise, final, 0.01 * final, stop=back))
-    figure("overshoot_mv", 1e3 * overshoot(time, vout, back, time[-1], final))
-    inside = time >= back
-    figure("peak_back_v", float(np.max(vout[inside])))
+    before, _ = regulated_level(time, vout, STEP_RISE_S - 1e-6, STEP_RISE_S, "before the step")
+    final, regulated = regulated_level(time, vout, STEP_BACK_S - 1e-6, STEP_BACK_S, "at 5 mA")
+    figure("undershoot_mv", 1e3 * undershoot(time, vout, STEP_RISE_S, STEP_BACK_S, before))
+    if regulated:
+        settle = settling_or_window("settle_us", time, vout, STEP_RISE_S, final, 0.01 * final, stop=STEP_BACK_S)
+    else:
+        settle = STEP_BACK_S - STEP_RISE_S
+    figure("settle_us", 1e6 * settle)
+    figure("overshoot_mv", 1e3 * overshoot(time, vout, STEP_BACK_S, time[-1], final))
+    figure("peak_back_v", float(np.max(vout[time >= STEP_BACK_S])))
 
 
 LOOP_LOADS = ("light", "0m3", "1m", "2m", "heavy")  # 0.1, 0.3, 1, 2 and 5 mA

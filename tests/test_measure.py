@@ -264,8 +264,24 @@ def test_loadstep_post_prints_the_window_when_vout_never_settles(tmp_path, monke
     assert "did not settle" in printed.err
 
 
-def test_loadstep_post_refuses_a_regulator_that_is_off(tmp_path, monkeypatch):
+def test_loadstep_post_measures_a_dead_output_against_the_target(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 30e-6, 3001)
     np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, 0.002 * np.exp(-time / 1e-6)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "loadstep"]) == 1
+    assert measure.main(["measure", "loadstep"]) == 0
+    printed = capsys.readouterr()
+    assert "undershoot_mv = 1200\n" in printed.out
+    assert "settle_us = 10\n" in printed.out
+    assert "not regulated" in printed.err
+
+
+def test_loadstep_post_on_a_known_dip(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    after = np.clip(time - 12e-6, 0, None)
+    vout = 1.2 - 0.1 * np.exp(-after / 0.2e-6) * (time >= 12e-6)
+    np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, vout]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "loadstep"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["undershoot_mv"]) == pytest.approx(100, rel=1e-3)
+    assert float(figures["settle_us"]) == pytest.approx(0.2 * math.log(0.1 / 0.012), rel=1e-2)

@@ -1,6 +1,6 @@
 levelshift block bench, ff_hot (VIN 3.3 V, VDDD 1.32 V, 85 C)
-.include /work/main/sim/models_ff.spice
-.include /work/main/cells/levelshift.spice
+.include build/models_ff.spice
+.include cells/levelshift.spice
 .temp 85
 .param vdd=3.3 vddd=1.32
 
@@ -43,7 +43,7 @@ xwire2 outb 0 cparasitic c=20f
 .meas tran t_out_rise trig v(in) val={vddd/2} rise=1 targ v(out) val={vdd/2} rise=1
 .meas tran t_outb_fall trig v(in) val={vddd/2} rise=1 targ v(outb) val={vdd/2} fall=1
 .meas tran t_out_fall trig v(in) val={vddd/2} fall=1 targ v(out) val={vdd/2} fall=1
-.meas tran t_outb_rise trig v(in) val={vddd/2} fall=1 targ v(outb) val={vdd/2} rise=1
+.meas tran t_outb_rise trig v(in) val={vddd/2} fall=1 targ v(outb) val={vdd/2} td=31u rise=1
 
 * VDDD LOST WITH IN HIGH
 .meas tran out_after_vddd_loss_v find v(out) at=40u
@@ -51,11 +51,5 @@ xwire2 outb 0 cparasitic c=20f
 
 .control
 run
-let out_rise_ns = t_out_rise*1e9
-let outb_fall_ns = t_outb_fall*1e9
-let out_fall_ns = t_out_fall*1e9
-let outb_rise_ns = t_outb_rise*1e9
-let out_low_after_vddd_loss_ns = t_vddd_loss*1e9
-print out_rise_ns outb_fall_ns out_fall_ns outb_rise_ns out_low_after_vddd_loss_ns
 .endc
 .end

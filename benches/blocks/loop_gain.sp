@@ -1,7 +1,7 @@
 loop gain of the regulation loop by Tian injection at the pass gate
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=2.5
 

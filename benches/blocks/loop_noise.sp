@@ -1,7 +1,7 @@
 output noise of the loop at 5 mA, 10 Hz to 1 MHz
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=2.5
 

@@ -1,7 +1,7 @@
 supply rejection of the loop at 5 mA, VIN 1.8 V at every corner
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=1.8
 

@@ -1,7 +1,7 @@
 regulation and ground current of the loop at 0.1, 1 and 5 mA
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=2.5
 

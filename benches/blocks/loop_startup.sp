@@ -1,7 +1,7 @@
 start-up of the loop: enable, 2 us of calibration hold, soft-start ramp
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=2.5
 

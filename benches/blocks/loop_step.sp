@@ -1,7 +1,7 @@
 load step of the regulation loop, 0.1 to 5 mA and back with 1 us edges
 
 * CORNER
-.include sim/models_tt.spice
+.include build/models_tt.spice
 .temp 27
 .param vin=2.5
 

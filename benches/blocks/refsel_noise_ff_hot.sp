@@ -1,6 +1,6 @@
 refsel noise in regulation at ff_hot
-.include /work/main/sim/models_ff.spice
-.include /work/main/cells/refsel.spice
+.include build/models_ff.spice
+.include cells/refsel.spice
 .temp 85
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,6 @@
 refsel noise in regulation at ss_cold
-.include /work/main/sim/models_ss.spice
-.include /work/main/cells/refsel.spice
+.include build/models_ss.spice
+.include cells/refsel.spice
 .temp -20
 .option method=gear reltol=1e-4
 

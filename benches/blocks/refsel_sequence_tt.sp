@@ -1,6 +1,6 @@
 refsel sequence at tt
-.include /work/main/sim/models_tt.spice
-.include /work/main/cells/refsel.spice
+.include build/models_tt.spice
+.include cells/refsel.spice
 .temp 27
 .option method=gear reltol=1e-4
 .param vin=2.5

@@ -1,6 +1,6 @@
 trimdac codes at ff_hot
-.include /work/main/sim/models_ff.spice
-.include /work/main/cells/trimdac.spice
+.include build/models_ff.spice
+.include cells/trimdac.spice
 .temp 85
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,6 @@
 trimdac codes at ss_cold
-.include /work/main/sim/models_ss.spice
-.include /work/main/cells/trimdac.spice
+.include build/models_ss.spice
+.include cells/trimdac.spice
 .temp -20
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,6 @@
 trimdac codes at tt
-.include /work/main/sim/models_tt.spice
-.include /work/main/cells/trimdac.spice
+.include build/models_tt.spice
+.include cells/trimdac.spice
 .temp 27
 .option method=gear reltol=1e-4
 

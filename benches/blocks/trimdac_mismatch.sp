@@ -1,6 +1,6 @@
 trimdac mismatch at tt, seeds 1 to 10
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
-.include /work/main/cells/trimdac.spice
+.include build/models_tt_mismatch.spice
+.include cells/trimdac.spice
 .temp 27
 .option method=gear reltol=1e-4
 
