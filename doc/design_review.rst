@@ -47,7 +47,7 @@ quoted here names its run.
      - high
      - Cm leaves S1B while CAL is high and its plate is held at S1A.
      - startup at every corner prints S1B-S1A before each STROBE and the code (run in CI). The comparison with
-       a 32-code search at the same seed is not built yet.
+       a 32-code search at the same seed is not built yet and is listed in signoff/pending.
    * - DR7
      - A slow crossover at 1 mA makes the output lag the soft start by 0.6 V.
      - high
@@ -62,13 +62,14 @@ quoted here names its run.
      - Calibration with VDDD absent ends at a rail code.
      - medium
      - EN must rise after VIN and VDDD. The level shifters default to hold when VDDD is absent.
-     - levelshift block bench with VDDD absent and VDDD late by 20 us (run). The whole-regulator start-up
-       with VDDD late has not been run.
+     - levelshift block bench with VDDD absent and VDDD late by 20 us (run by hand at four corners). The
+       whole-regulator start-up with VDDD late has not been run and is listed in signoff/pending.
    * - DR10
      - The up-shifter does not flip at ss, -20 C, VIN 3.3 V, VDDD 1.08 V.
      - medium
      - Shifter sized and checked at that crossing, with current-limited loads.
-     - levelshift block bench at that crossing (run). The start-up run there has not been made.
+     - levelshift block bench at that crossing, and one start-up run of the whole regulator there (both run
+       by hand, outside CI).
    * - DR11
      - Bias current noise mirrored into GATE gives about 85 uVrms.
      - high

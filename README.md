@@ -17,7 +17,36 @@ sialdo is a low-dropout regulator for the receive front end of an optical link o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the spec/table.md of `signoff run signoff/sialdo.toml` in the CI run of 2026-12-24 on this 8-core machine (`.ci/run` on a clean clone). Every figure is from the schematic; the core is not drawn yet. The worst of the three corners is given (tt at 2.5 V and 27 C, ss_cold at 1.8 V and -20 C, ff_hot at 3.3 V and 85 C), and the mismatch rows take the worst of 30 samples at tt. The last three rows are the project's own. Stretch rows gate nothing.
+
+| Row | Limit | Worst | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|
+| Output error at 1 mA after calibration, typical | at most 6 | 0.56085 | mV | tt | schematic | met |
+| Output error at 1 mA after calibration | at most 6 | 0.61372 | mV | ff_hot | schematic | met |
+| Enable until the output is within 1% with calibration done | at most 20 | 11.289 | us | tt | schematic | met |
+| Output error at 1 mA after calibration, mismatch run | at most 6 | 1.8637 | mV | tt sample 7 | schematic | met |
+| Output error at 1 mA before trim, mismatch run | no limit | 0.973 | mV | tt sample 1 | schematic | measured (stretch) |
+| Ground current at 0.1 mA load, calibration idle | at most 150 | 142.1 | uA | tt | schematic | met |
+| Undershoot, 0.1 to 5 mA step with 1 us edges | at most 150 | 140.98 | mV | ss_cold | schematic | met |
+| Time from the step's start until within 1% of final | at most 3 | 1.0373 | us | ss_cold | schematic | met |
+| Loop phase margin at 0.1 mA, Tian injection at the pass gate | at least 45 | 59.702 | deg | ff_hot | schematic | met |
+| Loop phase margin at 5 mA, Tian injection at the pass gate | at least 45 | 49.842 | deg | ff_hot | schematic | met |
+| Supply rejection at DC, 5 mA, VIN 1.8 V | at least 50 | 77.116 | dB | ss_cold vdd=1.8 | schematic | met |
+| Supply rejection at 100 kHz, 5 mA, VIN 1.8 V | at least 20 | 28.633 | dB | ss_cold vdd=1.8 | schematic | met |
+| Supply rejection at 100 kHz, stretch | at least 30 | 28.633 | dB | ss_cold vdd=1.8 | schematic | missed (stretch) |
+| Output noise 10 Hz to 1 MHz at 5 mA | at most 80 | 62.2 | uVrms | ff_hot | schematic | met |
+| Output noise 10 Hz to 1 MHz at 5 mA, stretch | at most 40 | 62.2 | uVrms | ff_hot | schematic | missed (stretch) |
+| Verilog-A model against transistors, load-step undershoot | at most 20 | not built | % |  |  | open, in signoff/pending |
+| Self-checking bench failures, sequencer and SAR | at most 0 | not built |  |  |  | open, in signoff/pending |
+| Unknown outputs after reset in Icarus | at most 0 | not built |  |  |  | open, in signoff/pending |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | not built | ns |  |  | open, in signoff/pending |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | not built | ns |  |  | open, in signoff/pending |
+| Router violations after detailed routing | at most 0 | not built |  |  |  | open, in signoff/pending |
+| Lowest loop phase margin over 0.1, 0.3, 1, 2 and 5 mA | at least 45 | 49.842 | deg | ff_hot | schematic | met |
+| Output error at 1 mA after calibration, with about 4.6 mV of input offset planted on S1A | at most 6 | 0.95254 | mV | ff_hot | schematic | met |
+| Output error at 1 mA after calibration, with about 4.6 mV of input offset planted on S1B | at most 6 | 0.8347 | mV | ss_cold | schematic | met |
+
+The verdict of that run is SIGNOFF OPEN: every row of the transistors is met, and the model, the logic's bench and flow, the core's layout and the datasheet are still open in signoff/pending.
 
 ## Use
 
@@ -43,6 +72,8 @@ The project needs ngspice, Icarus Verilog, Python 3 with the packages in require
 make startup     # start-up bench at tt: calibration, soft start and regulation at 1 mA, with its figures
 .ci/run          # CI: installs, builds, then runs make check (pytest, signoff run on each configuration, the open list)
 ```
+
+Block benches in benches/blocks/ are run by hand from the project's root after `make models`, for example `SPICE_USERINIT_DIR=sim ngspice -b benches/blocks/levelshift_tt.sp`.
 
 `signoff run` ends with a verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints.
 
