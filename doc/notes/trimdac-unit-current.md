@@ -1,5 +1,7 @@
 # trimdac unit current
 
+The figures in this note are for the first cut's units (l=13u). The units are now l=27u, about 38 nA at tt, because the first cut's step at VOUT was three times the plan (see the note on the trim step), and the block benches below have not been rerun with them.
+
 The DAC has 31 equal unit sinks (sg13_hv_nmos w=1u l=13u) with their gates on NBIAS. The units are grouped 16:8:4:2:1 by their drains, and each group is steered by an hv NMOS pair (w=1u l=0.45u) to S1A when its T bit is high or to S1B when its TB bit is high. The 16, 8, 4, 2 and 1 units are separate kit instances, so each has its own mismatch draw.
 
 ## Setting the unit current
