@@ -46,7 +46,7 @@ Every figure below is from the spec/table.md of `signoff run signoff/sialdo.toml
 | Output error at 1 mA after calibration, with about 4.6 mV of input offset planted on S1A | at most 6 | 0.95254 | mV | ff_hot | schematic | met |
 | Output error at 1 mA after calibration, with about 4.6 mV of input offset planted on S1B | at most 6 | 0.8347 | mV | ss_cold | schematic | met |
 
-The verdict of that run is SIGNOFF OPEN: every row of the transistors is met, and the model, the logic's bench and flow, the core's layout and the datasheet are still open in signoff/pending.
+The verdict of that run is SIGNOFF OPEN: every row of the transistors is met, and the model, the logic's bench and flow, the core's layout and the datasheet are still open in signoff/pending. The planted fault (the fast path's coupling capacitors left open) was caught by the undershoot row. The whole CI run took 470 s of wall time.
 
 ## Use
 
