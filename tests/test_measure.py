@@ -225,7 +225,7 @@ def test_an_unknown_post_is_refused():
 
 
 def test_device_noise_keeps_devices_and_drops_their_generators():
-    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.raw"))
+    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.txt"))
     assert sorted(devices) == [
         "n.xdut.xcore.xea.xml2.nsg13_hv_pmos",
         "n.xdut.xcore.xea.xmp1a.nsg13_hv_pmos",
@@ -235,18 +235,18 @@ def test_device_noise_keeps_devices_and_drops_their_generators():
 
 
 def test_gate_share_of_the_test_totals():
-    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.raw"))
+    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.txt"))
     # 9 of the 9 + 9 + 4 units of noise power come from the second-stage load
     assert 100 * measure.noise_share(devices, measure.GATE_DEVICES) == pytest.approx(100 * 9 / 22)
 
 
 def test_noise_share_with_no_matching_device_fails():
-    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.raw"))
+    devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.txt"))
     with pytest.raises(MeasureError):
         measure.noise_share(devices, r"\.xtrim\.")
 
 
-@pytest.mark.parametrize("name", ["noise_totals_no_values.raw", "wrdata_garbled.txt", "missing.raw"])
+@pytest.mark.parametrize("name", ["noise_totals_no_values.txt", "wrdata_garbled.txt", "missing.txt"])
 def test_bad_noise_totals_fail(name):
     with pytest.raises(MeasureError):
         measure.read_raw_scalars(CASES / name)
