@@ -62,8 +62,9 @@ quoted here names its run.
      - Calibration with VDDD absent ends at a rail code.
      - medium
      - EN must rise after VIN and VDDD. The level shifters default to hold when VDDD is absent.
-     - levelshift block bench with VDDD absent and VDDD late by 20 us (run by hand at four corners). The
-       whole-regulator start-up with VDDD late has not been run and is listed in signoff/pending.
+     - levelshift block bench with VDDD absent and VDDD late by 20 us (run by hand at four corners), and
+       start-up runs of the whole regulator at tt with VDDD late by 20 us and with EN after a late VIN (run by
+       hand, outside CI).
    * - DR10
      - The up-shifter does not flip at ss, -20 C, VIN 3.3 V, VDDD 1.08 V.
      - medium
