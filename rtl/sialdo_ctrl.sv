@@ -52,8 +52,8 @@ module sialdo_ctrl #(
   logic [4:0] last_code;
   logic [5:0] raised_code;
 
-  // The search ends on the last code below balance, and the regulated balance sits near
-  // one code above the calibrated one, so the code is raised by FINAL_STEP, short of 31.
+  // The search ends on the last code below balance, and the regulated balance lies above
+  // the calibrated one, so the code is raised by FINAL_STEP, short of 31.
   assign last_code = (cmp == KEEP_ON_HIGH) ? trim : (trim & ~5'b00001);
   assign raised_code = {1'b0, last_code} + 6'(FINAL_STEP);
 
