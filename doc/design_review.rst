@@ -91,13 +91,13 @@ quoted here names its run.
        have almost no offset to null.
      - high
      - Start-up benches with about 4.6 mV of input offset planted by a bench current on S1A, and on S1B,
-       held to 6 mV by two project rows. At tt with the trim pinned at 10000 that offset moves VOUT by 9.2 mV.
+       held to 6 mV by two project rows. In a hand run of the untrimmed bench at tt (trim pinned at 10000), that offset moved VOUT by 9.2 mV.
      - offset_a and offset_b at every corner, rows offset_nulled_s1a and offset_nulled_s1b (run in CI).
    * - S2
      - Phase margin may be lowest at middle loads, where no row looks.
      - medium
      - The loop-gain bench also runs 0.3, 1 and 2 mA, and a project row holds the lowest margin of the five
-       loads to 45 degrees. The sweep showed the margin falling steadily with load at every corner, so the
+       loads to 45 degrees. In the CI run of 2026-12-24 the margin fell steadily with load at every corner, so the
        lowest is at 5 mA for this loop, and the case did not hold. The row stays as a guard.
      - loopgain at every corner, row phase_margin_sweep (run in CI).
    * - S3

@@ -271,23 +271,22 @@ def settling_or_window(name, time, values, start, final, band, stop=None, allowe
         return end - start
 
 
+TARGET_V = 1.2
+STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
+STEP_BACK_S = 22e-6
+
+
 def post_startup(folder):
     data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
     time, vout = data["time"], data["vout"]
     logic_high = 0.5 * float(np.median(data["vddd"]))
     en_time = crossing_time(time, data["en"], logic_high)
     cal_fall = crossing_time(time, data["cal"], logic_high, rising=False, after=en_time)
-    target = 1.2
-    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - target))
+    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
     calibrated = time > cal_fall
-    settle = settling_or_window("t_ready_us", time, vout, en_time, target, 0.01 * target, allowed=calibrated)
+    settle = settling_or_window("t_ready_us", time, vout, en_time, TARGET_V, 0.01 * TARGET_V, allowed=calibrated)
     figure("t_ready_us", 1e6 * settle)
-    figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], target)))
-
-
-TARGET_V = 1.2
-STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
-STEP_BACK_S = 22e-6
+    figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], TARGET_V)))
 
 
 def regulated_level(time, vout, start, stop, name):

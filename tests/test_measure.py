@@ -252,13 +252,17 @@ def test_bad_noise_totals_fail(name):
         measure.read_raw_scalars(CASES / name)
 
 
-def test_loadstep_post_prints_the_window_when_vout_never_settles(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 30e-6, 3001)
-    vout = 1.2 + 0.3 * np.cos(2 * np.pi * 1e6 * (time - 12e-6)) * (time > 12e-6)
+def run_loadstep_post(tmp_path, monkeypatch, capsys, time, vout):
     np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, vout]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "loadstep"]) == 0
-    printed = capsys.readouterr()
+    return capsys.readouterr()
+
+
+def test_loadstep_post_prints_the_window_when_vout_never_settles(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 30e-6, 3001)
+    vout = 1.2 + 0.3 * np.cos(2 * np.pi * 1e6 * (time - 12e-6)) * (time > 12e-6)
+    printed = run_loadstep_post(tmp_path, monkeypatch, capsys, time, vout)
     assert "settle_us = 10\n" in printed.out
     assert "undershoot_mv = 300" in printed.out
     assert "did not settle" in printed.err
@@ -266,10 +270,7 @@ def test_loadstep_post_prints_the_window_when_vout_never_settles(tmp_path, monke
 
 def test_loadstep_post_measures_a_dead_output_against_the_target(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 30e-6, 3001)
-    np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, 0.002 * np.exp(-time / 1e-6)]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "loadstep"]) == 0
-    printed = capsys.readouterr()
+    printed = run_loadstep_post(tmp_path, monkeypatch, capsys, time, 0.002 * np.exp(-time / 1e-6))
     assert "undershoot_mv = 1200\n" in printed.out
     assert "settle_us = 10\n" in printed.out
     assert "not regulated" in printed.err
@@ -279,9 +280,7 @@ def test_loadstep_post_on_a_known_dip(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 30e-6, 30001)
     after = np.clip(time - 12e-6, 0, None)
     vout = 1.2 - 0.1 * np.exp(-after / 0.2e-6) * (time >= 12e-6)
-    np.savetxt(tmp_path / "loadstep.txt", np.column_stack([time, vout]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "loadstep"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_loadstep_post(tmp_path, monkeypatch, capsys, time, vout)
+    figures = dict(line.split(" = ") for line in printed.out.splitlines())
     assert float(figures["undershoot_mv"]) == pytest.approx(100, rel=1e-3)
     assert float(figures["settle_us"]) == pytest.approx(0.2 * math.log(0.1 / 0.012), rel=1e-2)
