@@ -1,8 +1,6 @@
 .include bias.spice
 .include refsel.spice
-.include ea.spice
-.include fastpath.spice
-.include trimdac.spice
+.include loopcore.spice
 .include levelshift.spice
 
 .subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -28,9 +26,8 @@ XMHP3 HOLD_H HOLDB_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps
 * ANALOG BLOCKS
 XBIAS VIN VSS IBIAS EN_H CAL_H GATE NBIAS PBIAS NADAPT bias
 XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H refsel
-XEA VIN VSS INP INN S1A S1B GATE NBIAS PBIAS NADAPT CAL_H HOLD_H ea
-XFAST VIN VSS VOUT GATE NBIAS PBIAS NADAPT EN_H fastpath
-XTRIM VSS T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS trimdac
+XLOOP VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H
++ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 loopcore
 
 * WIRE LOADS
 XCWGATE GATE VSS cparasitic c=100f $ route from the core edge to the pass array

@@ -1,4 +1,8 @@
-.subckt trimdac VSS T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS
+.subckt trimdac VIN VSS T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS CAL_H
+
+* CAL INVERTER
+XMCALP CALB CAL_H VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCALN CALB CAL_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * UNIT SINKS
 * Each unit is its own instance, so each draws its own mismatch. The LSB is set
@@ -41,6 +45,11 @@ XU1_02 SINK1 NBIAS VSS VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.34p ad=0.34p ps=2.6
 
 XU0_01 SINK0 NBIAS VSS VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 
+* FRACTIONAL UNIT
+* Sits on S1B while CAL_H is high and moves to S1A when it falls, so the code seen in
+* regulation is the searched one plus a fraction. Its l sets that fraction.
+XUF SINKF NBIAS VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.7 of a unit
+
 * STEERING
 XS4A S1A T4 SINK4 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one size for every bit, the MSB carries 0.5 uA
 XS4B S1B TB4 SINK4 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the S1A switch
@@ -52,5 +61,7 @@ XS1A S1A T1 SINK1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XS1B S1B TB1 SINK1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the S1A switch
 XS0A S1A T0 SINK0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one size for every bit, the MSB carries 0.5 uA
 XS0B S1B TB0 SINK0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the S1A switch
+XSFA S1A CALB SINKF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ after the search
+XSFB S1B CAL_H SINKF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ during the search
 
 .ends trimdac

@@ -339,7 +339,7 @@ def post_loopgain(folder):
 
 # Current noise at GATE: the second stage, its adaptive current, the fast path and the bias
 # lines that feed them.
-GATE_DEVICES = r"\.xcore\.(xbias|xfast|xea\.xm(2|2s|l2|an|ad|ao|hold))\."
+GATE_DEVICES = r"\.xcore\.(xbias|xloop\.xfast|xloop\.xea\.xm(2|2s|l2|an|ad|ao|hold))\."
 
 
 def post_noise(folder):
