@@ -35,6 +35,11 @@ VLOAD iset 0 100u
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
+* OPERATING POINT
+* Without a hint the 1 mA and heavier points at ss_cold fall back to a transient operating point
+* that ends with VOUT at 0 V.
+.nodeset v(vout)=1.2 v(vfb)=0.6
+
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(gpass) i(vprobe) v(vout)
@@ -50,8 +55,8 @@ alter iprobe acmag=1
 ac dec 40 10 1g
 wrdata loop_light_i.txt i(vprobe) v(gpass)
 op
-let vout_light_v = v(vout)
-print vout_light_v
+let vout_light_err_mv = 1000*abs(v(vout) - 1.2)
+print vout_light_err_mv
 
 * 0.3 mA
 alter vload dc=300u
@@ -97,8 +102,8 @@ alter iprobe acmag=1
 ac dec 40 10 1g
 wrdata loop_heavy_i.txt i(vprobe) v(gpass)
 op
-let vout_heavy_v = v(vout)
-print vout_heavy_v
+let vout_heavy_err_mv = 1000*abs(v(vout) - 1.2)
+print vout_heavy_err_mv
 
 .endc
 .end

@@ -31,6 +31,13 @@ XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp siald
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* OPERATING POINT
+* An operating point that fell back to a transient one can be a dead regulator, which
+* gives huge rejection and no noise, so the regulated level is printed for a row.
+op
+let vout_op_err_mv = 1000*abs(v(vout) - 1.2)
+print vout_op_err_mv
+
 save v(vout)
 ac dec 20 10 10meg
 let rejection = -db(v(vout))
