@@ -25,13 +25,14 @@ XM2S GATE HOLDB G2D VSS sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd
 XML2 GATE PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 PBIAS units
 
 * ADAPTIVE LOAD
-* Eight times I_adapt is added to the second stage, so its gm tracks the pass device.
+* Six times I_adapt is added to the second stage, so its gm tracks the pass device. More
+* lowers the fast path's gain during a load step and deepens the undershoot.
 XMAN ADP NADAPT VSS VSS sg13_hv_nmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 I_adapt
 XMAD ADP ADP VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMAO GATE ADP VIN VIN sg13_hv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 I_adapt, 200 uA at 5 mA
+XMAO GATE ADP VIN VIN sg13_hv_pmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 6 I_adapt, 150 uA at 5 mA
 
 * MILLER CAPACITOR
-XCM CMX GATE cap_cmim w=54.7u l=54.7u $ 4.5 pF, integral gain high enough for the step at ss_cold
+XCM CMX GATE cap_cmim w=52.9u l=52.9u $ 4.2 pF, integral gain high enough for the step at ss_cold
 * The switch is a transmission gate because S1B reaches 1 V at 5 mA. At ss, -20 C and
 * 1.8 V the NMOS alone is then cut off by body effect, and the PMOS sits in its own well
 * (tied to CMX) to stay clear of it. Together they stay under 1.5 kOhm from 0.5 to 1.2 V.

@@ -24,11 +24,11 @@ XCWP XP VSS cparasitic c=20f
 
 * SOURCE HALF
 XMN1 SRC XN VSS VSS sg13_hv_nmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 40 sense units, 4 uA quiescent, gm/ID near 25
-XMSD SRC SRC VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMSO GATE SRC VIN VIN sg13_hv_pmos w=10u l=1u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 20 uA quiescent, 110 uA peak
+XMSD SRC SRC VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ short, so the mirror pole stays far above the 5 mA crossover
+XMSO GATE SRC VIN VIN sg13_hv_pmos w=5u l=0.5u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 20 uA quiescent, 110 uA peak
 
 * SINK HALF
 XMP1 SNK XP VIN VIN sg13_hv_pmos w=2u l=2u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 40 sense units, 4 uA quiescent, gm/ID near 25
-XMKD SNK SNK VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=11.36u pd=11.36u
-XMKO GATE SNK VSS VSS sg13_hv_nmos w=5u l=1u m=5 as=1.7p ad=1.7p ps=11.36u pd=11.36u $ 20 uA quiescent, 110 uA peak
+XMKD SNK SNK VSS VSS sg13_hv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ short, as the source half
+XMKO GATE SNK VSS VSS sg13_hv_nmos w=2.5u l=0.5u m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 20 uA quiescent, 110 uA peak
 .ends fastpath
