@@ -48,7 +48,7 @@ XU0_01 SINK0 NBIAS VSS VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.34p ad=0.34p ps=2.6
 * FRACTIONAL UNIT
 * Sits on S1B while CAL_H is high and moves to S1A when it falls, so the code seen in
 * regulation is the searched one plus a fraction. Its l sets that fraction.
-XUF SINKF NBIAS VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.7 of a unit
+XUF SINKF NBIAS VSS VSS sg13_hv_nmos w=1u l=78u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.35 of a unit, centres the residual at tt
 
 * STEERING
 XS4A S1A T4 SINK4 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one size for every bit, the MSB carries 0.5 uA

@@ -3,7 +3,7 @@
 
 module sialdo_ctrl #(
     parameter int SYNC_CLOCKS = 2,       // EN synchroniser depth
-    parameter int BIAS_CLOCKS = 20,      // bias settling with CAL high
+    parameter int BIAS_CLOCKS = 30,      // bias settling with CAL high
     parameter int BIT_CLOCKS = 12,       // 11 settling clocks and one STROBE clock a bit
     parameter int RAMP_CLOCKS = 40,      // soft start
     parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY

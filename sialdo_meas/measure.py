@@ -272,6 +272,7 @@ def settling_or_window(name, time, values, start, final, band, stop=None, allowe
 
 
 TARGET_V = 1.2
+LSB_OUT_V = 0.9e-3  # one trim code at VOUT, pinned-code sweep at tt
 STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
 STEP_BACK_S = 22e-6
 
@@ -282,11 +283,19 @@ def post_startup(folder):
     logic_high = 0.5 * float(np.median(data["vddd"]))
     en_time = crossing_time(time, data["en"], logic_high)
     cal_fall = crossing_time(time, data["cal"], logic_high, rising=False, after=en_time)
-    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
+    error = mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V
+    figure("vout_err_mv", 1e3 * abs(error))
+    figure("residual_lsb", error / LSB_OUT_V)
     calibrated = time > cal_fall
     settle = settling_or_window("t_ready_us", time, vout, en_time, TARGET_V, 0.01 * TARGET_V, allowed=calibrated)
     figure("t_ready_us", 1e6 * settle)
     figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], TARGET_V)))
+
+
+def post_en_toggle(folder):
+    data = read_columns(folder / "en_toggle.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
+    time, vout = data["time"], data["vout"]
+    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
 
 
 def regulated_level(time, vout, start, stop, name):
@@ -350,7 +359,7 @@ def post_noise(folder):
     figure("gate_share_pct", 100 * noise_share(devices, GATE_DEVICES))
 
 
-POSTS = {"startup": post_startup, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}
+POSTS = {"startup": post_startup, "en_toggle": post_en_toggle, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}
 
 
 def main(argv):
