@@ -12,7 +12,7 @@ We count one LSB as one unit current. A code step moves one unit from S1B to S1A
 
 ## Results
 
-From benches/blocks/trimdac_codes_CORNER.sp (S1A and S1B held at 0.8 V, NBIAS from 1 uA in a w=2u l=2u diode, T and TB at 0 or VIN).
+From the per-corner code decks that preceded benches/blocks/trimdac.sp (S1A and S1B held at 0.8 V, NBIAS from 1 uA in a w=2u l=2u diode, T and TB at 0 or VIN).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -42,3 +42,18 @@ benches/blocks/trimdac_mismatch.sp runs the 32 codes at tt with mos_tt_mismatch 
 | mid code over all seeds (LSB) | 0.89 to 1.10 |
 
 The same deck with mos_ss_mismatch at ss_cold and mos_ff_mismatch at ff_hot gave a worst DNL of 0.13 and 0.11 code steps.
+
+## In loopcore
+
+benches/blocks/trimdac.sp runs the DAC where it sits, inside loopcore, with the bias cell feeding NBIAS and PBIAS from 1 uA. S1A and S1B are held together at the level where the mirror diode takes all of S1A's current with CAL_H high and code 10000, found by bisection at each run, so the first stage's currents stay fixed and every code step belongs to the DAC. The code then runs through all 32 values with CAL_H low, and CAL_H is toggled at code 10000 to measure the fractional unit. A step is printed as half the change of I(S1A) - I(S1B), which is one LSB.
+
+Over the three corners, each at -20 and 85 C with VIN at 1.8 and 3.3 V:
+
+| Figure | Lowest | Highest |
+|---|---|---|
+| balance level of S1A and S1B (V) | 0.669 | 0.840 |
+| smallest code step (nA) | 34.7 | 41.2 |
+| largest code step (nA) | 34.8 | 41.2 |
+| fractional unit (codes) | 0.658 | 0.675 |
+
+The rows hold every step within a quarter of the 38 nA design LSB (28 to 48 nA), which keeps the DAC monotonic, and the fractional unit between 0.55 and 0.85 of a code around its design value of 0.7. The LSB follows temperature more than process or supply.
