@@ -16,7 +16,7 @@ The time constant is 0.43 us at tt. The 10 kOhm VREF source of the testbench is 
 
 ## Results
 
-From benches/blocks/refsel_sequence_CORNER.sp (CAL_H falls at 2 us, SSDONE_H rises at 6 us, VREF through 10 kOhm, 0.3 pF on INP and INN). Errors are taken against the 0.6 V source.
+From the per-corner sequence decks that preceded benches/blocks/refsel.sp (CAL_H falls at 2 us, SSDONE_H rises at 6 us, VREF through 10 kOhm, 0.3 pF on INP and INN). Errors are taken against the 0.6 V source.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The step at SSDONE_H lasts a few nanoseconds and leaves no DC error, so the swit
 
 ## Switch noise
 
-XINPREF and XINNFB stay closed in regulation, so their channel resistance is in series with the input pair. They are w=4u (about 1.5 kOhm at ss_cold) for that reason. benches/blocks/refsel_noise_CORNER.sp, with noiseless source resistors, gives 4.5, 6.5 and 4.4 nV/rtHz across INP and INN at tt, ss_cold and ff_hot, which is 9, 13 and 9 uVrms at VOUT from 10 Hz to 1 MHz. The noise budget has no line for these switches yet.
+XINPREF and XINNFB stay closed in regulation, so their channel resistance is in series with the input pair. They are w=4u (about 1.5 kOhm at ss_cold) for that reason. benches/blocks/refsel_noise.sp, with noiseless source resistors, gives 4.5, 6.5 and 4.4 nV/rtHz across INP and INN at tt, ss_cold and ff_hot, which is 9, 13 and 9 uVrms at VOUT from 10 Hz to 1 MHz. The noise budget has no line for these switches yet.
 
 ## Hazards
 

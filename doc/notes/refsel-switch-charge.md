@@ -1,6 +1,6 @@
 # refsel switch charge at SSDONE
 
-XINPREF and XINNFB were widened from w=1u to w=4u to lower their thermal noise. After that change, benches/blocks/refsel_sequence_ff_hot.sp showed a 55 mV spike on INP when SSDONE_H rose (31 mV at tt), where the w=1u switches had given 7 mV. The cause is the gate edge of XINPREF, which couples into INP and into VREF, and VREF has only the 10 kOhm source behind it.
+XINPREF and XINNFB were widened from w=1u to w=4u to lower their thermal noise. After that change, the refsel sequence bench at ff_hot showed a 55 mV spike on INP when SSDONE_H rose (31 mV at tt), where the w=1u switches had given 7 mV. The cause is the gate edge of XINPREF, which couples into INP and into VREF, and VREF has only the 10 kOhm source behind it.
 
 We fixed it in two steps:
 
