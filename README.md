@@ -73,7 +73,7 @@ make startup     # start-up bench at tt: calibration, soft start and regulation 
 .ci/run          # CI: installs, builds, then runs make check (pytest, signoff run on each configuration, the open list)
 ```
 
-Block benches in benches/blocks/ are run by hand from the project's root after `make models`, for example `SPICE_USERINIT_DIR=sim ngspice -b benches/blocks/levelshift_tt.sp`.
+The block benches of levelshift, trimdac (on loopcore), refsel and comparator are one deck each in benches/blocks/, run by signoff at every corner and at the temperature and supply crossings, for example `signoff sim signoff/sialdo.toml levelshift --corner ss_cold --at vdd=3.3`. The other decks there (loop_*.sp and trimdac_mismatch.sp) are run by hand from the project's root after `make models`, for example `SPICE_USERINIT_DIR=sim ngspice -b benches/blocks/loop_gain.sp`.
 
 `signoff run` ends with a verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints.
 
@@ -83,7 +83,7 @@ Block benches in benches/blocks/ are run by hand from the project's root after `
 |---|---|
 | cells/ | one SPICE subcircuit a block, hand-written |
 | rtl/ | the sequencer and SAR |
-| benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds block benches run by hand |
+| benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds the block benches |
 | sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling) |
 | scripts/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps (doc/gmid.png) |
 | signoff/ | sign-off configuration, the locked limits and the open list |
