@@ -3,7 +3,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot test signoff check startup clean
+.PHONY: all rtl models gmid gmid-plot test signoff check startup rulecheck clean
 
 all: rtl models gmid
 
@@ -45,6 +45,11 @@ gmid: build/models_tt.spice
 
 gmid-plot: build/models_tt.spice
 	$(PYTHON) scripts/gmid.py --out build/gmid --models build/models_tt.spice --plot doc/gmid.png
+
+# OWN LAYOUT RULES
+# LU.b and the wide-metal spacing, which the sign-off DRC does not check
+rulecheck: build/gds/loopcore.gds
+	$(PYTHON) scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore
 
 # TESTS AND SIGN-OFF
 test: all
