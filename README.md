@@ -86,6 +86,7 @@ The block benches of levelshift, trimdac (on loopcore), refsel and comparator ar
 | benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds the block benches |
 | sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling) |
 | scripts/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps (doc/gmid.png) |
+| scripts/rulecheck.py | the kit's LU.b and wide-metal spacing rules, which the sign-off DRC does not check, on build/gds/loopcore.gds (`make rulecheck`) |
 | signoff/ | sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and notes on design failures |
