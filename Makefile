@@ -3,7 +3,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot test signoff check startup clean
+.PHONY: all rtl models gmid gmid-plot layout test signoff check startup clean
 
 all: rtl models gmid
 
@@ -46,17 +46,23 @@ gmid: build/models_tt.spice
 gmid-plot: build/models_tt.spice
 	$(PYTHON) scripts/gmid.py --out build/gmid --models build/models_tt.spice --plot doc/gmid.png
 
+# LAYOUT
+layout: build/gds/loopcore.gds
+
+build/gds/loopcore.gds: layout/loopcore.py
+	$(PYTHON) layout/loopcore.py
+
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # CI: tests, every sign-off configuration, then the open list
-check: all
+check: all layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
