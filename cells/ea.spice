@@ -16,8 +16,6 @@ XMLA1 S1A S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XMLA2 S1A S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLB1 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLB2 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XCWA S1A VSS cparasitic c=20f
-XCWB S1B VSS cparasitic c=20f
 
 * SECOND STAGE
 XM2 G2D S1B VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ five mirror units, 40 uA at about the mirror density

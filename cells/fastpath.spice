@@ -14,13 +14,11 @@ XCCN VOUT XN cap_cmim w=51.6u l=51.6u $ 4 pF
 XRN XRN XN VSS rhigh w=0.5u l=110u $ 300 kOhm, 1.2 us with Cc
 XMBN XRN PBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA
 XMDN XRN XRN VSS VSS sg13_hv_nmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ten sense units at 0.1 uA
-XCWN XN VSS cparasitic c=20f
 
 XCCP VOUT XP cap_cmim w=51.6u l=51.6u $ 4 pF
 XRP XRP XP VSS rhigh w=0.5u l=110u
 XMBP XRP NBIAS VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 XMDP XRP XRP VIN VIN sg13_hv_pmos w=2u l=2u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ten sense units at 0.1 uA
-XCWP XP VSS cparasitic c=20f
 
 * SOURCE HALF
 XMN1 SRC XN VSS VSS sg13_hv_nmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 40 sense units, 4 uA quiescent, gm/ID near 25
