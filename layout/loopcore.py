@@ -109,12 +109,17 @@ PORTS = ("VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H
 BLOCKS = {
     "ea": [
         [("dummy", "ea.MLA1"), "ea.MLA1", "ea.MLB1", "ea.MLB2", "ea.MLA2", ("dummy", "ea.MLA1"), "ea.M2"],
-        ["ea.M2S", "ea.MSW", "ea.MSA", "ea.MAN", "ea.MCALN", "ea.MHLDN", "ea.MSWP"],
-        [("dummy", "ea.MP1A"), "ea.MP1A", "ea.MP2A", ("dummy", "ea.MP1A")],
-        [("dummy", "ea.MP1A"), "ea.MP2B", "ea.MP1B", ("dummy", "ea.MP1A")],
+        ["ea.M2S", "ea.MSW", "ea.MSA", "ea.MAN", "ea.MCALN", "ea.MHLDN",
+         "ea.MAD", "ea.MAO", "ea.MHOLD", "ea.MCALP", "ea.MHLDP", "ea.MSWP"],
+        [("dummy", "ea.MP1A"), "ea.MP1A", "ea.MP2A", ("dummy", "ea.MP1A"), ("ea.ML2", 20)],
+        [("dummy", "ea.MP1A"), "ea.MP2B", "ea.MP1B", ("dummy", "ea.MP1A"), ("ea.ML2", 20)],
         ["ea.MT"],
-        [("ea.ML2", 20)],
-        [("ea.ML2", 20), "ea.MAD", "ea.MAO", "ea.MHOLD", "ea.MCALP", "ea.MHLDP"],
+    ],
+    "trim": [
+        "array",
+        ["trim.S4A", "trim.S4B", "trim.S3A", "trim.S3B", "trim.S2A", "trim.S2B", "trim.S1A", "trim.S1B",
+         "trim.S0A", "trim.S0B", "trim.SFA", "trim.SFB", "trim.MCALN"],
+        ["trim.MCALP"],
     ],
     "fast": [
         [("fast.MN1", 20), "fast.MDN"],
@@ -123,14 +128,9 @@ BLOCKS = {
         [("fast.MP1", 20), "fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MOFFP"],
         ["fast.RN", "fast.RP"],
     ],
-    "trim": [
-        "array",
-        ["trim.S4A", "trim.S4B", "trim.S3A", "trim.S3B", "trim.S2A", "trim.S2B", "trim.S1A", "trim.S1B",
-         "trim.S0A", "trim.S0B", "trim.SFA", "trim.SFB", "trim.MCALN"],
-        ["trim.MCALP"],
-    ],
 }
-CAP_PLACES = {"ea.CM": "ea", "fast.CCN": "fast", "fast.CCP": "fast"}
+# Where each cap goes: over its block, beside the block's last row, or left of the block's lane
+CAP_PLACES = {"ea.CM": ("ea", "over"), "fast.CCN": ("fast", "beside"), "fast.CCP": ("fast", "left")}
 
 # LAYERS
 ACTIV, POLY, CONT, NSD, M1, PSD, V1, M2, V2, M3, V3, M4, V4, M5 = 1, 5, 6, 7, 8, 14, 19, 10, 29, 30, 49, 50, 66, 67
@@ -236,6 +236,10 @@ class Drawing:
 
     def via4(self, x, y):
         self.rect(V4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def hline(self, layer, xa, xb, y, half=0.15):
+        """A wire from xa to xb that covers a via at either end."""
+        self.rect(layer, min(xa, xb) - half, y - half, max(xa, xb) + half, y + half)
 
     def pad(self, layer, x, y, half=0.2):
         self.rect(layer, x - half, y - half, x + half, y + half)
@@ -552,7 +556,7 @@ class Block:
             else:
                 found.update(row.channel.order)
                 found.add("NBIAS")
-        for cap, block in CAP_PLACES.items():
+        for cap, (block, _) in CAP_PLACES.items():
             if block == self.name:
                 found.update(CAPS[cap][2:4])
         return found
@@ -587,6 +591,7 @@ def build():
         nets = sorted(block.nets(), key=lambda net: (net not in ("VSS", "VIN"), net))
         for k, net in enumerate(nets):
             block.columns[net] = x + 0.3 + k * PITCH
+        block.lane_x0 = x
         lane_end = x + len(nets) * PITCH + 0.8
         y = rows_y0
         block.x0 = lane_end
@@ -631,38 +636,39 @@ def build():
     # Capacitors: the Miller cap over the amplifier, the coupling caps beside the resistors
     boxes = [(row.x0, row.x1, row.top) for block in blocks for row in block.rows]
     cap_y = {}
-    after = {}
     for cap, (w, l, top_net, bottom_net) in CAPS.items():
-        block = next(b for b in blocks if b.name == CAP_PLACES[cap])
-        cx0 = after.get(block.name, block.x0 + 4.0 if block.name == "ea" else block.rows[-1].x1 + 4.0)
+        name, where = CAP_PLACES[cap]
+        block = next(b for b in blocks if b.name == name)
+        cx0 = {"over": block.x0 + 4.0, "beside": block.rows[-1].x1 + 4.0, "left": block.lane_x0 - 3.0 - w}[where]
         cy0 = max(top for bx0, bx1, top in boxes if bx0 < cx0 + w + 2.0 and bx1 > cx0 - 2.0) + 2.0
         out.ref(cells[f"cmim_{w:g}x{l:g}".replace(".", "p")], cx0, cy0)
-        boxes.append((cx0 - 0.6, cx0 + w + 0.6, cy0 + l + 0.6))
+        boxes.append((cx0 - 0.6, cx0 + w + 0.6, cy0 + l + 1.6))
         cap_y[cap] = (cx0, cy0, w, l)
-        after[block.name] = cx0 + w + 6.0
 
     # Plates to the lane, through Metal4 under the caps
     stub = {}
     for cap, (cx0, cy0, w, l) in cap_y.items():
         _, _, top_net, bottom_net = CAPS[cap]
-        block = next(b for b in blocks if b.name == CAP_PLACES[cap])
+        block = next(b for b in blocks if b.name == CAP_PLACES[cap][0])
         offset = stub.get(block.name, 0)
+        near = 1 if block.lane_x0 < cx0 else -1  # the plate edge towards the lane
+        edge = cx0 if near == 1 else cx0 + w
         # bottom plate
         y = cy0 + 2.0 + offset
         col = block.columns[bottom_net]
-        out.rect(M4, col - 0.15, y - 0.15, cx0 + 2.0, y + 0.15)
+        out.hline(M4, col, edge + near * 1.8, y)
         out.via3(col, y)
-        out.via4(cx0 + 1.8, y)
+        out.via4(edge + near * 1.8, y)
         block.spans[bottom_net] = widen(block.spans.get(bottom_net), y)
         # top plate: a TopMetal1 tab to a TopVia1 left of the bottom plate
         yt = cy0 + 6.0 + offset
-        tv = cx0 - 0.6 - 1.2
-        out.rect(TM1, tv - 1.0, yt - 1.0, cx0 + 1.0, yt + 1.0)
+        tv = edge - near * 1.8
+        out.rect(TM1, tv - near * 1.0, yt - 1.0, edge + near * 1.0, yt + 1.0)
         out.rect(TV1, tv - 0.21, yt - 0.21, tv + 0.21, yt + 0.21)
         out.rect(M5, tv - 0.4, yt - 0.4, tv + 0.4, yt + 0.4)
         out.via4(tv, yt)
         col = block.columns[top_net]
-        out.rect(M4, col - 0.15, yt - 0.15, tv + 0.2, yt + 0.15)
+        out.hline(M4, col, tv, yt)
         out.pad(M4, tv, yt, 0.2)
         out.via3(col, yt)
         block.spans[top_net] = widen(block.spans.get(top_net), yt)
