@@ -3,7 +3,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot layout test signoff check startup clean
+.PHONY: all rtl models gmid gmid-plot layout layout-plot test signoff check startup clean
 
 all: rtl models gmid
 
@@ -51,6 +51,9 @@ layout: build/gds/loopcore.gds
 
 build/gds/loopcore.gds: layout/loopcore.py
 	$(PYTHON) layout/loopcore.py
+
+layout-plot: build/gds/loopcore.gds
+	$(PYTHON) layout/plot.py
 
 # TESTS AND SIGN-OFF
 test: all
