@@ -1,5 +1,3 @@
-"""Draws loopcore (ea, fastpath and trimdac side by side) into build/gds/loopcore.gds."""
-
 import os
 import sys
 from pathlib import Path
@@ -104,15 +102,16 @@ PORTS = ("VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H
          "T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0").split()
 
 # FLOORPLAN
-# Rows from the bottom of each block. An entry is a device, (device, units) for part of
-# one, or ("dummy", device) for a one-finger dummy of that device's finger, tied to its rail.
+# Rows from the bottom of each block. An entry is a device, (device, "k/n") for the k-th of n
+# near-equal parts of its units, or ("dummy", device) for a one-finger dummy of that device's
+# finger, tied to its rail.
 BLOCKS = {
     "ea": [
         [("dummy", "ea.MLA1"), "ea.MLA1", "ea.MLB1", "ea.MLB2", "ea.MLA2", ("dummy", "ea.MLA1"), "ea.M2"],
         ["ea.M2S", "ea.MSW", "ea.MSA", "ea.MAN", "ea.MCALN", "ea.MHLDN",
          "ea.MAD", "ea.MAO", "ea.MHOLD", "ea.MCALP", "ea.MHLDP", "ea.MSWP"],
-        [("dummy", "ea.MP1A"), "ea.MP1A", "ea.MP2A", ("dummy", "ea.MP1A"), ("ea.ML2", 20)],
-        [("dummy", "ea.MP1A"), "ea.MP2B", "ea.MP1B", ("dummy", "ea.MP1A"), ("ea.ML2", 20)],
+        [("dummy", "ea.MP1A"), "ea.MP1A", "ea.MP2A", ("dummy", "ea.MP1A"), ("ea.ML2", "1/2")],
+        [("dummy", "ea.MP1A"), "ea.MP2B", "ea.MP1B", ("dummy", "ea.MP1A"), ("ea.ML2", "2/2")],
         ["ea.MT"],
     ],
     "trim": [
@@ -122,10 +121,10 @@ BLOCKS = {
         ["trim.MCALP"],
     ],
     "fast": [
-        [("fast.MN1", 20), "fast.MDN"],
-        [("fast.MN1", 20), "fast.MKD", "fast.MKO", "fast.MBP", "fast.MENN", "fast.MOFFN"],
-        [("fast.MP1", 20), "fast.MDP"],
-        [("fast.MP1", 20), "fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MOFFP"],
+        [("fast.MN1", "1/2"), "fast.MDN"],
+        [("fast.MN1", "2/2"), "fast.MKD", "fast.MKO", "fast.MBP", "fast.MENN", "fast.MOFFN"],
+        [("fast.MP1", "1/2"), "fast.MDP"],
+        [("fast.MP1", "2/2"), "fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MOFFP"],
         ["fast.RN", "fast.RP"],
     ],
 }
@@ -268,7 +267,7 @@ class Piece:
 
     def __init__(self, entry):
         self.dummy = isinstance(entry, tuple) and entry[0] == "dummy"
-        name, units = (entry[1], None) if self.dummy else (entry if isinstance(entry, tuple) else (entry, None))
+        name, part = (entry[1], None) if self.dummy else (entry if isinstance(entry, tuple) else (entry, None))
         self.name = name
         if name in RESISTORS:
             self.kind, self.body = "r", "VSS"
@@ -279,11 +278,12 @@ class Piece:
         self.wf = w / ng
         if self.dummy:
             rail = "VIN" if self.kind == "p" else "VSS"
-            self.fingers, self.nets, self.body = 1, (rail, rail, rail), rail
+            self.fingers, self.nets, self.body, self.units = 1, (rail, rail, rail), rail, 0
         else:
-            self.fingers = (units or m) * ng
+            k, n = map(int, (part or "1/1").split("/"))
+            self.units = m * k // n - m * (k - 1) // n
+            self.fingers = self.units * ng
             self.nets, self.body = (d, g, s), b
-        self.units = 0 if self.dummy else (units or m)
         self.cell = f"{self.kind}mosHV_w{self.wf:g}_l{self.l:g}_ng{self.fingers}".replace(".", "p")
 
     @property
@@ -355,7 +355,7 @@ class Row:
         self.sd = Channel(from_above=True)
         self.gate = Channel(from_above=False)
 
-    def place(self, out, cells, x0, y0, block):
+    def place(self, out, cells, x0, y0, block, placed):
         """Place the pieces from (x0, y0) upwards; returns the top of the row."""
         pieces = self.pieces
         # Horizontal places: wider gaps where the well or its net changes.
@@ -383,7 +383,6 @@ class Row:
                 segments.append([key, px, px + piece.width])
 
         # Pins of the two channels
-        ydev = None
         for piece, px in zip(pieces, xs):
             body = "VSS" if piece.kind == "r" else piece.body
             primary = (piece.kind if piece.kind != "r" else "n", body) == segments[0][0]
@@ -412,6 +411,7 @@ class Row:
                     out.rect(M1, px + dx - 0.08, ydev, px + dx + 0.08, ydev + 0.2)
                 continue
             out.ref(cells[piece.cell], px, ydev)
+            placed[piece.name] = placed.get(piece.name, 0) + piece.units
             g0, g1 = piece.gates()[0], piece.gates()[-1]
             yb = ydev + piece.wf
             out.rect(POLY, px + g0 - piece.l / 2, yb + GATE_BAR[0], px + g1 + piece.l / 2, yb + GATE_BAR[1])
@@ -419,10 +419,8 @@ class Row:
                 out.rect(CONT, px + g - 0.08, yb + 0.27, px + g + 0.08, yb + 0.43)
             out.rect(M1, px + g0 - 0.13, yb + 0.22, px + g1 + 0.13, yb + 0.48)
             # Straps to the rail: straight down to the tie.
-            body = piece.body
-            primary = (piece.kind, body) == segments[0][0]
             for dx, net in piece.strips():
-                if net == body:
+                if net == piece.body:
                     out.rect(M1, px + dx - 0.08, ytap + 0.3, px + dx + 0.08, ydev + 0.1)
 
         # Ties, wells and implants
@@ -459,7 +457,7 @@ class Array:
         self.channel.add(0, DEVICES["trim.UF"][5], None)
         self.channel.pins = []
 
-    def place(self, out, cells, x0, y0, block):
+    def place(self, out, cells, x0, y0, block, placed):
         unit_cell = cells[pcell_name("trim.U4")]
         frac_cell = cells[pcell_name("trim.UF")]
         length = DEVICES["trim.U4"][2]
@@ -470,7 +468,6 @@ class Array:
         x = x0 + 1.2
 
         units = [("dummy", length)] + [(name, length) for name in self.order] + [("dummy", length), ("tie", None), ("trim.UF", frac), ("dummy", frac)]
-        tops = []
         for name, l in units:
             if name == "tie":
                 # Tie column beside the fractional unit, which is too long for the ends alone.
@@ -480,7 +477,6 @@ class Array:
             cell = unit_cell if l == length else frac_cell
             out.ref(cell, x + 1.0, ya, rotation=1.5707963267948966)
             drain_y = ya + l + 0.45
-            active_top = ya + l + 0.68
             # Gate tab to the right, at one height for every unit.
             out.rect(POLY, x + 1.0, gate_y - 0.25, x + 1.61, gate_y + 0.45)
             out.rect(CONT, x + 1.38, gate_y - 0.08, x + 1.54, gate_y + 0.08)
@@ -494,8 +490,8 @@ class Array:
                 out.rect(M1, x + 1.315, gate_y - 0.13, x + 1.605, gate_y + 0.5)
                 out.via1(x + 1.46, gate_y + 0.33)
                 self.channel.pins.append((x + 0.5, DEVICES[name][5], drain_y))
+                placed[name] = placed.get(name, 0) + 1
                 block.nbias_x.append(x + 1.46)
-            tops.append(active_top)
             x += self.PITCH
         self.x0, self.x1 = x0, x
         # Top tie over the long units, with contacts between the drain risers
@@ -515,7 +511,6 @@ class Array:
         # Gate line on Metal2 across the units, to NBIAS in the lane
         block.nbias_y = gate_y + 0.33
         self.channel.y0 = ya + frac + 0.68 + 1.0
-        self.channel.pins = [(px, net, y) for px, net, y in self.channel.pins]
         self.top = self.channel.y0 + self.channel.height + ROW_GAP
         return self.top
 
@@ -579,14 +574,13 @@ def build():
     band.sort(key=lambda net: (net not in ("VSS", "VIN"), net))
 
     ring_in = 1.5  # clearance inside the ring
-    x0 = 0.0
-    ring_x0, ring_y0 = x0, 0.0
+    ring_x0, ring_y0 = 0.0, 0.0
     band_y0 = ring_y0 + 1.0 + ring_in
     band_y = {net: band_y0 + 0.3 + k * PITCH for k, net in enumerate(band)}
     rows_y0 = band_y0 + len(band) * PITCH + 1.5
 
     x = ring_x0 + 1.0 + ring_in
-    tops = []
+    placed = {}
     for block in blocks:
         nets = sorted(block.nets(), key=lambda net: (net not in ("VSS", "VIN"), net))
         for k, net in enumerate(nets):
@@ -596,14 +590,17 @@ def build():
         y = rows_y0
         block.x0 = lane_end
         for row in block.rows:
-            y = row.place(out, cells, lane_end + 0.62, y, block)
+            y = row.place(out, cells, lane_end + 0.62, y, block, placed)
         block.x1 = max(row.x1 for row in block.rows)
         block.top = y
-        tops.append(y)
         x = block.x1 + 3.0
 
+    # Every unit of the table exactly once
+    for name, (_, _, _, m, *_) in DEVICES.items():
+        if placed.get(name) != m:
+            sys.exit(f"layout/loopcore.py: the floorplan places {placed.get(name, 0)} units of {name}, the table has {m}")
+
     # Tracks, rails and columns
-    spans = {}
     for block in blocks:
         span = {}
 
@@ -631,7 +628,6 @@ def build():
             if net in block.columns:
                 reach(net, band_y[net])
         block.spans = span
-        spans[block.name] = span
 
     # Capacitors: the Miller cap over the amplifier, the coupling caps beside the resistors
     boxes = [(row.x0, row.x1, row.top) for block in blocks for row in block.rows]
