@@ -70,6 +70,8 @@ The project needs ngspice, Icarus Verilog, Python 3 with the packages in require
 
 ```
 make startup     # start-up bench at tt: calibration, soft start and regulation at 1 mA, with its figures
+make layout      # draws the loop core into build/gds/loopcore.gds from the kit's PCells
+signoff run signoff/loopcore.toml -j 2   # DRC, LVS and the DC gain row of the drawn loop core
 .ci/run          # CI: installs, builds, then runs make check (pytest, signoff run on each configuration, the open list)
 ```
 
@@ -83,7 +85,8 @@ Block benches in benches/blocks/ are run by hand from the project's root after `
 |---|---|
 | cells/ | one SPICE subcircuit a block, hand-written |
 | rtl/ | the sequencer and SAR |
-| benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds block benches run by hand |
+| benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds block benches, run by hand except loopcore_gain.sp |
+| layout/ | the loop core's gdstk script (loopcore.py) and its picture's script (plot.py, doc/loopcore.png) |
 | sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling) |
 | scripts/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps (doc/gmid.png) |
 | signoff/ | sign-off configuration, the locked limits and the open list |
