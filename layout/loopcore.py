@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -141,7 +142,6 @@ GRID = 0.005
 PITCH = 0.6  # track and column pitch on Metal2 to Metal4
 TRACK = 0.3
 GATE_BAR = (0.1, 0.6)  # poly strap above the fingers, from the active's top
-RAIL_W = 0.8
 TAP_H = 0.62
 ROW_GAP = 0.9
 
@@ -462,6 +462,8 @@ class Array:
         frac_cell = cells[pcell_name("trim.UF")]
         length = DEVICES["trim.U4"][2]
         frac = DEVICES["trim.UF"][2]
+        if len({DEVICES[f"trim.U{bit}"][2] for bit in range(5)}) > 1 or frac < length:
+            sys.exit("layout/loopcore.py: the array wants one l for every unit and a longer fractional unit")
         ytap = y0
         ya = ytap + TAP_H + 0.35
         gate_y = ya + 0.34 + length - 0.45
@@ -475,7 +477,7 @@ class Array:
                 x += 1.3
                 continue
             cell = unit_cell if l == length else frac_cell
-            out.ref(cell, x + 1.0, ya, rotation=1.5707963267948966)
+            out.ref(cell, x + 1.0, ya, rotation=math.pi / 2)
             drain_y = ya + l + 0.45
             # Gate tab to the right, at one height for every unit.
             out.rect(POLY, x + 1.0, gate_y - 0.25, x + 1.61, gate_y + 0.45)
@@ -484,7 +486,7 @@ class Array:
             out.rect(M1, x + 0.35, ytap + 0.3, x + 0.65, ya + 0.23)
             if name == "dummy":
                 out.rect(M1, x + 1.33, ytap + 0.3, x + 1.59, gate_y + 0.13)
-                out.rect(M1, x + 0.9, drain_y - 0.0, x + 1.59, drain_y + 0.16)
+                out.rect(M1, x + 0.9, drain_y, x + 1.59, drain_y + 0.16)
                 out.rect(M1, x + 1.33, gate_y, x + 1.59, drain_y + 0.16)
             else:
                 out.rect(M1, x + 1.315, gate_y - 0.13, x + 1.605, gate_y + 0.5)
@@ -500,7 +502,7 @@ class Array:
         out.rect(ACTIV, tie_x0, yt, tie_x1, yt + 0.5)
         out.rect(PSD, tie_x0 - 0.1, yt - 0.1, tie_x1 + 0.1, yt + 0.6)
         for k in range(len(self.order) + 2):
-            cx = tie_x0 + k * self.PITCH + 1.5 - 0.0
+            cx = tie_x0 + k * self.PITCH + 1.5
             if cx + 0.2 > tie_x1:
                 continue
             out.rect(CONT, cx - 0.08, yt + 0.17, cx + 0.08, yt + 0.33)
