@@ -37,8 +37,9 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 
 .option method=gear reltol=1e-4 rshunt=1e12
-* The start-up deck's reltol=1e-3 stops with 'timestep too small' at the second EN edge, so this
-* deck keeps reltol=1e-4.
+* The second EN edge stops the run with 'timestep too small' at reltol=1e-3 and, at ss_cold, at
+* 1e-4 too. Looser absolute tolerances let it through at reltol=1e-4.
+.option abstol=1e-10 vntol=1e-5
 .control
 save v(vout) v(en) v(xdut.cal)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)

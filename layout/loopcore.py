@@ -41,7 +41,7 @@ DEVICES = {
     "ea.ML2": ("p", 4, 2, 40, 1, "GATE", "PBIAS", "VIN", "VIN"),
     "ea.MAN": ("n", 2, 2, 2, 1, "ea.ADP", "NADAPT", "VSS", "VSS"),
     "ea.MAD": ("p", 10, 1, 1, 2, "ea.ADP", "ea.ADP", "VIN", "VIN"),
-    "ea.MAO": ("p", 10, 1, 4, 2, "GATE", "ea.ADP", "VIN", "VIN"),
+    "ea.MAO": ("p", 10, 1, 3, 2, "GATE", "ea.ADP", "VIN", "VIN"),
     "ea.MSW": ("n", 20, 0.5, 1, 4, "ea.CMX", "ea.CALB", "S1B", "VSS"),
     "ea.MSWP": ("p", 40, 0.5, 1, 8, "ea.CMX", "CAL_H", "S1B", "ea.CMX"),
     "ea.MSA": ("n", 1, 0.5, 1, 1, "ea.CMX", "CAL_H", "S1A", "VSS"),
@@ -58,11 +58,11 @@ DEVICES = {
     "fast.MDP": ("p", 2, 2, 10, 1, "fast.XRP", "fast.XRP", "VIN", "VIN"),
     # fastpath: source and sink halves
     "fast.MN1": ("n", 1, 2, 40, 1, "fast.SRC", "fast.XN", "VSS", "VSS"),
-    "fast.MSD": ("p", 10, 1, 1, 2, "fast.SRC", "fast.SRC", "VIN", "VIN"),
-    "fast.MSO": ("p", 10, 1, 5, 2, "GATE", "fast.SRC", "VIN", "VIN"),
+    "fast.MSD": ("p", 5, 0.5, 1, 1, "fast.SRC", "fast.SRC", "VIN", "VIN"),
+    "fast.MSO": ("p", 5, 0.5, 5, 1, "GATE", "fast.SRC", "VIN", "VIN"),
     "fast.MP1": ("p", 2, 2, 40, 1, "fast.SNK", "fast.XP", "VIN", "VIN"),
-    "fast.MKD": ("n", 5, 1, 1, 1, "fast.SNK", "fast.SNK", "VSS", "VSS"),
-    "fast.MKO": ("n", 5, 1, 5, 1, "GATE", "fast.SNK", "VSS", "VSS"),
+    "fast.MKD": ("n", 2.5, 0.5, 1, 1, "fast.SNK", "fast.SNK", "VSS", "VSS"),
+    "fast.MKO": ("n", 2.5, 0.5, 5, 1, "GATE", "fast.SNK", "VSS", "VSS"),
     # trimdac: inverter, unit sinks and steering
     "trim.MCALP": ("p", 1, 0.5, 1, 1, "trim.CALB", "CAL_H", "VIN", "VIN"),
     "trim.MCALN": ("n", 0.5, 0.5, 1, 1, "trim.CALB", "CAL_H", "VSS", "VSS"),
@@ -71,7 +71,7 @@ DEVICES = {
     "trim.U2": ("n", 1, 27, 4, 1, "trim.SINK2", "NBIAS", "VSS", "VSS"),
     "trim.U1": ("n", 1, 27, 2, 1, "trim.SINK1", "NBIAS", "VSS", "VSS"),
     "trim.U0": ("n", 1, 27, 1, 1, "trim.SINK0", "NBIAS", "VSS", "VSS"),
-    "trim.UF": ("n", 1, 40, 1, 1, "trim.SINKF", "NBIAS", "VSS", "VSS"),
+    "trim.UF": ("n", 1, 78, 1, 1, "trim.SINKF", "NBIAS", "VSS", "VSS"),
     "trim.S4A": ("n", 1, 0.45, 1, 1, "S1A", "T4", "trim.SINK4", "VSS"),
     "trim.S4B": ("n", 1, 0.45, 1, 1, "S1B", "TB4", "trim.SINK4", "VSS"),
     "trim.S3A": ("n", 1, 0.45, 1, 1, "S1A", "T3", "trim.SINK3", "VSS"),
@@ -88,7 +88,7 @@ DEVICES = {
 
 # cap_cmim: w, l, top plate, bottom plate
 CAPS = {
-    "ea.CM": (54.7, 54.7, "ea.CMX", "GATE"),
+    "ea.CM": (52.9, 52.9, "ea.CMX", "GATE"),
     "fast.CCN": (51.6, 51.6, "VOUT", "fast.XN"),
     "fast.CCP": (51.6, 51.6, "VOUT", "fast.XP"),
 }

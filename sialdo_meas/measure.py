@@ -349,6 +349,51 @@ def post_loopgain(folder):
 # Current noise at GATE: the second stage, its adaptive current, the fast path and the bias
 # lines that feed them.
 GATE_DEVICES = r"\.xcore\.(xbias|xloop\.xfast|xloop\.xea\.xm(2|2s|l2|an|ad|ao|hold))\."
+GATE_NETS = ("gate", "xea_g2d", "xea_adp")
+GATE_NET_PREFIX = "xfast_"
+
+
+def subcircuit_devices(path, name):
+    """{device: (nets, model)} of one subcircuit of a SPICE netlist, continuation lines joined. The
+    model is the last word without '=', and the nets are the words before it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            devices = {}
+        elif devices is not None and key.startswith(".ends"):
+            return devices
+        elif devices is not None and key[0] in "xmrcq":
+            plain = [word for word in words[1:] if "=" not in word]
+            devices[key] = ([net.lower() for net in plain[:-1]], plain[-1].lower() if plain else "")
+    raise MeasureError(f"{path} holds no whole subcircuit {name}")
+
+
+def gate_devices(netlist):
+    """Pattern of the devices whose noise lands on GATE. A drawn loopcore is flat and its devices
+    are numbered, so they are picked by their nets; the schematic's keep their block names."""
+    devices = subcircuit_devices(netlist, "loopcore")
+    if any(model in ("ea", "fastpath") for _, model in devices.values()):
+        return GATE_DEVICES
+    names = sorted(
+        device for device, (nets, _) in devices.items()
+        if not device.startswith("c") and any(net in GATE_NETS or net.startswith(GATE_NET_PREFIX) for net in nets)
+    )
+    if not names:
+        raise MeasureError(f"{netlist}: no device of loopcore sits on GATE")
+    return r"\.xcore\.(xbias|xloop\.(" + "|".join(names) + r"))\."
 
 
 def post_noise(folder):
@@ -356,7 +401,7 @@ def post_noise(folder):
     total = integrated_noise(data["frequency"], data["total"], 10, 1e6)
     devices = device_noise(read_raw_scalars(folder / "noise_totals.raw"))
     figure("out_uvrms", 1e6 * total)
-    figure("gate_share_pct", 100 * noise_share(devices, GATE_DEVICES))
+    figure("gate_share_pct", 100 * noise_share(devices, gate_devices(folder / "cells.spice")))
 
 
 POSTS = {"startup": post_startup, "en_toggle": post_en_toggle, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}

@@ -227,11 +227,11 @@ def test_an_unknown_post_is_refused():
 def test_device_noise_keeps_devices_and_drops_their_generators():
     devices = measure.device_noise(measure.read_raw_scalars(CASES / "noise_totals.txt"))
     assert sorted(devices) == [
-        "n.xdut.xcore.xea.xml2.nsg13_hv_pmos",
-        "n.xdut.xcore.xea.xmp1a.nsg13_hv_pmos",
+        "n.xdut.xcore.xloop.xea.xml2.nsg13_hv_pmos",
+        "n.xdut.xcore.xloop.xea.xmp1a.nsg13_hv_pmos",
         "n.xdut.xpass.xrd1.nr1",
     ]
-    assert devices["n.xdut.xcore.xea.xml2.nsg13_hv_pmos"] == pytest.approx(3e-5)
+    assert devices["n.xdut.xcore.xloop.xea.xml2.nsg13_hv_pmos"] == pytest.approx(3e-5)
 
 
 def test_gate_share_of_the_test_totals():
@@ -284,3 +284,18 @@ def test_loadstep_post_on_a_known_dip(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
     assert float(figures["undershoot_mv"]) == pytest.approx(100, rel=1e-3)
     assert float(figures["settle_us"]) == pytest.approx(0.2 * math.log(0.1 / 0.012), rel=1e-2)
+
+
+def test_gate_devices_of_a_drawn_core_by_net():
+    pattern = measure.gate_devices(CASES / "loopcore_drawn.spice")
+    assert pattern == r"\.xcore\.(xbias|xloop\.(x0|x2|x4))\."
+
+
+def test_gate_devices_of_the_schematic_by_name():
+    assert measure.gate_devices(CASES / "loopcore_schematic.spice") == measure.GATE_DEVICES
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "missing.spice"])
+def test_gate_devices_without_loopcore_fail(name):
+    with pytest.raises(MeasureError):
+        measure.gate_devices(CASES / name)

@@ -2,6 +2,15 @@
 
 The en_toggle bench drops EN at 7 us, in the middle of the trim search, and raises it again at 9 us, with the same 1 ns edges as the start-up bench. The sequencer resets at once, so the second enable runs the whole sequence again.
 
-With the start-up deck's `.option reltol=1e-3`, the `signoff sim` run at tt stopped at 9.0014 us, just after the second EN edge, with 'timestep too small'. The first enable runs under the same setting, so the trouble is the second edge, which finds the bias lines, the soft-start cap and VREF's filter partly charged rather than at rest.
+With the start-up deck's `.option reltol=1e-3`, the `signoff sim` run at tt stopped at 9.0014 us, just after the second EN edge, with 'timestep too small'. The first enable runs under the same setting, so the trouble is the second edge, which finds the bias lines, the soft-start cap and VREF's filter partly charged rather than at rest. At the sign-off options' reltol=1e-4 the run at tt finished (code 16, 0.25 mV), but the one at ss_cold stopped the same way at 9.0027 us.
 
-We kept the real edge and ran the deck at the sign-off options' reltol=1e-4 instead. At tt the run then finished in 145 s on a shared machine, ended at code 16, the clean start's code, and gave 0.25 mV of output error, the same as the start-up bench to 0.01 mV.
+We kept the real edge and tried four settings at ss_cold, each one `signoff sim` run:
+
+| Setting | Result at ss_cold | Run time |
+|---|---|---|
+| `.option maxord=2` | stopped at 9.0027 us | |
+| largest step 5 ns | code 16, 0.337 mV | 195 s |
+| `.option gmin=1e-10` | code 16, 0.346 mV | 170 s |
+| `.option abstol=1e-10 vntol=1e-5` | code 16, 0.337 mV | 167 s |
+
+The deck keeps reltol=1e-4 with `abstol=1e-10 vntol=1e-5`. It is the fastest, and it leaves the node equations alone, where a larger gmin adds conductance at every junction. Its figure matches the start-up bench at ss_cold (0.337 mV) to 1 uV. Run times are from a machine shared with other runs.
