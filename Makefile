@@ -72,6 +72,7 @@ signoff: all layout
 # CI: tests, every sign-off configuration, then the open list
 check: all layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
