@@ -3,6 +3,8 @@
 
 .param vddd=1.2
 .param iload=1m
+.param ioff_s1a=0
+.param ioff_s1b=0
 
 * SUPPLIES
 VIN vin 0 {vdd}
@@ -34,6 +36,12 @@ BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
+
+* PLANTED OFFSET
+* Rows set one of these to 0.8 uA, about 4.6 mV at the input, which calibration must null.
+* The trim spans about 7 mV at the input either way.
+IOFFA 0 xdut.xana.s1a {ioff_s1a}
+IOFFB 0 xdut.xana.s1b {ioff_s1b}
 
 .option method=gear reltol=1e-4 rshunt=1e12
 * The run must stay under 90 s. reltol=1e-3 takes a third off and moved VOUT's mean by under 1 uV at tt.

@@ -272,7 +272,7 @@ def settling_or_window(name, time, values, start, final, band, stop=None, allowe
 
 
 TARGET_V = 1.2
-LSB_OUT_V = 0.9e-3  # one trim code at VOUT, pinned-code sweep at tt
+LSB_OUT_V = 0.87e-3  # one trim code at VOUT, pinned-code sweep at tt on the drawn core
 STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
 STEP_BACK_S = 22e-6
 

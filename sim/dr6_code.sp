@@ -47,7 +47,7 @@ RSTR strobe_src strobe 1k
 XDUT vin 0 vddd vref vout ibias high cal ssdone strobe t4 t3 t2 t1 t0 cmp sialdo
 
 * Without a hint some codes at ss_cold land on the dead operating point.
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xdut.vfb)=0.6
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -81,21 +81,15 @@ end
 print sar_code applied_code
 
 * EVERY CODE IN REGULATION
+* The best code is read from these lines: vectors made after the first analysis do not outlive it.
 alterparam calmode=0
-let best_code = -1
-let best_err_mv = 1000
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam tcode=$c
   reset
   tran 20n 8u
   meas tran vmean avg v(vout) from=6u to=8u
-  let err_mv = 1000*abs(vmean - 1.2)
-  if err_mv < best_err_mv
-    let best_err_mv = err_mv
-    let best_code = $c
-  end
+  let err_mv = 1000*(vmean - 1.2)
   echo "reg_err_mv_code$c = $&err_mv"
 end
-print best_code best_err_mv
 .endc
 .end

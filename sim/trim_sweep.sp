@@ -42,7 +42,7 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias high cal ssdone low t4 t3 t2 t1 t0 cmp sialdo
 
 * Without a hint some codes at ss_cold land on the dead operating point.
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xdut.vfb)=0.6
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
