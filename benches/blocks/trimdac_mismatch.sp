@@ -20,11 +20,16 @@ VTB2 TB2 0 2.5
 VTB1 TB1 0 2.5
 VTB0 TB0 0 2.5
 
+* SUPPLY AND CAL
+* CAL_H low, as in regulation, so the fractional unit adds to S1A
+VVIN VIN 0 2.5
+VCAL CAL_H 0 0
+
 * LOAD NODES
 VS1A S1A 0 0.8
 VS1B S1B 0 0.8
 
-XDAC 0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS trimdac
+XDAC VIN 0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 S1A S1B NBIAS CAL_H trimdac
 
 .control
 * Results are made before the first op so that they stay in the constant plot.
