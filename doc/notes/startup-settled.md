@@ -8,4 +8,4 @@ We ran the start-up deck once at tt for 80 us (`signoff sim`, drawn loop core, n
 |---|---|---|---|---|---|---|---|---|
 | VOUT - 1.2 V (mV) | 0.880 | 0.269 | -0.003 | -0.135 | -0.166 | -0.170 | -0.171 | -0.172 |
 
-The bench's window (23 to 25 us) reads 0.037 mV short of the settled error, well under one trim code (0.87 mV) and the 6 mV limit. The settled value also agrees with the pinned-code sweep at code 16 (-0.171 mV). The soft start and the fast path's sense nodes set the first microseconds after READY, and the bias filter's tail is now small, so the bench keeps its 25 us length, which holds its run time down.
+The bench's window (23 to 25 us) reads 0.037 mV short of the settled error, well under one trim code (0.87 mV) and the 6 mV limit. The settled value also agrees with the pinned-code sweep at code 16 (-0.171 mV). The bench keeps its 25 us length, which holds its run time down.
