@@ -1,0 +1,12 @@
+# S1B settles slower than a bit
+
+The first review found the first STROBE reading S1B-S1A of 82 mV at code 16 where the settled stage gives 41.5 mV, with a 20-clock bias phase. The bias phase is now 30 clocks, as in the start-up sequence. On the schematic at tt the first decision then read 24 mV against 13 mV settled, and on the drawn core 55 mV against 26 mV settled (`signoff sim` start-up and pinned-code sweep runs of 2026-12-25). The sign is right in both, but the stage has not settled.
+
+A start-up run at tt on the drawn core that saved the bias lines and both first-stage outputs showed where the time goes. NBIAS, PBIAS, the tail and S1A hold their final values to 1 mV by 3.5 us, 2.5 us after EN. S1B starts near 1.3 V and falls toward 0.79 V with a time constant near 1.1 us (S1B-S1A of 408, 262, 165 and 126 mV at 3.0, 3.5, 4.0 and 4.3 us). The plan asked for ln(32) R1 C(S1B) under 1 us, that is R1 C(S1B) under 0.29 us.
+
+- R1 is near 1 MOhm: one code moves 76 nA between S1A and S1B and gives about 80 mV at S1B.
+- C(S1B) is then near 1 pF. The second stage's input device (five 10/2 units, about 100 um2 of gate, in triode while CAL holds its drain low) is about half of it. Extraction adds 141 fF of wiring, 57 fF of it to S1A.
+
+Longer bias phases only trim the first decision's error slowly (41 mV at 40 clocks, 35 mV at 60 clocks, both at tt on the drawn core), because every later decision has the same limit. Each bit has 11 clocks of settling, one time constant, so a decision still carries about a third of the previous trial's step. A wrong decision can follow where the balance lies within that share of the previous step from the trial code, and the search then ends up to that far from the balance.
+
+We kept 30 clocks, as planned. The start-up bench prints S1B-S1A at each STROBE at every corner, and the mismatch run of the start-up bench (30 samples at tt, in CI) holds the trimmed error to 6 mV. Cutting C(S1B) means a smaller second-stage input, which moves the loop's gate pole and would need the margin work again; it is left for a later change of the error amplifier.
