@@ -1,0 +1,101 @@
+.subckt uvlo VIN VSS VDDD VREF VGOOD_H VGOOD
+
+* VIN DIVIDER
+* 23 equal rhigh units, 7.5 MOhm at tt. The tap sits 8 units up: 0.6 V at VIN 1.725 V.
+* Once VGOOD_H is high the top four units are shorted, so the tap rises to 8/19 of VIN
+* and VGOOD_H falls at VIN 1.425 V.
+XRH1 VIN HYS1 VSS rhigh w=0.5u l=100u
+XRH2 HYS1 HYS2 VSS rhigh w=0.5u l=100u
+XRH3 HYS2 HYS3 VSS rhigh w=0.5u l=100u
+XRH4 HYS3 HYS VSS rhigh w=0.5u l=100u
+XRT1 HYS TOP1 VSS rhigh w=0.5u l=100u
+XRT2 TOP1 TOP2 VSS rhigh w=0.5u l=100u
+XRT3 TOP2 TOP3 VSS rhigh w=0.5u l=100u
+XRT4 TOP3 TOP4 VSS rhigh w=0.5u l=100u
+XRT5 TOP4 TOP5 VSS rhigh w=0.5u l=100u
+XRT6 TOP5 TOP6 VSS rhigh w=0.5u l=100u
+XRT7 TOP6 TOP7 VSS rhigh w=0.5u l=100u
+XRT8 TOP7 TOP8 VSS rhigh w=0.5u l=100u
+XRT9 TOP8 TOP9 VSS rhigh w=0.5u l=100u
+XRT10 TOP9 TOP10 VSS rhigh w=0.5u l=100u
+XRT11 TOP10 TAP VSS rhigh w=0.5u l=100u
+XRB1 TAP BOT1 VSS rhigh w=0.5u l=100u
+XRB2 BOT1 BOT2 VSS rhigh w=0.5u l=100u
+XRB3 BOT2 BOT3 VSS rhigh w=0.5u l=100u
+XRB4 BOT3 BOT4 VSS rhigh w=0.5u l=100u
+XRB5 BOT4 BOT5 VSS rhigh w=0.5u l=100u
+XRB6 BOT5 BOT6 VSS rhigh w=0.5u l=100u
+XRB7 BOT6 BOT7 VSS rhigh w=0.5u l=100u
+XRB8 BOT7 VSS VSS rhigh w=0.5u l=100u
+XMHYS HYS VGOODB_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tens of kOhm against 1.3 MOhm of shorted units
+
+* TAP FILTER
+* The divider's own 1.7 MOhm at the tap sets the time constant with this cap.
+XCTAP TAP VSS cap_cmim w=30u l=30u $ 1.3 pF, tau near 2.2 us at tt and above 1 us at ff
+
+* BIAS
+* A resistor sets the current from VIN, so it rises with VIN (0.1 to 0.5 uA over the corners).
+XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units, each copy is one
+XRPB1 PB RPB1 VSS rhigh w=0.5u l=1000u
+XRPB2 RPB1 RPB2 VSS rhigh w=0.5u l=1000u
+XRPB3 RPB2 VSS VSS rhigh w=0.5u l=1000u
+
+* VREF LEVEL
+* Half the Vgs of an NMOS diode, about 0.4 V. The PMOS diodes have their bulks at their
+* sources and are wide, so that their subthreshold current outweighs the leakage at -20 C
+* and they split the voltage evenly.
+XMNBP NB PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMNB NB NB VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ Vgs near 0.8 V at tt
+XMHALF1 VHALF VHALF NB NB sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHALF2 VSS VSS VHALF VHALF sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* VIN COMPARATOR
+* PMOS pair, because the inputs sit at 0.6 V. At VIN 1.4 V the tail still keeps 0.15 V.
+XMTAIL1 TAIL1 PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMTAP MIR1 TAP TAIL1 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion for a low Vsg
+XMREF1 HIGHVIN VREF TAIL1 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as its partner
+XMMIR1 MIR1 MIR1 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIR2 HIGHVIN MIR1 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VREF COMPARATOR
+XMTAIL2 TAIL2 PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMREF2 MIR2 VREF TAIL2 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHALF HIGHREF VHALF TAIL2 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIR3 MIR2 MIR2 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIR4 HIGHREF MIR2 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* GAIN STAGES
+* The comparator outputs swing only to the tail, so each drives a common source with a
+* one-unit load rather than an inverter, which would conduct at VIN 3.3 V. Below about
+* 1 V of VIN the comparators are starved and the loads win, which reads as a fault.
+XMCS1 LOWVIN HIGHVIN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCSL1 LOWVIN PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMCS2 LOWREF HIGHREF VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCSL2 LOWREF PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+
+* NOR AND BUFFERS
+XMNOR1N GOOD LOWVIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNOR2N GOOD LOWREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNOR1P NORM LOWVIN VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
+XMNOR2P GOOD LOWREF NORM VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMINV1N VGOODB_H GOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMINV1P VGOODB_H GOOD VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINV2N VGOOD_H VGOODB_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the enable gate in core
+XMINV2P VGOOD_H VGOODB_H VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+XCWHYS HYS VSS cparasitic c=5f
+XCWLOWVIN LOWVIN VSS cparasitic c=2f
+XCWLOWREF LOWREF VSS cparasitic c=2f
+XCWGOOD GOOD VSS cparasitic c=2f
+XCWGOODB VGOODB_H VSS cparasitic c=5f
+XCWGOODL VGOOD_L VSS cparasitic c=20f $ route to the VDDD side
+
+* VDDD COPY
+* The pull-up holds VGOOD low while VIN is absent, so it is static and kept to tens of nA.
+XMDOWN VGOOD_L VGOOD_H VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPULL VGOOD_L VSS VDDD VDDD sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv and long, under 60 nA
+XMOUTN VGOOD VGOOD_L VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOUTP VGOOD VGOOD_L VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends uvlo
