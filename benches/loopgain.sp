@@ -24,7 +24,7 @@ RLOW low_src low 1k
 * the probe breaks GATE between the core, which drives it, and the pass device
 IBIAS bsup ibias 1u
 CIBIAS ibias 0 1p
-XCORE vin 0 vddd vref vfb vout gate ibias s1a s1b high low high high low low low low core
+XCORE vin 0 vddd vref vfb vout gate ibias s1a s1b high low high high low low low low vgood core
 VPROBE gpass gate dc 0 ac 1
 IPROBE 0 gpass dc 0 ac 0
 XPASS vin 0 gpass vout vfb passfb

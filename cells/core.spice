@@ -2,11 +2,12 @@
 .include refsel.spice
 .include loopcore.spice
 .include levelshift.spice
+.include uvlo.spice
 
-.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGOOD
 
 * LEVEL SHIFTERS
-XLSEN VIN VSS VDDD EN EN_H ENB_H levelshift
+XLSEN VIN VSS VDDD EN ENLS_H ENLSB_H levelshift
 XLSCAL VIN VSS VDDD CAL CAL_H CALB_H levelshift
 XLSSS VIN VSS VDDD SSDONE SSDONE_H SSDONEB_H levelshift
 XLST4 VIN VSS VDDD TRIM4 T4 TB4 levelshift
@@ -14,6 +15,16 @@ XLST3 VIN VSS VDDD TRIM3 T3 TB3 levelshift
 XLST2 VIN VSS VDDD TRIM2 T2 TB2 levelshift
 XLST1 VIN VSS VDDD TRIM1 T1 TB1 levelshift
 XLST0 VIN VSS VDDD TRIM0 T0 TB0 levelshift
+
+* UNDERVOLTAGE LOCK-OUT
+* While VGOOD_H is low the core sees EN low.
+XUVLO VIN VSS VDDD VREF VGOOD_H VGOOD uvlo
+XMENN1 ENB_H ENLS_H ENM_H VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter's NMOS
+XMENN2 ENM_H VGOOD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENP1 ENB_H ENLS_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENP2 ENB_H VGOOD_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENN3 EN_H ENB_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the level shifter's output stage
+XMENP3 EN_H ENB_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * HOLD = CAL OR NOT EN
 XMHN1 HOLDB_H CAL_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -66,17 +66,22 @@ XMMIR4 HIGHREF MIR2 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 
 * GAIN STAGES
 * The comparator outputs swing only to the tail, so each drives a common source with a
-* one-unit load rather than an inverter, which would conduct at VIN 3.3 V. Below about
+* current load rather than an inverter, which would conduct at VIN 3.3 V. Below about
 * 1 V of VIN the comparators are starved and the loads win, which reads as a fault.
+* The loads are only a quarter unit, because with a full unit the operating point search
+* of the whole regulator toggles VGOOD_H on the way and fails.
 XMCS1 LOWVIN HIGHVIN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCSL1 LOWVIN PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMCSL1 LOWVIN PB VIN VIN sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter unit
 XMCS2 LOWREF HIGHREF VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCSL2 LOWREF PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+XMCSL2 LOWREF PB VIN VIN sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter unit
 
 * NOR AND BUFFERS
+* The PMOS on NB keeps GOOD low while VIN is under about one Vgs and the loads are too
+* weak to flag the starved comparators.
 XMNOR1N GOOD LOWVIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNOR2N GOOD LOWREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNOR1P NORM LOWVIN VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
+XMNOR0P NORM0 NB VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off until VIN clears the NB diode
+XMNOR1P NORM LOWVIN NORM0 VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series stack, four times the NMOS
 XMNOR2P GOOD LOWREF NORM VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMINV1N VGOODB_H GOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMINV1P VGOODB_H GOOD VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

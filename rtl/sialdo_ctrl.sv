@@ -12,6 +12,7 @@ module sialdo_ctrl #(
 ) (
     input  logic       clk,
     input  logic       en,
+    input  logic       vgood,            // VIN and VREF valid, from the lock-out
     input  logic       cmp,
     output logic       ready,
     output logic       strobe,
@@ -33,12 +34,15 @@ module sialdo_ctrl #(
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   // EN SYNCHRONISER
-  // EN low resets everything at once; its release is taken through two flops.
+  // EN or VGOOD low resets everything at once; the release is taken through two flops.
+  logic run;
   logic [SYNC_CLOCKS-1:0] en_sync;
   logic enabled;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) en_sync <= '0;
+  assign run = en & vgood;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) en_sync <= '0;
     else en_sync <= {en_sync[SYNC_CLOCKS-2:0], 1'b1};
   end
 
@@ -57,8 +61,8 @@ module sialdo_ctrl #(
   assign last_code = (cmp == KEEP_ON_HIGH) ? trim : (trim & ~5'b00001);
   assign raised_code = {1'b0, last_code} + 6'(FINAL_STEP);
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       state     <= IDLE;
       count     <= '0;
       bit_index <= 3'd4;
