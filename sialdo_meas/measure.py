@@ -350,7 +350,51 @@ def post_noise(folder):
     figure("gate_share_pct", 100 * noise_share(devices, GATE_DEVICES))
 
 
-POSTS = {"startup": post_startup, "loadstep": post_loadstep, "loopgain": post_loopgain, "noise": post_noise}
+VIN_VALID_V = 1.8
+
+
+def first_reach(time, values, level):
+    """First time that values reach level, interpolated; a sample exactly at the level counts."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    reached = np.nonzero(values >= level)[0]
+    if not len(reached):
+        raise MeasureError(f"the signal never reaches {level:g}")
+    index = reached[0]
+    if index == 0:
+        return float(time[0])
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def ready_while_unregulated(vout, ready, logic_high, band):
+    """1 where READY is high at any sample with VOUT outside TARGET_V +- band, else 0."""
+    early = (np.asarray(ready) > logic_high) & (np.abs(np.asarray(vout) - TARGET_V) > band)
+    return int(np.any(early))
+
+
+def post_vin_ramp(folder):
+    data = read_columns(folder / "vin_ramp.txt", wrdata_names("time", ["vout", "vin", "ready", "vddd"]))
+    time, vout, ready = data["time"], data["vout"], data["ready"]
+    logic_high = 0.5 * float(np.median(data["vddd"]))
+    vin_valid = first_reach(time, data["vin"], VIN_VALID_V)
+    rises = np.nonzero((ready[:-1] <= logic_high) & (ready[1:] > logic_high))[0]
+    if not len(rises) or ready[-1] <= logic_high:
+        raise MeasureError("READY is not high at the end of the run")
+    ready_rise = crossing_time(time, ready, logic_high, after=time[rises[-1]])
+    figure("peak_mv", 1e3 * (float(np.max(vout)) - TARGET_V))
+    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
+    figure("ready_early", ready_while_unregulated(vout, ready, logic_high, 0.01 * TARGET_V))
+    figure("t_ready_us", 1e6 * (ready_rise - vin_valid))
+
+
+POSTS = {
+    "startup": post_startup,
+    "loadstep": post_loadstep,
+    "loopgain": post_loopgain,
+    "noise": post_noise,
+    "vin_ramp": post_vin_ramp,
+}
 
 
 def main(argv):

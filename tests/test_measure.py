@@ -284,3 +284,42 @@ def test_loadstep_post_on_a_known_dip(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
     assert float(figures["undershoot_mv"]) == pytest.approx(100, rel=1e-3)
     assert float(figures["settle_us"]) == pytest.approx(0.2 * math.log(0.1 / 0.012), rel=1e-2)
+
+
+# VIN RAMP
+
+
+def run_vin_ramp_post(tmp_path, monkeypatch, capsys, name):
+    (tmp_path / "vin_ramp.txt").write_text((CASES / name).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = measure.main(["measure", "vin_ramp"])
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_vin_ramp_post_on_a_clean_start(tmp_path, monkeypatch, capsys):
+    # VIN reaches 1.8 V at 14.4 us and READY crosses half of VDDD at 31.75 us
+    status, figures = run_vin_ramp_post(tmp_path, monkeypatch, capsys, "vin_ramp_clean.txt")
+    assert status == 0
+    assert float(figures["peak_mv"]) == pytest.approx(30, abs=1e-3)
+    assert float(figures["vout_err_mv"]) == pytest.approx(1.5, abs=1e-3)
+    assert float(figures["ready_early"]) == 0
+    assert float(figures["t_ready_us"]) == pytest.approx(17.35, abs=1e-3)
+
+
+def test_vin_ramp_post_flags_ready_before_regulation(tmp_path, monkeypatch, capsys):
+    status, figures = run_vin_ramp_post(tmp_path, monkeypatch, capsys, "vin_ramp_ready_early.txt")
+    assert status == 0
+    assert float(figures["ready_early"]) == 1
+    assert float(figures["t_ready_us"]) == pytest.approx(17.35, abs=1e-3)
+
+
+def test_vin_ramp_post_fails_when_ready_never_rises(tmp_path, monkeypatch, capsys):
+    status, _ = run_vin_ramp_post(tmp_path, monkeypatch, capsys, "vin_ramp_never_ready.txt")
+    assert status == 1
+
+
+def test_first_reach_of_a_ramp_and_of_a_level():
+    time = np.linspace(0, 10e-6, 11)
+    vin = np.linspace(0, 2.5, 11)
+    assert measure.first_reach(time, vin, 1.8) == pytest.approx(7.2e-6)
+    assert measure.first_reach(time, np.full_like(time, 1.8), 1.8) == 0.0
