@@ -1,0 +1,17 @@
+# uvlo output stage
+
+The lock-out's two comparators are PMOS pairs with NMOS mirror loads, run from copies of one resistor-set bias. Their outputs are weak, high-impedance nodes, and the first two versions of the stage behind them failed in two ways.
+
+## Inverters on the comparator outputs
+
+The first version drove a plain hv inverter from each comparator output. An OTA output with a PMOS pair only rises to its tail node, which sits one Vsg above the higher input (about 2.4 V for the VIN comparator and 1.8 V for the VREF comparator at VIN 3.3 V). The inverter PMOS was then left with 0.9 to 1.5 V of Vsg and conducted against its NMOS. The block bench measured 3.4 to 6.3 uA from VIN at 3.3 V, against a limit of 3 uA and an expected 1.2 uA.
+
+Each comparator now drives an NMOS common source with a PMOS current load copied from the bias. The static current of a stage is bounded by its load, and the block bench now gives at most 1.6 uA at 3.3 V (ff, 85 C).
+
+## VGOOD_H at low VIN
+
+With the outputs taken so that a high comparator output meant a fault, the block bench showed VGOOD_H following VIN for about 0.5 us while VIN passed 0.6 to 0.9 V on its 0.13 V/us ramp, and VGOOD rose at VIN 0.63 to 0.83 V at 27 C and 85 C. In that range the tail is starved, the comparator outputs float, and the stages behind them decide the state from leakage.
+
+We turned the polarity round so that a starved comparator reads as a fault. The VIN comparator's output is taken on the VREF side, which stays low while the VREF transistor is off, and the common-source loads then pull the fault lines high. GOOD is a NOR of the two fault lines.
+
+The loads were later cut to a quarter unit for the operating point (see uvlo-operating-point.md), which brought the glitch back at 27 C and 85 C. A PMOS with its gate on NB was added in series with the NOR's pull-up. NB follows VIN until VIN passes one NMOS Vgs, so GOOD cannot rise below that. Over the 18 cases of the block bench VGOOD_H now stays under 0.35 V (ff, 85 C) and VGOOD under 10 uV while VIN ramps from 0 to 1.3 V.
