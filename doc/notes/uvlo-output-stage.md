@@ -15,3 +15,5 @@ With the outputs taken so that a high comparator output meant a fault, the block
 We turned the polarity round so that a starved comparator reads as a fault. The VIN comparator's output is taken on the VREF side, which stays low while the VREF transistor is off, and the common-source loads then pull the fault lines high. GOOD is a NOR of the two fault lines.
 
 The loads were later cut to a quarter unit for the operating point (see uvlo-operating-point.md), which brought the glitch back at 27 C and 85 C. A PMOS with its gate on NB was added in series with the NOR's pull-up. NB follows VIN until VIN passes one NMOS Vgs, so GOOD cannot rise below that. Over the 18 cases of the block bench VGOOD_H now stays under 0.35 V (ff, 85 C) and VGOOD under 10 uV while VIN ramps from 0 to 1.3 V.
+
+The glitch is not gone at ff_hot. On the 20 us ramp of the vin_ramp bench (0.165 V/us), VGOOD_H briefly follows VIN at about 0.56 V, and VGOOD crosses half of VDDD once at 3.4 us. The sequencer needs two clocks of VGOOD to leave reset and is reset again at once, so the pulse starts nothing, but the block bench's figure for it (vgood_low_max_v) has no row yet, and the pulse should be removed.
