@@ -44,9 +44,10 @@ IOFFSET 0 xdut.xana.s1a 0.8u
 .option method=gear reltol=1e-4 rshunt=1e12
 .option reltol=1e-3
 .control
-save v(vout) v(vin) v(ready) v(half) v(xdut.vgood) v(xdut.cal)
+save v(vout) v(vin) v(xdut.xana.gate) v(ready) v(half) v(xdut.vgood) v(xdut.cal)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 20n 75u
+wrdata u1_edge_offset.txt v(vout) v(vin) v(xdut.xana.gate)
 meas tran t_vgood when v(xdut.vgood)=v(half) rise=1
 meas tran vin_at_vgood find v(vin) when v(xdut.vgood)=v(half) rise=1
 meas tran t_cal_fall when v(xdut.cal)=v(half) fall=1
