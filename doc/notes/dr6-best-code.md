@@ -2,7 +2,7 @@
 
 sialdo and sialdo_ms draw their mismatch in a different order, so one seed is not one die across the untrimmed and start-up benches, and their codes cannot be compared. `sim/dr6_code.sp` does both halves of the comparison in the sialdo netlist under one seed. It first runs the sequencer's successive approximation in the deck: each of the five trials is a 6 us run with CAL high from the settled operating point, ended by one STROBE, and a high comparator output keeps the trial bit, as in the RTL. One code is added at the end. It then pins each of the 32 codes in regulation at 1 mA and prints VOUT's error, from which the best code is read.
 
-Run: `signoff sim sim/explore.toml dr6_code --corner tt --samples 3 -j 3` on 2026-12-25, drawn and extracted loop core, mismatch samples 1 to 3.
+Run: `signoff sim sim/records.toml dr6_code --corner tt --samples 3 -j 3` on 2026-12-25, drawn and extracted loop core, mismatch samples 1 to 3.
 
 | Sample | Search ends on | Applied code | Error at the applied code (mV) | Best code | Error at the best code (mV) | Regulated balance (code) |
 |---|---|---|---|---|---|---|
