@@ -21,7 +21,7 @@ VCLK clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 RCLK clk_src clk 50
 CCLK clk 0 20f
 * EN falls in the middle of the search (bit 3 of 5) and rises again 2 us later.
-VEN en_src 0 pwl(0 0 1u 0 1.001u {vddd} 7u {vddd} 7.001u 0 9u 0 9.001u {vddd})
+VEN en_src 0 pwl(0 0 1u 0 1.001u {vddd} 12u {vddd} 12.001u 0 14u 0 14.001u {vddd})
 REN en_src en 1k
 CEN en 0 20f
 
@@ -43,14 +43,14 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .control
 save v(vout) v(en) v(xdut.cal)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
-tran 20n 33u
+tran 20n 42u
 wrdata en_toggle.txt v(vout) v(en) v(xdut.cal) v(vddd)
-meas tran t4 find v(xdut.trim4) at=32u
-meas tran t3 find v(xdut.trim3) at=32u
-meas tran t2 find v(xdut.trim2) at=32u
-meas tran t1 find v(xdut.trim1) at=32u
-meas tran t0 find v(xdut.trim0) at=32u
-meas tran half_level find v(half) at=32u
+meas tran t4 find v(xdut.trim4) at=41u
+meas tran t3 find v(xdut.trim3) at=41u
+meas tran t2 find v(xdut.trim2) at=41u
+meas tran t1 find v(xdut.trim1) at=41u
+meas tran t0 find v(xdut.trim0) at=41u
+meas tran half_level find v(half) at=41u
 let trim_code = 16*(t4 gt half_level) + 8*(t3 gt half_level) + 4*(t2 gt half_level) + 2*(t1 gt half_level) + (t0 gt half_level)
 print trim_code
 .endc

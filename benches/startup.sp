@@ -49,7 +49,7 @@ IOFFB 0 xdut.xana.s1b {ioff_s1b}
 .control
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
-tran 20n 25u
+tran 20n 30u
 wrdata startup.txt v(vout) v(en) v(xdut.cal) v(vddd)
 let ds1b = v(xdut.xana.s1b) - v(xdut.xana.s1a)
 meas tran ds1b_1 find ds1b when v(xdut.strobe)=v(half) rise=1
@@ -59,12 +59,12 @@ meas tran ds1b_4 find ds1b when v(xdut.strobe)=v(half) rise=4
 meas tran ds1b_5 find ds1b when v(xdut.strobe)=v(half) rise=5
 meas tran t_cal_fall when v(xdut.cal)=v(half) fall=1
 meas tran vout_ramp_end find v(vout) when v(xdut.ssdone)=v(half) rise=1
-meas tran t4 find v(xdut.trim4) at=24u
-meas tran t3 find v(xdut.trim3) at=24u
-meas tran t2 find v(xdut.trim2) at=24u
-meas tran t1 find v(xdut.trim1) at=24u
-meas tran t0 find v(xdut.trim0) at=24u
-meas tran half_level find v(half) at=24u
+meas tran t4 find v(xdut.trim4) at=29u
+meas tran t3 find v(xdut.trim3) at=29u
+meas tran t2 find v(xdut.trim2) at=29u
+meas tran t1 find v(xdut.trim1) at=29u
+meas tran t0 find v(xdut.trim0) at=29u
+meas tran half_level find v(half) at=29u
 let trim_code = 16*(t4 gt half_level) + 8*(t3 gt half_level) + 4*(t2 gt half_level) + 2*(t1 gt half_level) + (t0 gt half_level)
 print trim_code
 .endc

@@ -3,7 +3,7 @@
 
 module sialdo_ctrl #(
     parameter int SYNC_CLOCKS = 2,       // EN synchroniser depth
-    parameter int BIAS_CLOCKS = 30,      // bias settling with CAL high
+    parameter int BIAS_CLOCKS = 80,      // bias settling with CAL high, also a VIN ramp's end
     parameter int BIT_CLOCKS = 12,       // 11 settling clocks and one STROBE clock a bit
     parameter int RAMP_CLOCKS = 40,      // soft start
     parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY
@@ -30,7 +30,7 @@ module sialdo_ctrl #(
     DONE
   } state_t;
 
-  localparam int COUNT_BITS = 6;
+  localparam int COUNT_BITS = 7;
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   // EN SYNCHRONISER
@@ -82,6 +82,9 @@ module sialdo_ctrl #(
           end
         end
 
+        // The lock-out may release while VIN still climbs (near 2.1 V on a 20 us ramp to 3.3 V
+        // at ff_hot), and a search on a moving supply finds the wrong code, so the bias phase
+        // is long enough for such a ramp to end.
         BIAS: begin
           if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
             state     <= SEARCH;

@@ -11,9 +11,14 @@ The vin_ramp bench ramps VIN from 0 to vdd in 20 us with EN and VDDD high. At ff
 
 At tt the release also falls inside the ramp and the error rises from 0.26 mV (startup bench) to 0.59 mV. The code found during a ramp is taken with the bias and the first stage still following VIN, so it is the code of a moving operating point.
 
-This is not fixed yet, and the vin_ramp_error row fails at ff_hot. Two ways out are open:
+We fixed it in the sequencer. The bias phase now lasts 80 clocks (8 us) from the release instead of 30, so on this ramp the search starts at 20.7 us at ff_hot, after VIN has stopped. A rising-edge delay on VGOOD inside the lock-out would have done the same without a longer start-up, but it needs an analog timer that holds its length over the corners. The longer bias phase also lets the first stage settle further before the first decision (doc/notes/s1b-settling.md), and READY now rises near 16 us after EN, as the start-up sequence planned.
 
-- hold the sequencer's release for a fixed time after VGOOD rises, longer than the slowest supply ramp that the datasheet allows, which belongs in the sequencer's timing.
-- give the lock-out a rising-edge delay of that length on VGOOD alone, so that the bias is already on and settled when the search starts.
+With the change, `signoff sim signoff/sialdo.toml vin_ramp --corner tt,ss_cold,ff_hot --samples 0` on the drawn loop core gave, for VREF from the start and late by 25 us:
 
-The figures are from `signoff sim signoff/sialdo.toml vin_ramp --corner tt --at vref_delay=0,25u` and the same with `--corner ss_cold,ff_hot`, on the schematic.
+| Corner | Error at the end (mV) | Peak above 1.2 V (mV) | READY after VIN reaches 1.8 V (us) |
+|---|---|---|---|
+| tt | 0.17, 0.17 | 11.9, 11.9 | 22.7, 31.0 |
+| ss_cold | 0.10, 0.14 | 22.1, 22.0 | 27.5, 25.6 |
+| ff_hot | 0.99, 0.03 | 17.4, 16.4 | 21.7, 34.5 |
+
+The first table's figures are from the schematic before the change, with `signoff sim signoff/sialdo.toml vin_ramp --corner tt --at vref_delay=0,25u` and the same with `--corner ss_cold,ff_hot`.
