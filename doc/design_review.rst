@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification and the plan and working
 concrete cases by hand. Each fault below was shown with its failing case, and the plan was changed for it.
 The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
-S4. The last column names the run that covers each finding and whether that run has been made. A figure
-quoted here names its run.
+S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
+the review of its change for V1 (U1 to U5) by reading. The last column names the run that covers each finding
+and whether that run has been made. A figure quoted here names its run.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,97 @@ quoted here names its run.
      - The sequencer drives SSDONE, which ties INP to VREF through a switch. The ramp is an RC charge from
        VREF that draws no DC current once settled.
      - refsel block bench prints the DC current of VREF after SSDONE (run by hand at tt, ss_cold and ff_hot).
+   * - V1
+     - VIN ramped from 0 with EN and VDDD up: calibration on a dead supply, READY with VOUT near 0, VOUT
+       following VIN to 2.43 V.
+     - high
+     - The uvlo block gates EN_H in core and holds the sequencer in reset while VGOOD is low. The bias
+       phase lasts 8 us, so a search starts only after a 20 us VIN ramp has ended.
+     - vin_ramp at every corner, VREF from the start and late, rows vin_ramp_peak, vin_ramp_error and
+       vin_ramp_ready_early (run in CI). The U3 dip and the 2.5 to 1.4 V dip were run by hand
+       (doc/notes/uvlo-dips.md). Done.
+   * - V2
+     - psrr and noise pass a dead regulator (164 dB, 0.011 uVrms with EN low).
+     - high
+     - loopgain, psrr and noise print VOUT's distance from 1.2 V at each operating point, held to 24 mV by
+       four rows. The loop-gain bench gives a node hint, because its heavier points fell to a dead
+       operating point at ss_cold (doc/notes/loopgain-operating-point-ss-cold.md).
+     - Rows operating_point_* at every corner, and the planted fault bias_enable_open, caught by
+       operating_point_psrr (both run in CI). A weaker first version of the fault, with only the filter
+       switches open, kept VOUT 5.6 mV from 1.2 V at the operating point and was caught by the
+       rejection rows instead, in a hand run at tt. Done.
+   * - V3
+     - The calibrated balance is not the regulated one, so the residual was always negative.
+     - medium
+     - A fractional DAC unit (about 0.35 code) moves from S1B to S1A when CAL falls, and one code is added
+       after the search, which centres the residual at tt.
+     - Pinned-code sweeps at each corner (doc/notes/trim-residual.md, by hand). startup prints
+       residual_lsb, held within one code by the row trim_residual (run in CI). Done.
+   * - V4
+     - The README quoted sample 1 (0.973 mV) as the worst untrimmed error.
+     - medium
+     - The README reads the greatest of the 30 values for rows with no limit. DR12's row above names the
+       spread.
+     - README table. Done.
+   * - V5
+     - The first STROBE read 82 mV at code 16 where the settled stage gives 41.5 mV.
+     - low
+     - The bias phase is 80 clocks (it was 20). S1B settles with a time constant near 1.1 us on the drawn
+       core, so later decisions still carry part of the previous step (doc/notes/s1b-settling.md).
+     - startup prints S1B-S1A at each STROBE at every corner (run in CI). Done in part: the stage is
+       closer to settled at the first decision but not settled at each bit.
+   * - V6
+     - EN toggled during the search stopped the start-up deck with 'timestep too small'.
+     - medium
+     - The en_toggle deck keeps the real 1 ns EN edge and runs with reltol=1e-4 and looser absolute
+       tolerances (doc/notes/en-toggle-timestep.md).
+     - en_toggle at every corner, row enable_toggled (run in CI). Done.
+   * - V7
+     - The start-up error was read while the PBIAS filter still relaxed.
+     - low
+     - The start-up run is 30 us long, so the error is read 12 us after READY.
+     - One 80 us start-up run at tt (doc/notes/startup-settled.md, by hand). Done.
+   * - V8
+     - Block benches were copied once per corner.
+     - low
+     - One deck each for levelshift, trimdac (on loopcore), refsel, comparator and uvlo, run by signoff at
+       every corner and at the temperature and supply crossings, each with rows. offset_a and offset_b are
+       folded into startup through the at-parameters ioff_s1a and ioff_s1b.
+     - Block rows in CI. Done.
+   * - V9
+     - sialdo and sialdo_ms draw their mismatch in a different order, so the DR6 comparison could not be
+       made across them.
+     - low
+     - The search and the 32-code sweep run in one sialdo deck at one seed.
+     - Three seeds at tt (doc/notes/dr6-best-code.md, by hand). Done.
+   * - U1
+     - A rising edge near 1.45 V lets calibration run with a starved tail.
+     - high
+     - Rising edge between 1.70 and 1.75 V at every corner and crossing.
+     - Row uvlo_rise (run in CI). The run with VIN held 20 mV above the edge through calibration and then
+       ramped to 3.3 V at ss_cold with the planted offset was made by hand (doc/notes/uvlo-dips.md). It gave
+       1.0 mV before the ramp, but VOUT rose with VIN on the 10 us ramp and had not returned by the run's
+       end, so the error at 3.3 V was not read. Done in part.
+   * - U2
+     - VREF late or ramping: the VIN comparison passes at once.
+     - high
+     - A coarse VREF check (0.3 to 0.5 V) is ANDed into VGOOD.
+     - vin_ramp with VREF late by 25 us at every corner, and row uvlo_vref_check (run in CI). Done.
+   * - U3
+     - A falling edge near 1.7 V trips on a load step's supply droop.
+     - medium
+     - Falling edge between 1.35 and 1.50 V, tap filtered for at least 1 us.
+     - Rows uvlo_fall and uvlo_filter (run in CI). A 1 us dip to 50 mV below the falling edge at 5 mA at
+       ss_cold did not reset the regulator (doc/notes/uvlo-dips.md, by hand). Done.
+   * - U4
+     - Three separate layouts leave the wires between ea, fastpath and trimdac drawn nowhere.
+     - medium
+     - loopcore holds the three and is drawn as one layout by layout/loopcore.py.
+     - signoff/loopcore.toml (DRC, LVS, its row and a planted layout fault), and the extracted rows of
+       signoff/sialdo.toml simulated on loopcore's extraction (run in CI). Done.
+   * - U5
+     - One integer step after the search cannot centre the residual at every corner.
+     - low
+     - The fractional unit is chosen at tt, and one code is budgeted.
+     - startup prints residual_lsb at every corner (run in CI). Done.
+

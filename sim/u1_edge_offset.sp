@@ -38,7 +38,7 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 
 * PLANTED OFFSET
-* as in benches/offset_a.sp
+* 0.8 uA, as the start-up bench plants through ioff_s1a
 IOFFSET 0 xdut.xana.s1a 0.8u
 
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -46,7 +46,7 @@ IOFFSET 0 xdut.xana.s1a 0.8u
 .control
 save v(vout) v(vin) v(xdut.xana.gate) v(ready) v(half) v(xdut.vgood) v(xdut.cal)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-tran 20n 75u
+tran 20n 130u
 wrdata u1_edge_offset.txt v(vout) v(vin) v(xdut.xana.gate)
 meas tran t_vgood when v(xdut.vgood)=v(half) rise=1
 meas tran vin_at_vgood find v(vin) when v(xdut.vgood)=v(half) rise=1
@@ -54,13 +54,13 @@ meas tran t_cal_fall when v(xdut.cal)=v(half) fall=1
 meas tran vin_at_cal_fall find v(vin) when v(xdut.cal)=v(half) fall=1
 meas tran t_ready when v(ready)=v(half) rise=1
 meas tran vout_before_ramp avg v(vout) from=53u to=55u
-meas tran vout_end avg v(vout) from=73u to=75u
-meas tran t4 find v(xdut.trim4) at=74u
-meas tran t3 find v(xdut.trim3) at=74u
-meas tran t2 find v(xdut.trim2) at=74u
-meas tran t1 find v(xdut.trim1) at=74u
-meas tran t0 find v(xdut.trim0) at=74u
-meas tran half_level find v(half) at=74u
+meas tran vout_end avg v(vout) from=128u to=130u
+meas tran t4 find v(xdut.trim4) at=129u
+meas tran t3 find v(xdut.trim3) at=129u
+meas tran t2 find v(xdut.trim2) at=129u
+meas tran t1 find v(xdut.trim1) at=129u
+meas tran t0 find v(xdut.trim0) at=129u
+meas tran half_level find v(half) at=129u
 let trim_code = 16*(t4 gt half_level) + 8*(t3 gt half_level) + 4*(t2 gt half_level) + 2*(t1 gt half_level) + (t0 gt half_level)
 let err_before_ramp_mv = 1e3*(vout_before_ramp - 1.2)
 let err_end_mv = 1e3*(vout_end - 1.2)
