@@ -1,16 +1,18 @@
 # sialdo
 
-sialdo is a low-dropout regulator for the receive front end of an optical link on IHP SG13G2. It turns a 1.8 to 3.3 V rail into 1.2 V at 0.1 to 5 mA for a transimpedance amplifier, with 100 pF of on-chip cap_cmim as its only output capacitor. Two paths share the pass gate and form one PI loop. The error amplifier integrates and sets the output, and a fast path senses droop through a coupling capacitor and drives the gate both ways. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator.
+sialdo is a low-dropout regulator for the receive front end of an optical link on IHP SG13G2. It turns a 1.8 to 3.3 V rail into 1.2 V at 0.1 to 5 mA for a transimpedance amplifier, with 100 pF of on-chip cap_cmim as its only output capacitor. Two paths share the pass gate and form one PI loop. The error amplifier integrates and sets the output, and a fast path senses droop through a coupling capacitor and drives the gate both ways. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator. An undervoltage lock-out holds the regulator off and the sequencer in reset until VIN and VREF are valid.
+
+The control core (loopcore: the error amplifier, the fast path and the trim DAC) is drawn by a gdstk script and simulated from its extraction. The other blocks are simulated from their schematics.
 
 ```
- VREF ──►┌──────────────────── core ────────────────────┐
-         │ refsel ─► ea (PMOS pair, mirror, CS, Cm) ─────┼─► GATE ─► passfb: pass PMOS, rppd divider, 100 pF ─► VOUT
-         │              │ S1A/S1B          ▲              │    ▲                              │ VFB
-         │              │            trimdac ◄── TRIM     │    │                              │
-         │ fastpath (Cc from VOUT, push-pull into GATE) ──┼────┘                              │
- IBIAS ─►│ bias (filtered, load replica), levelshift      │◄──────────────────────────────────┘
-         └──────────┬────────────────────────────────────┘
-                    │ S1A, S1B
+ VREF ──►┌──────────────────── core ─────────────────────────┐
+         │ refsel ─► loopcore: ea (PMOS pair, mirror, CS, Cm) ┼─► GATE ─► passfb: pass PMOS, rppd divider, 100 pF ─► VOUT
+         │              │ S1A/S1B          ▲                   │    ▲                              │ VFB
+         │              │        trimdac ◄─┴─ TRIM             │    │                              │
+         │          fastpath (Cc from VOUT, push-pull) ────────┼────┘                              │
+ IBIAS ─►│ bias (filtered, load replica), levelshift, uvlo     │◄──────────────────────────────────┘
+         └──────────┬─────────────────────────────┬───────────┘
+                    │ S1A, S1B                    │ VGOOD
               comparator (hv StrongARM) ─► CMP ─► sialdo_ctrl (SystemVerilog, VDDD) ◄── CLK, EN
                     ▲ STROBE                     │ CAL, SSDONE, STROBE, TRIM[4:0], READY
 ```
@@ -59,19 +61,23 @@ The verdict of that run is SIGNOFF OPEN: every row of the transistors is met, an
 | VREF | 0.6 V | reference, no DC load once the soft start has ended |
 | IBIAS | 1 uA | current sourced into the pin |
 | CLK | VDDD | 10 MHz, free running |
-| EN | VDDD | low holds the pass device off and resets the logic; raise it after VIN and VDDD are valid |
+| EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid |
 | READY | VDDD | high once calibration and soft start are done |
 
-After EN rises, the sequencer holds CAL for 2 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY at 15.2 us.
+The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer holds CAL for 8 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY about 16 us later. The 8 us also let a VIN ramp of up to 20 us from 0 V end before the search starts.
+
+VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 10 us at 1 mA lifted VOUT to 1.67 V at tt (doc/notes/line-transient.md), and no row of the specification covers it yet.
 
 ## Commands
 
-The project needs ngspice, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository.
+The project needs ngspice, Icarus Verilog, Python 3 with the packages in requirements.txt (numpy, pytest, matplotlib, gdstk 1.0.2 and klayout), the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository.
 
 ```
+python3 -m pip install -r requirements.txt   # set-up
 make startup     # start-up bench at tt: calibration, soft start and regulation at 1 mA, with its figures
 make layout      # draws the loop core into build/gds/loopcore.gds from the kit's PCells
 signoff run signoff/loopcore.toml -j 2   # DRC, LVS and the DC gain row of the drawn loop core
+make rulecheck   # LU.b and the wide-metal spacing on the drawn loop core, which CI also runs
 .ci/run          # CI: installs, builds, then runs make check (pytest, signoff run on each configuration, the open list)
 ```
 
@@ -87,6 +93,7 @@ The block benches of levelshift, trimdac (on loopcore), refsel and comparator ar
 | rtl/ | the sequencer and SAR |
 | benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds the block benches |
 | layout/ | the loop core's gdstk script (loopcore.py) and its picture's script (plot.py, doc/loopcore.png) |
+| sim/ | decks run by hand through sim/records.toml and recorded in doc/notes (pinned-code sweeps, the search against the best code, lock-out dips, the line transient) |
 | sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling) |
 | scripts/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps (doc/gmid.png) |
 | scripts/rulecheck.py | the kit's LU.b and wide-metal spacing rules, which the sign-off DRC does not check, on build/gds/loopcore.gds (`make rulecheck`) |

@@ -1,8 +1,8 @@
 # EN toggled during the search
 
-The en_toggle bench drops EN at 7 us, in the middle of the trim search, and raises it again at 9 us, with the same 1 ns edges as the start-up bench. The sequencer resets at once, so the second enable runs the whole sequence again.
+The en_toggle bench drops EN in the middle of the trim search and raises it again 2 us later, with the same 1 ns edges as the start-up bench. With the 2 us bias phase of the time that meant 7 and 9 us; since the bias phase became 8 us the edges are at 12 and 14 us. The sequencer resets at once, so the second enable runs the whole sequence again.
 
-With the start-up deck's `.option reltol=1e-3`, the `signoff sim` run at tt stopped at 9.0014 us, just after the second EN edge, with 'timestep too small'. The first enable runs under the same setting, so the trouble is the second edge, which finds the bias lines, the soft-start cap and VREF's filter partly charged rather than at rest. At the sign-off options' reltol=1e-4 the run at tt finished (code 16, 0.25 mV), but the one at ss_cold stopped the same way at 9.0027 us.
+With the start-up deck's `.option reltol=1e-3`, the `signoff sim` run at tt stopped at 9.0014 us, just after the second EN edge at 9 us, with 'timestep too small'. The first enable runs under the same setting, so the trouble is the second edge, which finds the bias lines, the soft-start cap and VREF's filter partly charged rather than at rest. At the sign-off options' reltol=1e-4 the run at tt finished (code 16, 0.25 mV), but the one at ss_cold stopped the same way at 9.0027 us.
 
 We kept the real edge and tried four settings at ss_cold, each one `signoff sim` run:
 

@@ -9,4 +9,4 @@ A start-up run at tt on the drawn core that saved the bias lines and both first-
 
 Longer bias phases only trim the first decision's error slowly (41 mV at 40 clocks, 35 mV at 60 clocks, both at tt on the drawn core), because every later decision has the same limit. Each bit has 11 clocks of settling, one time constant, so a decision still carries about a third of the previous trial's step. A wrong decision can follow where the balance lies within that share of the previous step from the trial code, and the search then ends up to that far from the balance.
 
-We kept 30 clocks, as planned. The start-up bench prints S1B-S1A at each STROBE at every corner, and the mismatch run of the start-up bench (30 samples at tt, in CI) holds the trimmed error to 6 mV. Cutting C(S1B) means a smaller second-stage input, which moves the loop's gate pole and would need the margin work again; it is left for a later change of the error amplifier.
+We kept 30 clocks at first, as planned. The bias phase later became 80 clocks for another reason (doc/notes/vin-ramp-calibration.md), and the first decision at tt on the drawn core then read 31 mV against 26 mV settled. The start-up bench prints S1B-S1A at each STROBE at every corner, and the mismatch run of the start-up bench (30 samples at tt, in CI) holds the trimmed error to 6 mV. Cutting C(S1B) means a smaller second-stage input, which moves the loop's gate pole and would need the margin work again; it is left for a later change of the error amplifier.
