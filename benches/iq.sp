@@ -37,10 +37,11 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option reltol=1e-3
 .control
 save i(vin) i(vddd) v(ready) v(vout)
-tran 20n 20u
+* READY rises near 21.2 us, so the window starts 4 us later
+tran 20n 28u
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran vin_mean avg i(vin) from=17.5u to=19.5u
-meas tran vddd_mean avg i(vddd) from=17.5u to=19.5u
+meas tran vin_mean avg i(vin) from=25.5u to=27.5u
+meas tran vddd_mean avg i(vddd) from=25.5u to=27.5u
 let ground_ua = -1e6*vin_mean - 100
 let vddd_ua = -1e6*vddd_mean
 print ground_ua

@@ -42,17 +42,20 @@ and whether that run has been made. A figure quoted here names its run.
      - At 5 mA the fast crossover passes the gate pole.
      - medium
      - NADAPT raises the second stage's current with the load.
-     - loopgain pm_heavy_deg at every corner (run in CI, schematic). The extracted run waits for the layout.
+     - loopgain pm_heavy_deg at every corner, on the drawn and extracted loop core (run in CI). The margin
+       at 5 mA was then set by the fast path's mirrors, not the gate pole (doc/notes/margin-before-layout.md).
    * - DR6
      - With Cm on S1B during calibration every decision reads the same sign.
      - high
      - Cm leaves S1B while CAL is high and its plate is held at S1A.
-     - startup at every corner prints S1B-S1A before each STROBE and the code (run in CI). The comparison with
-       a 32-code search at the same seed is not built yet and is listed in signoff/pending.
+     - startup at every corner prints S1B-S1A before each STROBE and the code (run in CI). The search against
+       the best of 32 codes, in one netlist at three seeds, landed within one code of the best each time
+       (doc/notes/dr6-best-code.md, by hand).
    * - DR7
      - A slow crossover at 1 mA makes the output lag the soft start by 0.6 V.
      - high
-     - The PI loop, with the sequence of 2 us bias, 6 us SAR, 4 us soft start and 2 us settle.
+     - The PI loop, with the sequence of bias, 6 us SAR, 4 us soft start and 2 us settle. The bias phase is now
+       8 us (V1 and V5).
      - startup t_ready_us and overshoot_mv at every corner, with VOUT at the ramp's end printed (run in CI).
    * - DR8
      - A sink-only fast path leaves the pass on after the step back to 0.1 mA.
@@ -162,7 +165,7 @@ and whether that run has been made. A figure quoted here names its run.
    * - V7
      - The start-up error was read while the PBIAS filter still relaxed.
      - low
-     - The start-up run is 30 us long, so the error is read 12 us after READY.
+     - The start-up run is 30 us long, so the error is read 12 us after VOUT enters the 1% band.
      - One 80 us start-up run at tt (doc/notes/startup-settled.md, by hand). Done.
    * - V8
      - Block benches were copied once per corner.

@@ -64,7 +64,7 @@ The verdict of that run is SIGNOFF OPEN: every row of the transistors is met, an
 | EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid |
 | READY | VDDD | high once calibration and soft start are done |
 
-The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer holds CAL for 8 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY about 16 us later. The 8 us also let a VIN ramp of up to 20 us from 0 V end before the search starts.
+The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer holds CAL for 8 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY 2 us after it, about 20 us after EN. VOUT is within 1% of 1.2 V about 16 us after EN. The 8 us also let a VIN ramp of up to 20 us from 0 V end before the search starts.
 
 VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 10 us at 1 mA lifted VOUT to 1.67 V at tt (doc/notes/line-transient.md), and no row of the specification covers it yet.
 

@@ -11,7 +11,7 @@ The vin_ramp bench ramps VIN from 0 to vdd in 20 us with EN and VDDD high. At ff
 
 At tt the release also falls inside the ramp and the error rises from 0.26 mV (startup bench) to 0.59 mV. The code found during a ramp is taken with the bias and the first stage still following VIN, so it is the code of a moving operating point.
 
-We fixed it in the sequencer. The bias phase now lasts 80 clocks (8 us) from the release instead of 30, so on this ramp the search starts at 20.7 us at ff_hot, after VIN has stopped. A rising-edge delay on VGOOD inside the lock-out would have done the same without a longer start-up, but it needs an analog timer that holds its length over the corners. The longer bias phase also lets the first stage settle further before the first decision (doc/notes/s1b-settling.md), and READY now rises near 16 us after EN, as the start-up sequence planned.
+We fixed it in the sequencer. The bias phase now lasts 80 clocks (8 us) from the release instead of 30, so on this ramp the search starts at 20.7 us at ff_hot, after VIN has stopped. A rising-edge delay on VGOOD inside the lock-out would have done the same without a longer start-up, but it needs an analog timer that holds its length over the corners. The longer bias phase also lets the first stage settle further before the first decision (doc/notes/s1b-settling.md), and VOUT is now within 1% near 16 us after EN, as the start-up sequence planned.
 
 With the change, `signoff sim signoff/sialdo.toml vin_ramp --corner tt,ss_cold,ff_hot --samples 0` on the drawn loop core gave, for VREF from the start and late by 25 us:
 
