@@ -84,7 +84,9 @@ and whether that run has been made. A figure quoted here names its run.
      - Narrow divider units give 9.8 mV of ratio error that calibration cannot see.
      - medium
      - Divider units 2 um wide, interleaved with dummies.
-     - trimmed_error and untrimmed_error mismatch runs (run in CI).
+     - trimmed_error and untrimmed_error mismatch runs (run in CI). In the CI run of 2026-12-25 the 30
+       untrimmed errors spanned 0.001 to 6.41 mV and the trimmed ones 0.05 to 2.33 mV, so calibration
+       leaves at most 2.3 mV, which includes the divider's ratio error.
    * - DR13
      - The CI budget was 26 minutes, not 20.
      - low
@@ -185,9 +187,9 @@ and whether that run has been made. A figure quoted here names its run.
      - high
      - Rising edge between 1.70 and 1.75 V at every corner and crossing.
      - Row uvlo_rise (run in CI). The run with VIN held 20 mV above the edge through calibration and then
-       ramped to 3.3 V at ss_cold with the planted offset was made by hand (doc/notes/uvlo-dips.md). It gave
-       1.0 mV before the ramp, but VOUT rose with VIN on the 10 us ramp and had not returned by the run's
-       end, so the error at 3.3 V was not read. Done in part.
+       ramped to 3.3 V at ss_cold with the planted offset was made by hand (doc/notes/uvlo-dips.md). It
+       ended 0.84 mV off at 3.3 V, 65 us after the ramp. VOUT rose with VIN during the ramp, which is the
+       line transient of doc/notes/line-transient.md. Done.
    * - U2
      - VREF late or ramping: the VIN comparison passes at once.
      - high

@@ -35,6 +35,21 @@ Calibration at 1.754 V nulls the planted offset to 1.0 mV, well inside the 6 mV 
 
 During the ramp (0.155 V/us) GATE follows VIN at a fixed 0.87 V below it, so the loop does not raise GATE faster than VIN and VOUT rises with VIN to 1.867 V. Once VIN stops, only the load and the divider discharge the 100 pF, at about 25 mV/us. This is the regulator's response to a fast rise of VIN and is not caused by the lock-out. The U1 error at 3.3 V needs either a longer run or a slower ramp, and the line transient itself needs its own bench.
 
+### Rerun with time to recover
+
+The deck now runs to 130 us and reads the error over its last 2 us. It was rerun on 2026-12-25 with the 8 us bias phase and the drawn loop core, `signoff sim sim/records.toml u1_edge_offset --corner ss_cold -j 1`:
+
+| Figure | Value |
+|---|---|
+| VGOOD rises (us, VIN) | 31.7, 1.754 |
+| CAL falls (us, VIN) | 45.9, 1.754 |
+| READY rises (us) | 51.9 |
+| trim code | 28 |
+| VOUT error over 53 to 55 us, 1 us after READY (mV) | +2.40 |
+| VOUT error over 128 to 130 us, VIN at 3.3 V since 65 us (mV) | +0.84 |
+
+The code found at 1.754 V still nulls the planted offset at 3.3 V, to 0.84 mV against the 6 mV row. The error before the ramp is read too soon after READY to be settled, and the line transient of the ramp is described in doc/notes/line-transient.md.
+
 ## A 1 us dip below the falling edge at 5 mA (U3)
 
 VIN sits at 1.8 V with a 5 mA load, EN rises at 1 us, and READY is high by 15.3 us. At 25 us VIN falls in 0.1 us to 1.364 V (50 mV below the falling edge), stays there for 1 us and comes back in 0.1 us.
