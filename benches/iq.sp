@@ -37,11 +37,14 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option reltol=1e-3
 .control
 save i(vin) i(vddd) v(ready) v(vout)
-* READY rises near 21.2 us, so the window starts 4 us later
+* The window follows READY (near 21.2 us), so a longer sequence cannot put it inside the
+* search; if READY rises too late for the window, the measure fails and so does the run.
 tran 20n 28u
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran vin_mean avg i(vin) from=25.5u to=27.5u
-meas tran vddd_mean avg i(vddd) from=25.5u to=27.5u
+let window_start = t_ready + 4e-6
+let window_stop = t_ready + 6e-6
+meas tran vin_mean avg i(vin) from=$&window_start to=$&window_stop
+meas tran vddd_mean avg i(vddd) from=$&window_start to=$&window_stop
 let ground_ua = -1e6*vin_mean - 100
 let vddd_ua = -1e6*vddd_mean
 print ground_ua

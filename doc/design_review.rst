@@ -66,20 +66,23 @@ and whether that run has been made. A figure quoted here names its run.
      - Calibration with VDDD absent ends at a rail code.
      - medium
      - EN must rise after VIN and VDDD. The level shifters default to hold when VDDD is absent.
-     - levelshift block bench with VDDD absent and VDDD late by 20 us (run by hand at four corners), and
-       start-up runs of the whole regulator at tt with VDDD late by 20 us and with EN after a late VIN (run by
-       hand, outside CI).
+     - levelshift block bench, row levelshift_hold (VDDD absent while VIN rises) at every corner and
+       crossing (run in CI). Start-up runs of the whole regulator at tt with VDDD late by 20 us and with EN
+       after a late VIN were run by hand, outside CI, before the lock-out was added; since then EN may be
+       high before VIN (V1).
    * - DR10
      - The up-shifter does not flip at ss, -20 C, VIN 3.3 V, VDDD 1.08 V.
      - medium
      - Shifter sized and checked at that crossing, with current-limited loads.
-     - levelshift block bench at that crossing, and one start-up run of the whole regulator there (both run
-       by hand, outside CI).
+     - levelshift block bench at every corner and crossing, which includes ss, -20 C, VIN 3.3 V and VDDD
+       1.08 V, rows levelshift_swing and levelshift_delay (run in CI). One start-up run of the whole
+       regulator there was run by hand, outside CI.
    * - DR11
      - Bias current noise mirrored into GATE gives about 85 uVrms.
      - high
      - Bias lines of every stage that drives GATE are RC-filtered below 5 kHz.
-     - noise at every corner with the share of GATE printed (run in CI).
+     - noise at every corner with the share of GATE printed (run in CI). On the drawn core the post picks
+       loopcore's devices on GATE by their nets, since extraction numbers them.
    * - DR12
      - Narrow divider units give 9.8 mV of ratio error that calibration cannot see.
      - medium
@@ -91,14 +94,16 @@ and whether that run has been made. A figure quoted here names its run.
      - The CI budget was 26 minutes, not 20.
      - low
      - Budget corrected.
-     - CI prints its wall time.
+     - CI prints its wall time: 1347 s for the clean-clone run of 2026-12-25, with the drawn core, the
+       lock-out and the block benches.
    * - S1
      - A trim DAC that never steers still meets the 6 mV accuracy row at most seeds, because corner runs
        have almost no offset to null.
      - high
      - Start-up benches with about 4.6 mV of input offset planted by a bench current on S1A, and on S1B,
        held to 6 mV by two project rows. In a hand run of the untrimmed bench at tt (trim pinned at 10000), that offset moved VOUT by 9.2 mV.
-     - offset_a and offset_b at every corner, rows offset_nulled_s1a and offset_nulled_s1b (run in CI).
+     - startup at every corner with ioff_s1a or ioff_s1b set to 0.8 uA through at-parameters, rows
+       offset_nulled_s1a and offset_nulled_s1b (run in CI; the separate offset_a and offset_b decks are gone).
    * - S2
      - Phase margin may be lowest at middle loads, where no row looks.
      - medium
@@ -118,7 +123,8 @@ and whether that run has been made. A figure quoted here names its run.
      - medium
      - The sequencer drives SSDONE, which ties INP to VREF through a switch. The ramp is an RC charge from
        VREF that draws no DC current once settled.
-     - refsel block bench prints the DC current of VREF after SSDONE (run by hand at tt, ss_cold and ff_hot).
+     - refsel block bench, row refsel_vref_current (VREF's current during CAL and after the soft start) at
+       every corner and crossing (run in CI).
    * - V1
      - VIN ramped from 0 with EN and VDDD up: calibration on a dead supply, READY with VOUT near 0, VOUT
        following VIN to 2.43 V.

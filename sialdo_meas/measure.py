@@ -277,13 +277,18 @@ STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
 STEP_BACK_S = 22e-6
 
 
+def final_error(time, vout):
+    """Signed error of VOUT from 1.2 V, averaged over the run's last 2 us."""
+    return mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V
+
+
 def post_startup(folder):
     data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
     time, vout = data["time"], data["vout"]
     logic_high = 0.5 * float(np.median(data["vddd"]))
     en_time = crossing_time(time, data["en"], logic_high)
     cal_fall = crossing_time(time, data["cal"], logic_high, rising=False, after=en_time)
-    error = mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V
+    error = final_error(time, vout)
     figure("vout_err_mv", 1e3 * abs(error))
     figure("residual_lsb", error / LSB_OUT_V)
     calibrated = time > cal_fall
@@ -295,7 +300,7 @@ def post_startup(folder):
 def post_en_toggle(folder):
     data = read_columns(folder / "en_toggle.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
     time, vout = data["time"], data["vout"]
-    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
+    figure("vout_err_mv", 1e3 * abs(final_error(time, vout)))
 
 
 def regulated_level(time, vout, start, stop, name):
@@ -437,7 +442,7 @@ def post_vin_ramp(folder):
         raise MeasureError("READY is not high at the end of the run")
     ready_rise = crossing_time(time, ready, logic_high, after=time[rises[-1]])
     figure("peak_mv", 1e3 * (float(np.max(vout)) - TARGET_V))
-    figure("vout_err_mv", 1e3 * abs(mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V))
+    figure("vout_err_mv", 1e3 * abs(final_error(time, vout)))
     figure("ready_early", ready_while_unregulated(vout, ready, logic_high, 0.01 * TARGET_V))
     figure("t_ready_us", 1e6 * (ready_rise - vin_valid))
 

@@ -14,3 +14,5 @@ We cut the loads of the two common-source stages to a quarter unit (w=0.5u l=8u 
 | quarter unit | w=1u l=1u | found by dynamic gmin stepping | 0.68 V |
 
 The last row is the chosen one, with the NB-gated pull-up of uvlo-output-stage.md added for the low-VIN glitch. The psrr bench now finds its operating point at all three corners without a transient one, and gives 78.9 dB at DC and 29.0 dB at 100 kHz at tt, 77.6 and 28.6 dB at ss_cold.
+
+The figures are from `signoff sim` runs of the psrr bench of 2026-12-25 on the schematic.
