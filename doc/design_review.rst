@@ -94,7 +94,7 @@ and whether that run has been made. A figure quoted here names its run.
      - The CI budget was 26 minutes, not 20.
      - low
      - Budget corrected.
-     - CI prints its wall time: 1347 s for the clean-clone run of 2026-12-25, with the drawn core, the
+     - CI prints its wall time: 1450 s for the clean-clone run of 2026-12-25, with the drawn core, the
        lock-out and the block benches.
    * - S1
      - A trim DAC that never steers still meets the 6 mV accuracy row at most seeds, because corner runs

@@ -19,7 +19,7 @@ The control core (loopcore: the error amplifier, the fast path and the trim DAC)
 
 ## Results
 
-Every figure below is from build/signoff/sialdo/spec/table.md of `signoff run signoff/sialdo.toml` in the CI run of 2026-12-25 on this 8-core machine (`.ci/run` on a clean clone, 1431 s of wall time). The worst of the three corners is given (tt at 2.5 V and 27 C, ss_cold at 1.8 V and -20 C, ff_hot at 3.3 V and 85 C), or of the crossings where a row has them. The mismatch rows take the worst of 30 samples at tt, and the untrimmed row, which has no limit, gives the greatest of its 30 values. Stretch rows gate nothing.
+Every figure below is from build/signoff/sialdo/spec/table.md of `signoff run signoff/sialdo.toml` in the CI run of 2026-12-25 on this 8-core machine (`.ci/run` on a clean clone beside ../shared with an empty HOME, 1450 s of wall time). The worst of the three corners is given (tt at 2.5 V and 27 C, ss_cold at 1.8 V and -20 C, ff_hot at 3.3 V and 85 C), or of the crossings where a row has them. The mismatch rows take the worst of 30 samples at tt, and the untrimmed row, which has no limit, gives the greatest of its 30 values. Stretch rows gate nothing.
 
 Every row simulates loopcore (the error amplifier, the fast path and the trim DAC) from the extraction of its drawn layout, with the other blocks from their schematics. The rows that the specification judges on the extracted netlist (noise, undershoot, settling, both phase margins and the rejection rows) are marked "as required", and the other rows are judged on the same netlist. The rows after the logic's are the project's own.
 
@@ -30,7 +30,7 @@ Every row simulates loopcore (the error amplifier, the fast path and the trim DA
 | Enable until the output is within 1% with calibration done | at most 20 | 17.431 | us | ss_cold | loopcore extracted | met |
 | Output error at 1 mA after calibration, mismatch run | at most 6 | 2.3283 | mV | tt sample 14 | loopcore extracted | met |
 | Output error at 1 mA before trim, mismatch run | no limit | 6.412 | mV | tt, greatest of 30 | loopcore extracted | measured (stretch) |
-| Ground current at 0.1 mA load, calibration idle | at most 150 | 138.41 | uA | tt | loopcore extracted | met |
+| Ground current at 0.1 mA load, calibration idle | at most 150 | 138.54 | uA | tt | loopcore extracted | met |
 | Undershoot, 0.1 to 5 mA step with 1 us edges | at most 150 | 132.43 | mV | ss_cold | loopcore extracted, as required | met |
 | Time from the step's start until within 1% of final | at most 3 | 1.0351 | us | ss_cold | loopcore extracted, as required | met |
 | Loop phase margin at 0.1 mA, Tian injection at the pass gate | at least 45 | 63.556 | deg | ff_hot | loopcore extracted, as required | met |
