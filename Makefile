@@ -81,3 +81,13 @@ startup: all
 
 clean:
 	rm -rf build
+
+# SEQUENCER BENCH AND FLOW
+.PHONY: rtl-test flow
+
+rtl-test:
+	$(PYTHON) scripts/rtl_bench.py
+
+flow:
+	flow/run.sh
+	$(PYTHON) scripts/flow_figures.py build/flow

@@ -129,3 +129,14 @@ The block benches of levelshift, trimdac (on loopcore), refsel and comparator ar
 | signoff/ | sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and notes on design failures |
+
+## Sequencer bench and flow
+
+The sequencer has a self-checking Icarus testbench with a behavioural model of the comparator, the trim DAC and S1B's settling, and a reset test from unknown inputs (rtl/tb/). The bench `rtl` runs both once and prints rtl.failures and rtl.reset_unknowns. The bench `flow` runs the stock OpenROAD flow from FLOW_HOME on ihp-sg13g2 with the slow and fast corners and a 5% derate (flow/), and prints the worst setup and hold slack, the detailed router's violations, the cell count and the core area. The flow also needs Yosys, OpenROAD and KLayout. doc/notes/sequencer-bench.md describes the checks and gives the figures of the last runs.
+
+```
+make rtl-test    # both logic benches outside signoff, in build/rtl
+make flow        # the flow into build/flow, then its figures
+signoff sim signoff/sialdo.toml rtl --corner tt -j 1
+signoff sim signoff/sialdo.toml flow --corner tt -j 1
+```
