@@ -3,9 +3,9 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot layout layout-plot rulecheck test signoff check startup clean
+.PHONY: all rtl models gmid gmid-plot layout layout-plot rulecheck test signoff check startup clean model
 
-all: rtl models gmid
+all: rtl models gmid model
 
 # SEQUENCER FOR D_COSIM
 rtl: build/sialdo_ctrl
@@ -59,6 +59,15 @@ layout-plot: build/gds/loopcore.gds
 # LU.b and the wide-metal spacing, which the sign-off DRC does not check
 rulecheck: build/gds/loopcore.gds
 	$(PYTHON) scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore
+
+# VERILOG-A MODEL
+# signoff loads the compiled model in every run, through [spice] osdi in signoff/sialdo.toml
+model: build/model/sialdo.osdi
+
+build/model/sialdo.osdi: model/sialdo.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "make model: openvaf is not on PATH, so model/sialdo.va can't be compiled"; exit 1; }
+	@mkdir -p build/model
+	@openvaf $< -o $@ || { rm -f $@; echo "make model: openvaf failed on $<"; exit 1; }
 
 # TESTS AND SIGN-OFF
 test: all

@@ -1,0 +1,187 @@
+// Behavioural model of sialdo, fitted per corner from block benches by sialdo_meas/model.py.
+`include "constants.vams"
+`include "disciplines.vams"
+
+// GATE is the driving side (error amplifier, fast path, bias replica) and GPASS the pass
+// device's gate. The wrapper in model/sialdo.spice ties them; the loop-gain bench puts its
+// probe between them.
+module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
+    inout vin, vss, inp, inn, vout, vfb, gate, gpass;
+    electrical vin, vss, inp, inn, vout, vfb, gate, gpass;
+    electrical s1, plate, vnoise_node, mirror, hp, lag;
+
+    // ERROR AMPLIFIER, FIRST STAGE
+    parameter real gm1 = 190e-6 from (0:inf);          // input pair transconductance
+    parameter real r1 = 1e6 from (0:inf);              // S1B to the mirror level
+    parameter real c1 = 0.5e-12 from [0:inf);          // S1B to VSS
+    parameter real s1_level = 0.76;                    // mirror level (S1A)
+    parameter real fmirror = 50e6 from (0:inf);        // pole of the mirror's half of the signal
+    parameter real cin = 0.3e-12 from [0:inf);         // INN to INP
+    parameter real itail = 30e-6 from (0:inf);         // tail, the most that the pair puts into S1B
+    parameter real vos = 0;                            // input offset, INN above INP
+    parameter real vnoise = 10e-9 from [0:inf);        // white input noise, V/rtHz
+    parameter real fcorner = 1e3 from [0:inf);         // flicker corner of the input noise
+
+    // ERROR AMPLIFIER, MILLER COMPENSATION
+    parameter real cm = 4.2e-12 from (0:inf);
+    parameter real rz = 1.5e3 from (0:inf);            // nulling switch
+
+    // ERROR AMPLIFIER, SECOND STAGE
+    parameter real beta2 = 2.5e-3 from (0:inf);        // square-law NMOS driven by S1B
+    parameter real vt2 = 0.6;
+    parameter real i2 = 40e-6;                         // fixed pull-up current
+    parameter real g2 = 30e-6 from [0:inf);            // output conductance to VIN
+    parameter real adapt = 0.03 from [0:inf);          // pull-up added per ampere of pass current
+    parameter real c2 = 0.3e-12 from [0:inf);          // GATE to VSS
+
+    // FAST PATH
+    parameter real cc = 8e-12 from (0:inf);            // coupling from VOUT
+    parameter real cn = 0.8e-12 from [0:inf);          // sense node to VSS
+    parameter real rhp = 200e3 from (0:inf);           // sense node to VSS
+    parameter real gmf = 0.8e-3 from [0:inf);          // droop to GATE current
+    parameter real fpole = 50e6 from (0:inf);          // mirror pole
+    parameter real vexp_sink = 0.5 from (0:inf);       // class AB expansion, falling VOUT
+    parameter real vexp_source = 0.5 from (0:inf);     // and rising VOUT
+    parameter real ilim_sink = 2e-3 from (0:inf);      // output current limits
+    parameter real ilim_source = 2e-3 from (0:inf);
+
+    // PASS DEVICE
+    parameter real beta = 0.07 from (0:inf);
+    parameter real vth = 0.6;
+    parameter real nslope = 1.4 from (0:inf);
+    parameter real lambda = 0.04 from [0:inf);
+    parameter real cgs_light = 1.5e-12 from (0:inf);   // at i_light
+    parameter real cgs_heavy = 2.5e-12 from (0:inf);   // at i_heavy
+    parameter real cgd = 0.3e-12 from [0:inf);
+    parameter real i_light = 0.12e-3 from (0:inf);     // pass currents of the two fitted loads
+    parameter real i_heavy = 5.02e-3 from (0:inf);
+
+    // DIVIDER AND OUTPUT
+    parameter real rtop = 30e3 from (0:inf);
+    parameter real rbottom = 30e3 from (0:inf);
+    parameter real cout = 100e-12 from (0:inf);
+
+    real ut, vd, i1, vov2, im2, irep, iload2, vsg, vsd, ipass, x, drive, ifast;
+    real vsg_light, vsg_heavy, vmid, vhalf, cspan, qgs, u;
+
+    // LN(1 + EXP(X)) WITHOUT OVERFLOW
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    // SQUARE-LAW PMOS, SMOOTH INTO WEAK INVERSION AND TRIODE
+    analog function real pmos_current;
+        input vsg, vsd, beta, vth, nslope, lambda, ut;
+        real vsg, vsd, beta, vth, nslope, lambda, ut, vp, forward, reverse;
+        begin
+            vp = (vsg - vth) / (2 * nslope * ut);
+            forward = softplus(vp);
+            reverse = softplus(vp - vsd / (2 * ut));
+            pmos_current = 2 * nslope * beta * ut * ut * (forward * forward - reverse * reverse)
+                * (1 + lambda * sqrt(vsd * vsd + 1e-4));
+        end
+    endfunction
+
+    // VSG OF A SATURATED CURRENT
+    analog function real vsg_at;
+        input current, beta, vth, nslope, ut;
+        real current, beta, vth, nslope, ut;
+        begin
+            vsg_at = vth + 2 * nslope * ut * ln(exp(sqrt(current / (2 * nslope * beta * ut * ut))) - 1);
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // FIRST STAGE
+        // Half of the pair's current reaches S1B through the mirror, whose pole is modelled on
+        // the node mirror (1 V per mA).
+        vd = V(inp, inn) + vos + V(vnoise_node);
+        i1 = itail * tanh(gm1 * vd / itail);
+        I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1;
+        I(mirror, vss) <+ ddt(1e-3 / (2 * `M_PI * fmirror) * V(mirror, vss));
+        I(s1, vss) <+ (V(s1, vss) - s1_level) / r1 - 0.5 * i1 - 0.5e-3 * V(mirror, vss);
+        I(s1, vss) <+ ddt(c1 * V(s1, vss));
+        I(inn, inp) <+ ddt(cin * V(inn, inp));
+
+        // INPUT NOISE
+        I(vnoise_node, vss) <+ V(vnoise_node, vss);
+        I(vnoise_node, vss) <+ white_noise(vnoise * vnoise, "ea_white");
+        I(vnoise_node, vss) <+ flicker_noise(vnoise * vnoise * fcorner, 1, "ea_flicker");
+
+        // MILLER BRANCH
+        I(s1, plate) <+ V(s1, plate) / rz;
+        I(plate, gate) <+ ddt(cm * V(plate, gate));
+
+        // SECOND STAGE
+        vov2 = 0.05 * softplus((V(s1, vss) - vt2) / 0.05);
+        im2 = 0.5 * beta2 * vov2 * vov2;
+        irep = pmos_current(V(vin, gate), V(vin, vout), beta, vth, nslope, lambda, ut);
+        iload2 = i2 + adapt * irep + g2 * V(vin, gate);
+        I(gate, vss) <+ im2;
+        I(vin, gate) <+ iload2;
+        I(gate, vss) <+ ddt(c2 * V(gate, vss));
+
+        // FAST PATH
+        I(vout, hp) <+ ddt(cc * V(vout, hp));
+        I(hp, vss) <+ V(hp, vss) / rhp;
+        I(hp, vss) <+ ddt(cn * V(hp, vss));
+        I(lag, vss) <+ 1e-3 * (V(lag, vss) - V(hp, vss));
+        I(lag, vss) <+ ddt(1e-3 / (2 * `M_PI * fpole) * V(lag, vss));
+        x = V(lag, vss);
+        if (x < 0) begin
+            drive = gmf * x * (1 + (x / vexp_sink) * (x / vexp_sink));
+            ifast = ilim_sink * tanh(drive / ilim_sink);
+        end else begin
+            drive = gmf * x * (1 + (x / vexp_source) * (x / vexp_source));
+            ifast = ilim_source * tanh(drive / ilim_source);
+        end
+        I(gate, vss) <+ -ifast;
+
+        // PASS DEVICE
+        vsg = V(vin, gpass);
+        vsd = V(vin, vout);
+        ipass = pmos_current(vsg, vsd, beta, vth, nslope, lambda, ut);
+        I(vin, vout) <+ ipass;
+
+        // GATE CAPACITANCE
+        // Cgs moves from cgs_light to cgs_heavy between the two loads' VSG along a tanh, written
+        // as a charge so that it conserves charge.
+        vsg_light = vsg_at(i_light, beta, vth, nslope, ut);
+        vsg_heavy = vsg_at(i_heavy, beta, vth, nslope, ut);
+        vmid = 0.5 * (vsg_light + vsg_heavy);
+        vhalf = 0.5 * (vsg_heavy - vsg_light);
+        cspan = 0.5 * (cgs_heavy - cgs_light) / tanh(1.0);
+        u = (vsg - vmid) / vhalf;
+        qgs = 0.5 * (cgs_light + cgs_heavy) * vsg + cspan * vhalf * (abs(u) + ln(1 + exp(-2 * abs(u))) - ln(2.0));
+        I(vin, gpass) <+ ddt(qgs);
+        I(gpass, vout) <+ ddt(cgd * V(gpass, vout));
+
+        // DIVIDER
+        I(vout, vfb) <+ V(vout, vfb) / rtop;
+        I(vout, vfb) <+ white_noise(4 * `P_K * $temperature / rtop, "rtop");
+        I(vfb, vss) <+ V(vfb, vss) / rbottom;
+        I(vfb, vss) <+ white_noise(4 * `P_K * $temperature / rbottom, "rbottom");
+
+        // OUTPUT CAPACITOR
+        I(vout, vss) <+ ddt(cout * V(vout, vss));
+    end
+endmodule
+
+// TIA load of the benches: the set current, fading below 0.2 V, and the TIA's input capacitance
+module sialdo_load(out, vss, set);
+    inout out, vss, set;
+    electrical out, vss, set;
+    parameter real fade = 0.1 from (0:inf);
+    parameter real cin = 2e-12 from [0:inf);
+
+    analog begin
+        I(out, vss) <+ V(set, vss) * tanh(V(out, vss) / fade);
+        I(out, vss) <+ ddt(cin * V(out, vss));
+    end
+endmodule
