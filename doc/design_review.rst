@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 concrete cases by hand. Each fault below was shown with its failing case, and the plan was changed for it.
 The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
-the review of its change for V1 (U1 to U5) by reading. The last column names the run that covers each finding
+the review of its change for V1 (U1 to U5) by reading. The findings M1 to M3 came from the runs that fit the
+Verilog-A model. The last column names the run that covers each finding
 and whether that run has been made. A figure quoted here names its run.
 
 .. list-table::
@@ -27,7 +28,8 @@ and whether that run has been made. A figure quoted here names its run.
      - A proportional fast path alone leaves a droop of 0.33 to 0.76 V on the 0.1 to 5 mA step.
      - high
      - Integral gain k = beta gm1 gm_p / Cm of at least 4.5e4 S/s, so the droop tends to S/k.
-     - loadstep undershoot_mv at every corner (run in CI). The model comparison is not built yet.
+     - loadstep undershoot_mv at every corner (run in CI). The model's undershoot against the transistors' is
+       row model_agreement (doc/notes/model-fit.md, by `signoff sim`).
    * - DR3
      - A 4 us slow-loop time constant leaves 0.5 V of error 3 us after the step.
      - high
@@ -218,4 +220,25 @@ and whether that run has been made. A figure quoted here names its run.
      - low
      - The fractional unit is chosen at tt, and one code is budgeted.
      - startup prints residual_lsb at every corner (run in CI). Done.
-
+   * - M1
+     - The load step of the loadstep bench comes 3.8 us after the soft start, before the regulator has
+       settled. At ss_cold it dips 132.4 mV there and 55.5 mV from the operating point (62.8 and 57.3 mV
+       at tt), and S1B is still drifting at 40 us.
+     - medium
+     - None to the design yet. The model bench compares the model with the transistors started from their
+       operating point (doc/notes/model-loadstep-settling.md).
+     - model at every corner, by `signoff sim` on the extracted loop core, not yet in a CI run. The slow
+       state at ss_cold is not traced.
+   * - M2
+     - The fast path's output is not limited near 110 uA as its comments say. It sinks 2.5 mA at full droop
+       and sources 1.5 mA at tt.
+     - low
+     - The model fits the measured expansion and limits (doc/notes/model-fit.md).
+     - model prints vexp_sink, vexp_source, ilim_sink and ilim_source at every corner, by `signoff sim`.
+   * - M3
+     - GATE slews at 3.6 to 4.3 V/us, not at I_tail/Cm, because part of the tail charges Cm as S1B rises.
+     - low
+     - Row model_gate_slew holds the fitted slew to the architecture's 3 V/us. A tail mirror with a tenth of
+       its units is planted as a fault on that row.
+     - model_blocks at every corner, by `signoff sim`; the fault caught at all three corners in a patched
+       copy, not yet in a CI run.

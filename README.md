@@ -123,9 +123,25 @@ The block benches of levelshift, trimdac (on loopcore), refsel and comparator ar
 | benches/ | sign-off benches, one ngspice deck each; benches/blocks/ holds the block benches |
 | layout/ | the loop core's gdstk script (loopcore.py) and its picture's script (plot.py, doc/loopcore.png) |
 | sim/ | decks run by hand through sim/records.toml and recorded in doc/notes (pinned-code sweeps, the search against the best code, lock-out dips, the line transient) |
-| sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling) |
+| sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling), and the model's fit (model.py) |
+| model/ | the Verilog-A model of the regulator (sialdo.va) and its SPICE wrapper |
 | scripts/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps (doc/gmid.png) |
 | scripts/rulecheck.py | the kit's LU.b and wide-metal spacing rules, which the sign-off DRC does not check, on build/gds/loopcore.gds (`make rulecheck`) |
 | signoff/ | sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and notes on design failures |
+
+## Model
+
+model/sialdo.va writes the regulator as its equations: the error amplifier as two gm-C stages with Miller compensation, its offset, input noise and tail-limited slew, the fast path as a high-passed transconductance into GATE with its class AB expansion and current limits, the pass device as a square-law PMOS that runs smoothly into weak inversion, with its gate capacitance at 0.1 and 5 mA, and the divider with its thermal noise, the output capacitor and the TIA load. `make model` compiles it with OpenVAF into build/model/sialdo.osdi, which signoff loads in every run.
+
+The bench model fits the model at each corner from block benches of the leaves (sialdo_meas/model.py), with loopcore extracted, and then runs the model and the transistors on the load step of benches/loadstep.sp. Both runs start from their operating point (doc/notes/model-loadstep-settling.md). It prints the undershoot error that row model_agreement holds, the model's phase margins, noise and rejection, and every fitted parameter, and leaves model_loadstep.txt and transistor_loadstep.txt (time and VOUT) in its run folder. The short bench model_blocks runs the slew bench alone for row model_gate_slew, on which the planted fault tests/faults/tail_mirror_three_units.patch lands.
+
+| Corner | Model undershoot (mV) | Transistors (mV) | Error (%) | PM at 0.1 and 5 mA (deg) | Noise at 5 mA (uVrms) | Rejection at 100 kHz (dB) | GATE slew (V/us) |
+|---|---|---|---|---|---|---|---|
+| tt | 55.6 | 57.3 | 2.9 | 62.4, 60.6 | 55.4 | 30.2 | 4.03 |
+| ss_cold | 51.0 | 55.5 | 8.2 | 63.1, 61.4 | 50.8 | 29.8 | 3.60 |
+| ff_hot | 61.8 | 62.5 | 1.2 | 61.5, 58.6 | 61.0 | 30.4 | 4.30 |
+
+These come from `signoff sim signoff/sialdo.toml model --corner C --samples 0 -j 1` at each corner on the extracted loop core, not yet from a CI run. The rejection is at the corner's own VIN. Each corner takes about 80 s on one thread.
+
