@@ -3,7 +3,7 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all rtl models gmid gmid-plot layout layout-plot rulecheck test signoff check startup clean model
+.PHONY: all rtl models gmid gmid-plot layout layout-plot rulecheck test signoff check startup clean model records-model
 
 all: rtl models gmid model
 
@@ -68,6 +68,11 @@ build/model/sialdo.osdi: model/sialdo.va
 	@command -v openvaf >/dev/null 2>&1 || { echo "make model: openvaf is not on PATH, so model/sialdo.va can't be compiled"; exit 1; }
 	@mkdir -p build/model
 	@openvaf $< -o $@ || { rm -f $@; echo "make model: openvaf failed on $<"; exit 1; }
+
+# RECORDS FROM THE MODEL
+# fits the model at each corner through signoff, then writes doc/records/model_*.md
+records-model: all layout
+	$(PYTHON) -m sialdo_meas.records
 
 # TESTS AND SIGN-OFF
 test: all

@@ -161,3 +161,20 @@ def test_compiled_pass_law_is_the_fit_law(tmp_path):
     for (vsg, vsd), value in zip(points, values):
         expected = model.pmos_current(vsg, vsd, law["beta"], law["vth"], law["nslope"], law["lambda"], ut)
         assert value == pytest.approx(expected, rel=0.02)
+
+
+# RECORDS
+
+
+def test_record_frequency_names():
+    from sialdo_meas import records
+
+    assert [records.frequency_name(at) for at in (1.0, 100.0, 1e3, 100e6)] == ["1 Hz", "100 Hz", "1 kHz", "100 MHz"]
+
+
+def test_record_lists_failed_runs():
+    from sialdo_meas import records
+
+    assert records.failure_lines([]) == ["", "Every run finished."]
+    lines = records.failure_lines([("tt", "0.1 to 5", "0.1", "timestep too small")])
+    assert lines[-1] == "| tt 0.1 to 5 0.1 | timestep too small |"
