@@ -1,10 +1,9 @@
-// Behavioural model of sialdo, fitted per corner from block benches by sialdo_meas/model.py.
 `include "constants.vams"
 `include "disciplines.vams"
 
 // GATE is the driving side (error amplifier, fast path, bias replica) and GPASS the pass
-// device's gate. The wrapper in model/sialdo.spice ties them; the loop-gain bench puts its
-// probe between them.
+// device's gate. The wrapper in model/sialdo.spice ties them, and the model's loop-gain bench puts
+// its probe between them.
 module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
     inout vin, vss, inp, inn, vout, vfb, gate, gpass;
     electrical vin, vss, inp, inn, vout, vfb, gate, gpass;
@@ -173,7 +172,8 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
     end
 endmodule
 
-// TIA load of the benches: the set current, fading below 0.2 V, and the TIA's input capacitance
+// TIA load of the benches, with its current fading below 0.2 V and its input capacitance. The
+// voltage at set reads as the current in amperes, as in the benches' B source.
 module sialdo_load(out, vss, set);
     inout out, vss, set;
     electrical out, vss, set;
