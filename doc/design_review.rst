@@ -6,7 +6,7 @@ concrete cases by hand. Each fault below was shown with its failing case, and th
 The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
 the review of its change for V1 (U1 to U5) by reading. The findings M1 to M3 came from the runs that fit the
-Verilog-A model. The last column names the run that covers each finding
+Verilog-A model, and L1 from the sequencer's self-checking bench. The last column names the run that covers each finding
 and whether that run has been made. A figure quoted here names its run.
 
 .. list-table::
@@ -222,13 +222,15 @@ and whether that run has been made. A figure quoted here names its run.
      - startup prints residual_lsb at every corner (run in CI). Done.
    * - M1
      - The load step of the loadstep bench comes 3.8 us after the soft start, before the regulator has
-       settled. At ss_cold it dips 132.4 mV there and 55.5 mV from the operating point (62.8 and 57.3 mV
-       at tt), and S1B is still drifting at 40 us.
-     - medium
-     - None to the design yet. The model bench compares the model with the transistors started from their
-       operating point (doc/notes/model-loadstep-settling.md).
-     - model at every corner, by `signoff sim` on the extracted loop core, not yet in a CI run. The slow
-       state at ss_cold is not traced.
+       settled. At ss_cold it dipped 132.4 mV there and 55.5 mV from the operating point, and S1B was
+       still drifting at 40 us. The PBIAS precharge switch, with its body on VIN, stopped 45 mV short of
+       its level at ss_cold, and the bias filter took about 100 us to close the gap.
+     - high
+     - The PBIAS precharge switch sits in its own well on HP (doc/notes/pbias-precharge.md). The step
+       then dips 75.4 mV at ss_cold. The model bench compares the model with the transistors started from
+       their operating point (doc/notes/model-loadstep-settling.md).
+     - sim/slow_settle.sp at ss_cold through sim/records.toml (by hand), and loadstep undershoot_mv and
+       startup at every corner (run in CI).
    * - M2
      - The fast path's output is not limited near 110 uA as its comments say. It sinks 2.5 mA at full droop
        and sources 1.5 mA at tt.
@@ -242,3 +244,10 @@ and whether that run has been made. A figure quoted here names its run.
        its units is planted as a fault on that row.
      - model_blocks at every corner, by `signoff sim`; the fault caught at all three corners in a patched
        copy, not yet in a CI run.
+   * - L1
+     - The plan's start-up table gives a 30-clock bias phase and READY near 16 us. The RTL has 80 bias
+       clocks since the VIN-ramp fix, CAL rises at the third clock edge after EN and VGOOD, and READY at
+       edge 203, 20.3 us after them.
+     - low
+     - The RTL's parameters are the reference. README and the datasheet give the sequence from them.
+     - rtl checks every output against these edges at every clock (run in CI, doc/notes/sequencer-bench.md).
