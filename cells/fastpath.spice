@@ -23,10 +23,10 @@ XMDP XRP XRP VIN VIN sg13_hv_pmos w=2u l=2u m=10 as=0.68p ad=0.68p ps=4.68u pd=4
 * SOURCE HALF
 XMN1 SRC XN VSS VSS sg13_hv_nmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 40 sense units, 4 uA quiescent, gm/ID near 25
 XMSD SRC SRC VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ short, so the mirror pole stays far above the 5 mA crossover
-XMSO GATE SRC VIN VIN sg13_hv_pmos w=5u l=0.5u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 20 uA quiescent, 110 uA peak
+XMSO GATE SRC VIN VIN sg13_hv_pmos w=5u l=0.5u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 20 uA quiescent, class AB with no hard limit
 
 * SINK HALF
 XMP1 SNK XP VIN VIN sg13_hv_pmos w=2u l=2u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 40 sense units, 4 uA quiescent, gm/ID near 25
 XMKD SNK SNK VSS VSS sg13_hv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ short, as the source half
-XMKO GATE SNK VSS VSS sg13_hv_nmos w=2.5u l=0.5u m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 20 uA quiescent, 110 uA peak
+XMKO GATE SNK VSS VSS sg13_hv_nmos w=2.5u l=0.5u m=5 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 20 uA quiescent, class AB with no hard limit
 .ends fastpath

@@ -235,7 +235,8 @@ and whether that run has been made. A figure quoted here names its run.
      - The fast path's output is not limited near 110 uA as its comments say. It sinks 2.5 mA at full droop
        and sources 1.5 mA at tt.
      - low
-     - The model fits the measured expansion and limits (doc/notes/model-fit.md).
+     - The model fits the measured expansion and limits (doc/notes/model-fit.md), and the comments of
+       cells/fastpath.spice no longer claim a peak.
      - model prints vexp_sink, vexp_source, ilim_sink and ilim_source at every corner, by `signoff sim`.
    * - M3
      - GATE slews at 3.6 to 4.3 V/us, not at I_tail/Cm, because part of the tail charges Cm as S1B rises.
