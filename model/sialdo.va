@@ -4,10 +4,12 @@
 // GATE is the driving side (error amplifier, fast path, bias replica) and GPASS the pass
 // device's gate. The wrapper in model/sialdo.spice ties them, and the model's loop-gain bench puts
 // its probe between them.
-module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
-    inout vin, vss, inp, inn, vout, vfb, gate, gpass;
-    electrical vin, vss, inp, inn, vout, vfb, gate, gpass;
-    electrical s1, plate, vnoise_node, mirror, hp, lag;
+// The sequencer's lines (CAL, SSDONE, T4 to T0) are read against half of VDDD, and CMP is driven
+// between VSS and VDDD.
+module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp);
+    inout vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp;
+    electrical vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp;
+    electrical s1, plate, vnoise_node, mirror, hp, lag, soft;
 
     // ERROR AMPLIFIER, FIRST STAGE
     parameter real gm1 = 190e-6 from (0:inf);          // input pair transconductance
@@ -20,6 +22,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
     parameter real vos = 0;                            // input offset, INN above INP
     parameter real vnoise = 10e-9 from [0:inf);        // white input noise, V/rtHz
     parameter real fcorner = 1e3 from [0:inf);         // flicker corner of the input noise
+    parameter real vsat_mirror = 0.05 from (0:inf);    // S1B below which the mirror's sink fades
 
     // ERROR AMPLIFIER, MILLER COMPENSATION
     parameter real cm = 4.2e-12 from (0:inf);
@@ -60,8 +63,19 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
     parameter real rbottom = 30e3 from (0:inf);
     parameter real cout = 100e-12 from (0:inf);
 
+    // TRIM AND CALIBRATION
+    parameter real trim_lsb = 38e-9 from [0:inf);      // unit current of the trim DAC
+    parameter real trim_fraction = 0.35 from [0:inf);  // fractional unit, in codes, on S1B while CAL
+    parameter real tsoft = 0.43e-6 from (0:inf);       // soft-start RC of refsel
+    parameter real rhold = 1e3 from (0:inf);           // GATE to VIN while CAL
+    parameter real rplate = 10e3 from (0:inf);         // Miller plate to S1A while CAL
+    parameter real cmp_width = 1e-3 from (0:inf);      // S1B - S1A over which CMP swings
+    parameter real rcmp = 1e3 from (0:inf);            // CMP output
+    parameter real logic_width = 20e-3 from (0:inf);   // input edge width of the logic lines
+
     real ut, vd, i1, vov2, im2, irep, iload2, vsg, vsd, ipass, x, drive, ifast;
     real vsg_light, vsg_heavy, vmid, vhalf, cspan, qgs, u;
+    real half, cal_on, ss_on, code, itrim, vref_seen;
 
     // LN(1 + EXP(X)) WITHOUT OVERFLOW
     analog function real softplus;
@@ -85,6 +99,15 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
         end
     endfunction
 
+    // LOGIC LEVEL, 0 TO 1
+    analog function real logic;
+        input x, width;
+        real x, width;
+        begin
+            logic = 0.5 * (1 + tanh(x / width));
+        end
+    endfunction
+
     // VSG OF A SATURATED CURRENT
     analog function real vsg_at;
         input current, beta, vth, nslope, ut;
@@ -97,10 +120,26 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
     analog begin
         ut = $vt;
 
+        // LOGIC LINES
+        half = 0.5 * V(vddd, vss);
+        cal_on = logic(V(cal, vss) - half, logic_width);
+        ss_on = logic(V(ssdone, vss) - half, logic_width);
+        code = 16 * logic(V(t4, vss) - half, logic_width) + 8 * logic(V(t3, vss) - half, logic_width)
+            + 4 * logic(V(t2, vss) - half, logic_width) + 2 * logic(V(t1, vss) - half, logic_width)
+            + logic(V(t0, vss) - half, logic_width);
+
+        // SOFT START
+        // SOFT is emptied while CAL is high and charges towards INP after it (1 V per mA). The
+        // pair sees SOFT until SSDONE and INP after it. Its capacitance is dropped after SSDONE,
+        // so that the unused node takes no part in the time step of a regulating run.
+        I(soft, vss) <+ 1e-3 * (V(soft, vss) - (1 - cal_on) * V(inp, vss));
+        I(soft, vss) <+ ddt(1e-3 * tsoft * (1 - ss_on) * V(soft, vss));
+        vref_seen = ss_on * V(inp, vss) + (1 - ss_on) * V(soft, vss);
+
         // FIRST STAGE
         // Half of the pair's current reaches S1B through the mirror, whose pole is modelled on
-        // the node mirror (1 V per mA).
-        vd = V(inp, inn) + vos + V(vnoise_node);
+        // the node mirror (1 V per mA). While CAL both inputs sit at VREF.
+        vd = (1 - cal_on) * (vref_seen - V(inn, vss)) + vos + V(vnoise_node);
         i1 = itail * tanh(gm1 * vd / itail);
         I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1;
         I(mirror, vss) <+ ddt(1e-3 / (2 * `M_PI * fmirror) * V(mirror, vss));
@@ -108,13 +147,32 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
         I(s1, vss) <+ ddt(c1 * V(s1, vss));
         I(inn, inp) <+ ddt(cin * V(inn, inp));
 
+        // The mirror's sink at S1B fades into triode near VSS, which bounds S1B's fall during the
+        // search. It is applied while CAL only, so that the fitted regulating model is left as it was.
+        I(s1, vss) <+ -cal_on * 0.5 * itail * (1 - tanh(V(s1, vss) / vsat_mirror));
+
+        // TRIM DAC
+        // A unit moved from S1B to S1A adds two units at S1B through the mirror. The current is
+        // zero at code 10000 with CAL low, where vos was fitted, and the fractional unit sits on
+        // S1B while CAL is high.
+        itrim = 2 * trim_lsb * (code - 16 - trim_fraction * cal_on);
+        I(s1, vss) <+ -itrim;
+
+        // COMPARATOR
+        // A continuous decision, high while S1B is below S1A, which the sequencer samples at the
+        // clock edge that ends STROBE. It is held low outside CAL, where the sequencer does not
+        // read it, so that its steep edge stays out of regulating runs.
+        I(cmp, vss) <+ (V(cmp, vss) - cal_on * V(vddd, vss) * 0.5 * (1 - tanh((V(s1, vss) - s1_level) / cmp_width))) / rcmp;
+
         // INPUT NOISE
         I(vnoise_node, vss) <+ V(vnoise_node, vss);
         I(vnoise_node, vss) <+ white_noise(vnoise * vnoise, "ea_white");
         I(vnoise_node, vss) <+ flicker_noise(vnoise * vnoise * fcorner, 1, "ea_flicker");
 
         // MILLER BRANCH
-        I(s1, plate) <+ V(s1, plate) / rz;
+        // While CAL the plate leaves S1B and is held at S1A.
+        I(s1, plate) <+ (1 - cal_on) * V(s1, plate) / rz;
+        I(plate, vss) <+ cal_on * (V(plate, vss) - s1_level) / rplate;
         I(plate, gate) <+ ddt(cm * V(plate, gate));
 
         // SECOND STAGE
@@ -122,8 +180,8 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass);
         im2 = 0.5 * beta2 * vov2 * vov2;
         irep = pmos_current(V(vin, gate), V(vin, vout), beta, vth, nslope, lambda, ut);
         iload2 = i2 + adapt * irep + g2 * V(vin, gate);
-        I(gate, vss) <+ im2;
-        I(vin, gate) <+ iload2;
+        I(gate, vss) <+ (1 - cal_on) * im2;
+        I(vin, gate) <+ iload2 + cal_on * V(vin, gate) / rhold;
         I(gate, vss) <+ ddt(c2 * V(gate, vss));
 
         // FAST PATH

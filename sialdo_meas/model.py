@@ -27,6 +27,7 @@ from sialdo_meas.measure import (
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "model/sialdo.spice"
 LOADSTEP_DECK = ROOT / "benches/loadstep.sp"
+TRIMDAC_DECK = ROOT / "benches/blocks/trimdac.sp"
 PARENTS = [ROOT / "cells/core.spice", ROOT / "cells/sialdo.spice"]
 
 LOAD_LIGHT = 0.1e-3
@@ -46,6 +47,7 @@ BOUND_SLEW_LINE = 0.03  # rms distance of GATE from its fitted line, share of th
 BOUND_SLEW_MODEL = 0.01  # the model's slew against the transistors', after the tail current is fitted
 BOUND_CIN = 0.2  # input capacitance at 0.1 mA against 5 mA
 BOUND_OFFSET_V = 1e-3  # the model's input offset at 5 mA against the transistors'
+BOUND_TRIM_LINE = 0.25  # largest distance of a trim code from the fitted line, in LSB
 
 EA_BAND = (10.0, 30e6)
 FAST_BAND = (1e3, 30e6)
@@ -713,6 +715,62 @@ def fit_fast(corner, fit):
             "vexp_source": vexp_source, "ilim_sink": ilim_sink, "ilim_source": ilim_source}
 
 
+# TRIM DAC
+# The block bench sweeps the 32 codes with S1A and S1B held at one level. Its per-code
+# currents are printed for the line fit, since wrdata writes a constant-plot vector as one row.
+
+TRIM_CODES = 32
+TRIM_PRINTS = """let trim_index = 0
+while trim_index < 32
+  let trim_value = diff[trim_index] * 1e9
+  echo "trim_code_$&trim_index = $&trim_value"
+  let trim_index = trim_index + 1
+end
+let diff_cal_na = diff_cal * 1e9
+echo "diff_cal_na = $&diff_cal_na"
+"""
+
+
+def trimdac_deck(corner):
+    """benches/blocks/trimdac.sp with the corner's models and netlist in place of its includes."""
+    lines = []
+    for line in TRIMDAC_DECK.read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".include":
+            if not any(kept.startswith(".include") for kept in lines):
+                lines += [f".include {corner.header}", f".include {corner.netlist}"]
+            continue
+        if word == ".endc":
+            lines.append(TRIM_PRINTS.rstrip())
+        lines.append(line)
+    if not any(line.lower().startswith(".endc") for line in lines):
+        raise MeasureError(f"{TRIMDAC_DECK} holds no .endc")
+    return "\n".join(lines) + "\n"
+
+
+def trim_line(codes, calibrated):
+    """LSB and fraction from the per-code S1B - S1A currents (nA) and the one at 10000 with CAL high.
+    A code moves one unit from S1B to S1A, so the current moves by two units a code."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) != TRIM_CODES or not np.all(np.isfinite(codes)):
+        raise MeasureError(f"the trim sweep gives {len(codes)} codes where {TRIM_CODES} were expected")
+    index = np.arange(TRIM_CODES)
+    p, r = least_squares(lambda q: q[0] + q[1] * index - codes, [codes[0], (codes[-1] - codes[0]) / (TRIM_CODES - 1)])
+    lsb = p[1] / 2
+    if lsb <= 0:
+        raise FitError("the trim current falls with the code")
+    check("trim codes from their line, LSB", float(np.max(np.abs(r))) / lsb, BOUND_TRIM_LINE)
+    fraction = (codes[16] - calibrated) / (2 * lsb)
+    return 1e-9 * lsb, fraction
+
+
+def fit_trim(corner):
+    values = simulate(corner, "trimdac", trimdac_deck(corner))
+    codes = [printed(values, f"trim_code_{code}") for code in range(TRIM_CODES)]
+    lsb, fraction = trim_line(codes, printed(values, "diff_cal_na"))
+    return {"trim_lsb": lsb, "trim_fraction": fraction}
+
+
 # THE MODEL
 
 MODEL_PARAMETERS = (
@@ -720,8 +778,12 @@ MODEL_PARAMETERS = (
     "beta2", "vt2", "i2", "g2", "adapt", "c2",
     "cc", "cn", "rhp", "gmf", "fpole", "vexp_sink", "vexp_source", "ilim_sink", "ilim_source",
     "beta", "vth", "nslope", "lambda", "cgs_light", "cgs_heavy", "cgd", "i_light", "i_heavy",
-    "rtop", "rbottom", "cout",
+    "rtop", "rbottom", "cout", "trim_lsb", "trim_fraction",
 )
+
+
+# VDDD, CAL, SSDONE, T4 to T0 and CMP of a model that regulates from the start, as in model/sialdo.spice
+REGULATING = "vin 0 vin vin 0 0 0 0 cmp"
 
 
 def model_card(fit):
@@ -743,7 +805,7 @@ CINP inp 0 10f
 LFB vfb inn 1e3
 VAC acs 0 dc 0
 CAC acs inn 1
-N1 vin 0 inp inn vout vfb gate gate sialdo_fit
+N1 vin 0 inp inn vout vfb gate gate {REGULATING} sialdo_fit
 CHOLD vout 0 1
 ILOAD vout 0 {LOAD_LIGHT:g}
 .control
@@ -867,7 +929,7 @@ ac dec 40 10 1g
 wrdata model_loop_{tag}_i.txt i(vprobe) v(gpass)""")
     return model_head(corner, "sialdo model: loop gain by Tian's injection at the pass gate") + loadstep_sources().replace(
         "VLOAD iset 0 pwl", "VLOAD iset 0 dc 100u pwl") + """
-N1 vin 0 vref vfb vout vfb gate gpass sialdo_fit
+N1 vin 0 vref vfb vout vfb gate gpass """ + REGULATING + """ sialdo_fit
 VPROBE gpass gate dc 0 ac 1
 IPROBE 0 gpass dc 0 ac 0
 NLOAD vout 0 iset sialdo_tia
@@ -950,6 +1012,7 @@ def bench_model(corner):
     fit.update(fit_pass_ac(corner, fit))
     fit.update(fit_ea(corner, fit))
     fit.update(fit_fast(corner, fit))
+    fit.update(fit_trim(corner))
     rate, vout = run_slew(corner)
     fit_tail(corner, fit, rate)
 

@@ -147,7 +147,7 @@ def test_compiled_pass_law_is_the_fit_law(tmp_path):
             f"VIN{k} vin{k} 0 2.5",
             f"VG{k} vin{k} g{k} {vsg}",
             f"VO{k} vout{k} 0 {2.5 - vsd}",
-            f"N{k} vin{k} 0 ref{k} fb{k} vout{k} fb{k} g{k} g{k} card",
+            f"N{k} vin{k} 0 ref{k} fb{k} vout{k} fb{k} g{k} g{k} vin{k} 0 vin{k} vin{k} 0 0 0 0 cmp{k} card",
             f"VREF{k} ref{k} 0 0.6",
         ]
     lines += [".control", f"pre_osdi {OSDI}", "op"]
