@@ -105,3 +105,10 @@ rtl-test:
 flow:
 	flow/run.sh
 	$(PYTHON) scripts/flow_figures.py build/flow
+
+# CALIBRATION RECORD FROM THE MODEL
+# fits the model at tt through signoff, then runs the sequencer in d_cosim over planted offsets
+.PHONY: records-calibration
+
+records-calibration: all layout
+	$(PYTHON) -m sialdo_meas.calibration

@@ -160,3 +160,12 @@ The bench model fits the model at each corner from block benches of the leaves (
 
 These come from `signoff sim signoff/sialdo.toml model --corner C --samples 0 -j 1` at each corner on the extracted loop core, not yet from a CI run. The rejection is at the corner's own VIN. Each corner takes about 80 s on one thread.
 
+## Calibration record
+
+The model also takes the sequencer's lines, so that the sequencer can calibrate it in d_cosim (sialdo_model_cal in model/sialdo.spice). While CAL is high it holds GATE at VIN, puts both inputs at VREF and drives CMP from S1B against S1A, and its trim DAC's unit current and fractional unit are fitted by the model bench from the trimdac block bench.
+
+```
+make records-calibration    # fit at tt, then 65 enables with -8 to +8 mV planted, two at a time
+```
+
+It writes doc/records/model_calibration.md with the final code and residual of each run, in about 3 minutes. doc/notes/model-calibration.md explains what the record shows.

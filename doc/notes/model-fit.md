@@ -1,6 +1,6 @@
 # Fitting the model
 
-The model (model/sialdo.va) is fitted at each corner by sialdo_meas/model.py from five block benches on the leaves, with loopcore extracted: the pass device's current against VSG and its capacitances at 0.1 and 5 mA, the amplifier's responses with the loop closed at DC through a 1 kH inductor, its slew, and the fast path with GATE held. Each fit has a stated residual bound, and the bench stops when one is exceeded.
+The model (model/sialdo.va) is fitted at each corner by sialdo_meas/model.py from five block benches on the leaves, with loopcore extracted: the pass device's current against VSG and its capacitances at 0.1 and 5 mA, the amplifier's responses with the loop closed at DC through a 1 kH inductor, its slew, and the fast path with GATE held. The trim DAC's unit current and fractional unit come from a sixth, the trimdac block bench, by a line fit over its 32 codes (doc/notes/model-calibration.md). Each fit has a stated residual bound, and the bench stops when one is exceeded.
 
 ## Attempts
 
