@@ -6,7 +6,7 @@ concrete cases by hand. Each fault below was shown with its failing case, and th
 The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
 the review of its change for V1 (U1 to U5) by reading. The findings M1 to M3 came from the runs that fit the
-Verilog-A model, and L1 from the sequencer's self-checking bench. The last column names the run that covers each finding
+Verilog-A model and its calibration record, and L1 from the sequencer's self-checking bench. The last column names the run that covers each finding
 and whether that run has been made. A figure quoted here names its run.
 
 .. list-table::
@@ -245,6 +245,17 @@ and whether that run has been made. A figure quoted here names its run.
        its units is planted as a fault on that row.
      - model_blocks at every corner, by `signoff sim`; the fault caught at all three corners in a patched
        copy, not yet in a CI run.
+   * - M4
+     - The calibration record of the model at tt ends 23 of the 51 searches inside the trim range one or
+       two codes from the settled balance (worst residual 1.79 mV at -2.75 mV planted), because S1B settles
+       with r1 c1 near 0.84 us in the model (1.1 us on the transistors) and each bit has 1.1 us.
+     - medium
+     - None yet. A longer bit time would push the enable time (17.7 us of 20 at ss_cold) past its limit
+       unless the bias phase shrinks, which the VIN ramp needs. A smaller second-stage input would cut
+       C(S1B) but moves the gate pole, so the margin work would be redone (doc/notes/s1b-settling.md).
+       The mismatch run holds the transistors' trimmed error to 6 mV.
+     - doc/records/model_calibration.md (`make records-calibration`, by hand), and the trimmed_error row
+       over 30 samples at tt (run in CI).
    * - L1
      - The plan's start-up table gives a 30-clock bias phase and READY near 16 us. The RTL has 80 bias
        clocks since the VIN-ramp fix, CAL rises at the third clock edge after EN and VGOOD, and READY at
