@@ -81,3 +81,9 @@ startup: all
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# the curves of doc/datasheet.md from runs into build/datasheet, at most two cores
+.PHONY: datasheet
+datasheet: all layout
+	$(PYTHON) scripts/datasheet.py --jobs 2

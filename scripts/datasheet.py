@@ -1,0 +1,586 @@
+import argparse
+import csv
+import io
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+import matplotlib.ticker
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import gdstk  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sialdo_meas.measure import (  # noqa: E402
+    LSB_OUT_V,
+    MeasureError,
+    TARGET_V,
+    crossing_time,
+    final_error,
+    integrated_noise,
+    read_columns,
+    stability,
+    tian_return_ratio,
+    wrdata_names,
+)
+
+CI_CONFIG = "signoff/sialdo.toml"
+OWN_CONFIG = "sim/datasheet.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PARTS = ("loadstep", "loopgain", "rejection", "startup", "mismatch", "core", "table")
+REJECTION_VIN = 1.8
+ERROR_LIMIT_MV = 6.0  # output error after calibration, the specification's limit
+FIGURE_SIZE = (6.0, 3.5)
+DPI = 100
+CORNER_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+class Runs:
+    def __init__(self, build, figures, jobs=2, samples=30, run=True):
+        self.build = ROOT / build
+        self.figures = ROOT / figures
+        self.jobs = jobs
+        self.samples = samples
+        self.run = run
+        self.commit = tree_commit() if run else None
+
+
+# RUNS
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def tree_commit():
+    """Short commit of HEAD, with +dirty when a tracked or new source differs from it. The
+    datasheet's own PNGs are left out, so that a rerun on a clean tree stays clean."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/datasheet/*.png"],
+                                cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git can't name the commit: {error}") from None
+    return commit + ("+dirty" if status.strip() else "")
+
+
+def simulate(runs, config, benches, out, corners, samples=0, at=None):
+    benches = [benches] if isinstance(benches, str) else list(benches)
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", str(samples),
+               "-j", str(runs.jobs), "--out", shown(out)]
+    if at:
+        command += ["--at", at]
+    print("$ " + " ".join(command), flush=True)
+    log = out.parent / f"{out.name}.log"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise DatasheetError(f"can't start signoff: {error}") from None
+    if done.returncode != 0:
+        tail = log.read_text().splitlines()[-15:]
+        raise DatasheetError(f"signoff sim {' '.join(benches)} ended with exit code {done.returncode} ({log}):\n" + "\n".join(tail))
+    (out / "commit.txt").write_text(runs.commit + "\n")
+
+
+def runs_commit(out):
+    path = out / "commit.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{out} holds no finished run (run without --no-run first)")
+    return path.read_text().strip()
+
+
+def run_folder(out, bench, name):
+    folder = out / "spec" / bench / name
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing, so signoff did not run {bench} at {name}")
+    return folder
+
+
+def config_tables(config, key):
+    """Entries of one array of tables ([[bench]], [[spec]]) in a configuration and its includes."""
+    entries = []
+    pending = [ROOT / config]
+    while pending:
+        path = pending.pop()
+        if not path.is_file():
+            raise DatasheetError(f"{shown(path)} is missing")
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        entries += data.get(key, [])
+        includes = data.get("include", [])
+        pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
+    return entries
+
+
+def config_benches(config):
+    return {bench["name"] for bench in config_tables(config, "bench")}
+
+
+def log_value(path, name):
+    """Last 'name = number' value in an ngspice log or a post's output."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eEinfa]+)", path.read_text(), re.MULTILINE)
+    if not found:
+        raise DatasheetError(f"{path} prints no {name}")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {name} is {found[-1]}")
+    return value
+
+
+# PLOTTING
+
+
+def new_figure(rows=1, columns=1, **options):
+    return plt.subplots(rows, columns, figsize=FIGURE_SIZE, dpi=DPI, **options)
+
+
+def save(runs, figure, name, note, tight=True):
+    figure.text(0.005, 0.005, f"Generated by scripts/datasheet.py from the runs of commit {note}.",
+                fontsize=6, color="0.4", ha="left", va="bottom")
+    if tight:
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = runs.figures / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
+    plt.close(figure)
+
+    # A palette of 128 colours keeps the layout picture under 80 kB, and the curves lose nothing.
+    buffer.seek(0)
+    with Image.open(buffer) as picture:
+        palette = picture.convert("RGB").quantize(colors=128, method=Image.Quantize.FASTOCTREE, dither=Image.Dither.NONE)
+        palette.save(path, optimize=True)
+    print(f"wrote {shown(path)} ({path.stat().st_size // 1024} kB)")
+
+
+def style(axes):
+    axes.grid(True, which="both", color="0.9", linewidth=0.5)
+    axes.tick_params(labelsize=7)
+    axes.xaxis.label.set_size(8)
+    axes.yaxis.label.set_size(8)
+
+
+# LOAD STEP, TRANSISTORS AND MODEL
+
+
+def read_two_columns(path):
+    """(time, VOUT) from a file of two whitespace columns."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        data = read_columns(path, ["time", "vout"])
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    if np.any(np.diff(data["time"]) < 0):
+        raise DatasheetError(f"{path}: time runs backwards")
+    return data["time"], data["vout"]
+
+
+def plot_loadstep(runs, transistor_file, model_file, note, corner="tt"):
+    transistor = read_two_columns(transistor_file)
+    model = read_two_columns(model_file)
+    figure, axes = new_figure()
+    axes.plot(transistor[0] * 1e6, transistor[1], color="C0", linewidth=1.2, label="transistors")
+    axes.plot(model[0] * 1e6, model[1], color="C3", linewidth=1.0, linestyle="--", label="Verilog-A model")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(f"Load step 0.1 to 5 mA and back, 1 us edges, {corner}", fontsize=9)
+    axes.legend(fontsize=7)
+    style(axes)
+    save(runs, figure, "loadstep.png", note)
+    for name, (time, vout) in (("transistors", transistor), ("model", model)):
+        print(f"loadstep {corner} {name}: lowest VOUT {vout.min():.4f} V, highest {vout.max():.4f} V")
+
+
+def part_loadstep(runs):
+    out = runs.build / "model"
+    if "model" not in config_benches(CI_CONFIG):
+        raise DatasheetError(f"{CI_CONFIG} has no bench named model yet, so the load step of the model can't be drawn")
+    if runs.run:
+        simulate(runs, CI_CONFIG, "model", out, ["tt"])
+    folder = run_folder(out, "model", "tt")
+    plot_loadstep(runs, folder / "transistor_loadstep.txt", folder / "model_loadstep.txt", runs_commit(out) + ", model bench at tt")
+
+
+# LOOP GAIN
+
+
+def loop_gain(folder, load):
+    names = wrdata_names("frequency", ["current", "voltage"], True)
+    tables = [read_columns(folder / f"loop_{load}_{drive}.txt", names) for drive in ("v", "i")]
+    frequency = tables[0]["frequency"]
+    if len(frequency) != len(tables[1]["frequency"]) or not np.allclose(frequency, tables[1]["frequency"]):
+        raise DatasheetError(f"{folder}: the two injections at {load} load were swept over different frequencies")
+    runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in tables for name in ("current", "voltage")]
+    return frequency, tian_return_ratio(*runs)
+
+
+def part_loopgain(runs):
+    out = runs.build / "loopgain"
+    if runs.run:
+        simulate(runs, CI_CONFIG, "loopgain", out, CORNERS)
+    figure, (gain_axes, phase_axes) = new_figure(1, 2)
+    for corner in CORNERS:
+        folder = run_folder(out, "loopgain", corner)
+        for load, label, color in (("light", "0.1 mA", "C0"), ("heavy", "5 mA", "C3")):
+            frequency, gain = loop_gain(folder, load)
+            margin, crossover, _ = stability(frequency, gain)
+            phase = np.degrees(np.unwrap(np.angle(gain)))
+            phase -= 360 * np.round(phase[0] / 360)
+            line = CORNER_STYLES[corner]
+            gain_axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=color, linestyle=line, linewidth=1,
+                               label=f"{label} {corner}, {margin:.0f} deg")
+            phase_axes.semilogx(frequency, phase, color=color, linestyle=line, linewidth=1)
+            print(f"loopgain {corner} {label}: phase margin {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
+    gain_axes.axhline(0, color="0.5", linewidth=0.6)
+    gain_axes.set_ylim(-40, 100)
+    gain_axes.set_xlabel("frequency (Hz)")
+    gain_axes.set_ylabel("|T| (dB)")
+    phase_axes.axhline(-180, color="0.5", linewidth=0.6)
+    phase_axes.set_ylim(-270, 0)
+    phase_axes.set_xlabel("frequency (Hz)")
+    phase_axes.set_ylabel("phase of T (deg)")
+    gain_axes.legend(fontsize=5.5, loc="lower left", title="phase margin", title_fontsize=6)
+    for axes in (gain_axes, phase_axes):
+        style(axes)
+    figure.suptitle("Loop gain, Tian injection at the pass gate, loopcore extracted", fontsize=9)
+    save(runs, figure, "loopgain.png", runs_commit(out) + ", loopgain bench at " + ", ".join(CORNERS))
+
+
+# REJECTION AND NOISE
+
+
+def part_rejection(runs):
+    rejection_out = runs.build / "psrr_sweep"
+    noise_out = runs.build / "noise"
+    if runs.run:
+        simulate(runs, OWN_CONFIG, "psrr_sweep", rejection_out, CORNERS, at=f"vdd={REJECTION_VIN}")
+        simulate(runs, CI_CONFIG, "noise", noise_out, CORNERS)
+    figure, (rejection_axes, noise_axes) = new_figure(1, 2)
+    for corner in CORNERS:
+        folder = run_folder(rejection_out, "psrr_sweep", f"{corner}_vdd_{REJECTION_VIN}")
+        data = read_columns(folder / "psrr.txt", wrdata_names("frequency", ["vout"], True))
+        rejection = -20 * np.log10(np.abs(data["vout_re"] + 1j * data["vout_im"]))
+        rejection_axes.semilogx(data["frequency"], rejection, color="C0", linestyle=CORNER_STYLES[corner],
+                                linewidth=1, label=corner)
+        at_100k = np.interp(5, np.log10(data["frequency"]), rejection)
+        print(f"rejection {corner} at {REJECTION_VIN} V: {rejection[0]:.1f} dB at 10 Hz, {at_100k:.1f} dB at 100 kHz")
+
+        folder = run_folder(noise_out, "noise", corner)
+        data = read_columns(folder / "noise.txt", wrdata_names("frequency", ["density"]))
+        total = integrated_noise(data["frequency"], data["density"], 10, 1e6)
+        noise_axes.loglog(data["frequency"], data["density"] * 1e9, color="C2", linestyle=CORNER_STYLES[corner],
+                          linewidth=1, label=f"{corner}, {total * 1e6:.0f} uVrms")
+        print(f"noise {corner}: {total * 1e6:.1f} uVrms from 10 Hz to 1 MHz")
+    rejection_axes.set_xlabel("frequency (Hz)")
+    rejection_axes.set_ylabel("supply rejection (dB)")
+    rejection_axes.set_title(f"VIN {REJECTION_VIN} V, 5 mA", fontsize=8)
+    rejection_axes.legend(fontsize=6)
+    noise_axes.set_xlabel("frequency (Hz)")
+    noise_axes.set_ylabel("output noise (nV/rtHz)")
+    noise_axes.set_title("corner supply, 5 mA", fontsize=8)
+    noise_axes.legend(fontsize=6, title="10 Hz to 1 MHz", title_fontsize=6)
+    for axes in (rejection_axes, noise_axes):
+        style(axes)
+    note = f"{runs_commit(rejection_out)}, psrr_sweep and noise benches at " + ", ".join(CORNERS)
+    if runs_commit(noise_out) != runs_commit(rejection_out):
+        note = f"{runs_commit(rejection_out)} (psrr_sweep) and {runs_commit(noise_out)} (noise), at " + ", ".join(CORNERS)
+    save(runs, figure, "rejection_noise.png", note)
+
+
+# START-UP
+
+
+TRIM_NAMES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+def read_startup(folder):
+    """(time, VOUT, EN, CAL, READY, trim code, VDDD) of one start-up run."""
+    main = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
+    codes = read_columns(folder / "startup_codes.txt", wrdata_names("time", ["ready", "strobe"] + TRIM_NAMES))
+    if len(main["time"]) != len(codes["time"]) or not np.allclose(main["time"], codes["time"]):
+        raise DatasheetError(f"{folder}: startup.txt and startup_codes.txt hold different time points")
+    half = 0.5 * float(np.median(main["vddd"]))
+    code = sum((codes[name] > half).astype(int) << (4 - bit) for bit, name in enumerate(TRIM_NAMES))
+    return main["time"], main["vout"], main["en"], main["cal"], codes["ready"], code, main["vddd"]
+
+
+def part_startup(runs):
+    out = runs.build / "startup"
+    if runs.run:
+        simulate(runs, OWN_CONFIG, "startup_codes", out, ["tt"])
+    folder = run_folder(out, "startup_codes", "tt")
+    time, vout, enable, cal, ready, code, vddd = read_startup(folder)
+    microseconds = time * 1e6
+    figure, (vout_axes, logic_axes, code_axes) = plt.subplots(3, 1, figsize=(FIGURE_SIZE[0], 4.2), dpi=DPI, sharex=True,
+                                                              height_ratios=(3, 1.5, 1.5))
+    vout_axes.plot(microseconds, vout, color="C0", linewidth=1)
+    vout_axes.axhspan(0.99 * TARGET_V, 1.01 * TARGET_V, color="C0", alpha=0.15, linewidth=0)
+    vout_axes.set_ylabel("VOUT (V)")
+    vout_axes.set_title("Start-up at 1 mA, tt", fontsize=9)
+
+    supply = float(np.median(vddd))
+    for level, (name, trace) in enumerate((("READY", ready), ("CAL", cal), ("EN", enable))):
+        logic_axes.plot(microseconds, trace / supply + 1.5 * level, color="0.25", linewidth=0.9)
+    logic_axes.set_yticks([0.5, 2.0, 3.5], ["READY", "CAL", "EN"])
+    logic_axes.set_ylim(-0.3, 4.8)
+
+    code_axes.step(microseconds, code, where="post", color="C1", linewidth=1)
+    code_axes.set_ylim(-2, 33)
+    code_axes.set_yticks([0, 16, 31])
+    code_axes.set_ylabel("trim code")
+    code_axes.set_xlabel("time (us)")
+    code_axes.set_xlim(0, microseconds[-1])
+    for axes in (vout_axes, logic_axes, code_axes):
+        style(axes)
+    logic_axes.grid(False, axis="y")
+    save(runs, figure, "startup.png", runs_commit(out) + ", startup_codes bench at tt")
+    half = 0.5 * supply
+    enable_rise = crossing_time(time, enable, half)
+    cal_fall = crossing_time(time, cal, half, rising=False, after=enable_rise)
+    ready_rise = crossing_time(time, ready, half, after=enable_rise)
+    print(f"startup tt: after EN, CAL falls at {1e6 * (cal_fall - enable_rise):.2f} us and READY rises at "
+          f"{1e6 * (ready_rise - enable_rise):.2f} us; final code {code[-1]}, error {1e3 * final_error(time, vout):+.3f} mV; "
+          f"the post printed {', '.join(post_figures(folder))}")
+
+
+def post_figures(folder):
+    path = folder / "post.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing, so the start-up post did not run")
+    return [line.replace(" ", "") for line in path.read_text().splitlines() if re.fullmatch(r"\w+ = \S+", line)]
+
+
+# ERROR BEFORE AND AFTER TRIM
+
+
+def part_mismatch(runs):
+    samples = runs.samples
+    before_out = runs.build / "untrimmed"
+    after_out = runs.build / "mismatch"
+    if runs.run:
+        simulate(runs, CI_CONFIG, "untrimmed", before_out, ["tt"], samples=samples)
+        simulate(runs, OWN_CONFIG, "startup_codes", after_out, ["tt"], samples=samples)
+    before, after, codes = [], [], []
+    for sample in range(1, samples + 1):
+        folder = run_folder(before_out, "untrimmed", f"tt_sample_{sample}")
+        before.append(1e3 * (log_value(folder / "run.log", "vout_mean") - TARGET_V))
+        folder = run_folder(after_out, "startup_codes", f"tt_sample_{sample}")
+        time, vout, _, _, _, code, _ = read_startup(folder)
+        after.append(1e3 * final_error(time, vout))
+        codes.append(int(code[-1]))
+    before, after = np.array(before), np.array(after)
+    rank = np.arange(1, samples + 1)
+
+    figure, axes = new_figure()
+    axes.plot(rank, np.sort(before), "o", markersize=3.5, color="C7", label="before trim (code 10000 pinned)")
+    axes.plot(rank, np.sort(after), "o", markersize=3.5, color="C0", label="after calibration")
+    for limit in (-ERROR_LIMIT_MV, ERROR_LIMIT_MV):
+        axes.axhline(limit, color="C3", linewidth=0.8, linestyle="--")
+    axes.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+    axes.set_xlabel("sample, sorted by error")
+    axes.set_ylabel("VOUT - 1.2 V at 1 mA (mV)")
+    axes.set_title(f"Output error over {samples} mismatch samples at tt", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    style(axes)
+    note = f"{runs_commit(after_out)}, untrimmed and startup_codes benches, tt samples 1 to {samples}"
+    save(runs, figure, "mismatch.png", note)
+
+    worst = int(np.argmax(np.abs(after)))
+    print(f"mismatch tt, {samples} samples: after calibration {after.min():+.3f} to {after.max():+.3f} mV "
+          f"(worst sample {worst + 1}), before trim {before.min():+.3f} to {before.max():+.3f} mV, "
+          f"codes {min(codes)} to {max(codes)}, one code {LSB_OUT_V * 1e3:.2f} mV")
+
+
+# DRAWN CORE
+
+
+def part_core(runs):
+    picture = ROOT / "doc/loopcore.png"
+    gds = ROOT / "build/gds/loopcore.gds"
+    if runs.run:
+        if not gds.is_file():
+            raise DatasheetError(f"{shown(gds)} is missing (make layout)")
+        done = subprocess.run([sys.executable, "layout/plot.py"], cwd=ROOT)
+        if done.returncode != 0:
+            raise DatasheetError(f"layout/plot.py ended with exit code {done.returncode}")
+        (runs.build / "core").mkdir(parents=True, exist_ok=True)
+        (runs.build / "core" / "commit.txt").write_text(runs.commit + "\n")
+    if not picture.is_file():
+        raise DatasheetError(f"{shown(picture)} is missing")
+    cells = [cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == "loopcore"]
+    if not cells:
+        raise DatasheetError(f"{shown(gds)} has no top cell loopcore")
+    (left, bottom), (right, top) = cells[0].bounding_box()
+
+    image = plt.imread(picture)
+    height, width = image.shape[:2]
+    figure = plt.figure(figsize=(FIGURE_SIZE[0], FIGURE_SIZE[0] * height / width + 0.5), dpi=DPI)
+    axes = figure.add_axes((0, 0.06, 1, 0.86))
+    axes.imshow(image, interpolation="antialiased")
+    axes.set_axis_off()
+    figure.suptitle(f"loopcore as drawn, {right - left:.1f} x {top - bottom:.1f} um", fontsize=9, y=0.98)
+    save(runs, figure, "loopcore.png", runs_commit(runs.build / "core") + ", layout/plot.py on build/gds/loopcore.gds",
+         tight=False)
+
+
+# CHARACTERISTICS TABLE
+
+
+# The loop-gain and noise rows are read from the runs of those parts.
+TABLE_BENCHES = ("startup", "iq", "loadstep", "psrr")
+# row of the table, the row whose values it shows, and the run folder
+TABLE_ROWS = (
+    ("regulation", "regulation", "characteristics"),
+    ("trimmed_error", "datasheet_trimmed_error", "mismatch"),
+    ("untrimmed_error", "untrimmed_error", "untrimmed"),
+    ("trim_residual", "trim_residual", "characteristics"),
+    ("enable_time", "enable_time", "characteristics"),
+    ("ground_current", "ground_current", "characteristics"),
+    ("undershoot", "undershoot", "characteristics"),
+    ("settling", "settling", "characteristics"),
+    ("phase_margin_light", "phase_margin_light", "loopgain"),
+    ("phase_margin_heavy", "phase_margin_heavy", "loopgain"),
+    ("phase_margin_sweep", "phase_margin_sweep", "loopgain"),
+    ("psrr_dc", "psrr_dc", "characteristics"),
+    ("psrr_100k", "psrr_100k", "characteristics"),
+    ("output_noise", "output_noise", "noise"),
+)
+
+
+def read_values(out):
+    """{row: [(where, value)]} from a run's spec/values.csv."""
+    path = out / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{shown(path)}: a line without a numeric value: {record}") from None
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts) or "none"
+
+
+def part_table(runs):
+    out = runs.build / "characteristics"
+    if runs.run:
+        simulate(runs, CI_CONFIG, TABLE_BENCHES, out, CORNERS)
+    specs = {spec["name"]: spec for spec in config_tables(OWN_CONFIG, "spec")}
+    folders = {}
+    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Min at | Max at | Run |", "|---|---|---|---|---|---|---|---|---|"]
+    for row, source, folder_name in TABLE_ROWS:
+        folder = runs.build / folder_name
+        if folder_name not in folders:
+            folders[folder_name] = (read_values(folder), runs_commit(folder))
+        values, commit = folders[folder_name]
+        if source not in values:
+            raise DatasheetError(f"{shown(folder)}/spec/values.csv has no row {source}")
+        pairs = values[source]
+        numbers = np.array([value for _, value in pairs])
+        sampled = all("sample" in where for where, _ in pairs)
+        if sampled:
+            typical = float(np.median(numbers))
+        else:
+            nominal = [value for where, value in pairs if where.split()[0] == "tt"]
+            if not nominal:
+                raise DatasheetError(f"row {source} has no value at tt")
+            typical = nominal[0]
+        low, high = int(np.argmin(numbers)), int(np.argmax(numbers))
+        spec = specs[row]
+        run = f"{folder_name}, {commit}" + (f", {len(pairs)} samples" if sampled else "")
+        lines.append(f"| {spec.get('about', row)} | {numbers[low]:.4g} | {typical:.4g} | {numbers[high]:.4g} | "
+                     f"{spec.get('unit', '')} | {limit_text(spec)} | {pairs[low][0]} | {pairs[high][0]} | {run} |")
+    path = runs.build / "characteristics.md"
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {shown(path)}")
+
+
+# MAIN
+
+
+PART_FUNCTIONS = {
+    "loadstep": part_loadstep,
+    "loopgain": part_loopgain,
+    "rejection": part_rejection,
+    "startup": part_startup,
+    "mismatch": part_mismatch,
+    "core": part_core,
+    "table": part_table,
+}
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="Runs the datasheet's benches and draws its curves.")
+    parser.add_argument("--only", default=",".join(PARTS), help="parts, with commas between them: " + ", ".join(PARTS))
+    parser.add_argument("--samples", type=int, default=30, help="mismatch samples at tt")
+    parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
+    parser.add_argument("--out", default="build/datasheet", help="folder of the runs")
+    parser.add_argument("--figures", default="doc/datasheet", help="folder of the PNGs")
+    parser.add_argument("--no-run", action="store_true", help="draw from the runs already in --out")
+    options = parser.parse_args(argv)
+    options.only = [part for part in options.only.split(",") if part]
+    unknown = sorted(set(options.only) - set(PARTS))
+    if unknown:
+        parser.error(f"unknown part {', '.join(unknown)}; the parts are {', '.join(PARTS)}")
+    if options.samples < 1:
+        parser.error("--samples must be at least 1")
+    return options
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        runs = Runs(options.out, options.figures, options.jobs, options.samples, run=not options.no_run)
+    except DatasheetError as error:
+        print(f"scripts/datasheet.py: {error}", file=sys.stderr)
+        return 1
+
+    # A failed part does not stop the others, so that one missing bench leaves the rest drawn.
+    failed = []
+    for part in options.only:
+        print(f"== {part}", flush=True)
+        try:
+            PART_FUNCTIONS[part](runs)
+        except (DatasheetError, MeasureError) as error:
+            print(f"scripts/datasheet.py: {part}: {error}", file=sys.stderr, flush=True)
+            failed.append(part)
+    if failed:
+        print(f"scripts/datasheet.py: failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

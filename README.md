@@ -129,3 +129,7 @@ The block benches of levelshift, trimdac (on loopcore), refsel and comparator ar
 | signoff/ | sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and notes on design failures |
+
+## Datasheet
+
+doc/datasheet.md is the datasheet. Its curves in doc/datasheet/ are written by `make datasheet` (scripts/datasheet.py), which runs its own benches into build/datasheet/ at two cores, and each curve names the commit of its runs. The decks that the CI benches lack (the supply rejection against frequency, and the start-up with READY and the trim code) are in sim/datasheet/ and run through sim/datasheet.toml, which is kept out of CI. `python3 scripts/datasheet.py --only startup` reruns one part, and `--samples 3` shortens the mismatch run.
