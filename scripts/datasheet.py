@@ -407,8 +407,9 @@ def part_mismatch(runs):
 
     worst = int(np.argmax(np.abs(after)))
     print(f"mismatch tt, {samples} samples: after calibration {after.min():+.3f} to {after.max():+.3f} mV "
-          f"(worst sample {worst + 1}), before trim {before.min():+.3f} to {before.max():+.3f} mV, "
-          f"codes {min(codes)} to {max(codes)}, one code {LSB_OUT_V * 1e3:.2f} mV")
+          f"(worst sample {worst + 1}, sigma {np.std(after, ddof=1):.3f} mV), before trim {before.min():+.3f} to "
+          f"{before.max():+.3f} mV (sigma {np.std(before, ddof=1):.3f} mV), codes {min(codes)} to {max(codes)}, "
+          f"one code {LSB_OUT_V * 1e3:.2f} mV")
 
 
 # DRAWN CORE

@@ -55,15 +55,15 @@ The three corners of every run are tt (2.5 V, 27 C, VDDD 1.2 V), ss_cold (ss, 1.
 
 ## Electrical characteristics
 
-The last column is the worst figure of each row in the README's table of the CI run of commit 79001d9 (`signoff run signoff/sialdo.toml`), which also set each row's status. Min, Typ and Max are from the datasheet runs (`make datasheet`, build/datasheet/characteristics.md) of commit a405a5b with the datasheet's decks added. That commit differs from 79001d9 only in the README and the design review, so both runs simulate the same circuit, and where they share a figure they agree to the digits shown. Typ is the tt figure, or the median for a mismatch row. Min and Max run over the three corners or over the samples, with the corner or sample in parentheses.
+The last column is the worst figure of each row in the README's table of the CI run of commit 79001d9 (`signoff run signoff/sialdo.toml`), which also set each row's status. Min, Typ and Max are from the datasheet runs of commit 427b2bd (`make datasheet`, build/datasheet/characteristics.md). That commit differs from 79001d9 only in the README, the design review and the datasheet's own files, so both runs simulate the same circuit, and every worst figure that they share agrees to the digits shown. Typ is the tt figure, or the median for a mismatch row. Min and Max run over the three corners or over the samples, with the corner or sample in parentheses.
 
 Every figure is from transistors, with loopcore extracted and the other blocks from their schematics. No figure in this table comes from the model. The ground-current row is judged at tt alone.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Worst in CI (79001d9) |
 |---|---|---|---|---|---|---|---|
 | Output error after calibration | 1 mA | 0.0196 (ff_hot) | 0.136 | 0.136 (tt) | mV | at most 6 | 0.13622, tt |
-| Output error after calibration, mismatch run | 1 mA, 30 samples at tt | | | 2.33 (sample 14) | mV | at most 6 | 2.3283, sample 14 |
-| Output error before trim, mismatch run | 1 mA, code 10000, 30 samples at tt | | | 6.41 | mV | none | 6.412, greatest of 30 |
+| Output error after calibration, mismatch run | 1 mA, 30 samples at tt | 0.046 (sample 20) | 0.627 | 2.33 (sample 14) | mV | at most 6 | 2.3283, sample 14 |
+| Output error before trim, mismatch run | 1 mA, code 10000, 30 samples at tt | 0.001 (sample 2) | 1.41 | 6.41 (sample 12) | mV | none | 6.412, greatest of 30 |
 | Start-up residual in trim codes, signed | 1 mA, 0.87 mV a code | -0.157 (tt) | -0.157 | +0.080 (ss_cold) | LSB | -1 to 1 | -0.15658, tt |
 | Enable until VOUT is within 1%, calibration done | 1 mA | 16.3 (tt) | 16.3 | 17.4 (ss_cold) | us | at most 20 | 17.431, ss_cold |
 | Ground current, calibration idle | 0.1 mA | 104.8 (ss_cold) | 138.5 | 144.6 (ff_hot) | uA | at most 150 at tt | 138.54, tt |
@@ -114,7 +114,7 @@ The 8 us bias phase also lets a VIN ramp of up to 20 us from 0 V end before the 
 
 ### Reference
 
-VREF is sampled onto both amplifier inputs during calibration and drives the soft-start RC afterwards, so its source must be low in impedance at the moment CAL falls.
+VREF is switched onto both amplifier inputs during calibration and charges the soft-start RC when CAL falls. Its source impedance is part of the soft-start time constant (0.43 us at tt with 10 kOhm) and sets the droop at CAL fall.
 
 - The top-level benches drive VREF from 0.6 V through 1 kOhm with 1 pF at the pin. The refsel block bench uses 10 kOhm. Higher source impedances were not run.
 - VREF carries no DC current during calibration or once the soft start has ended (at most 0.064 nA over the refsel bench's corners and crossings in the CI run of 79001d9, against a 1 nA row).
@@ -131,7 +131,7 @@ VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 1
 
 ## Curves
 
-Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py) from runs that it makes itself into build/datasheet/, and carries a footer naming the commit of those runs. The figures shown here are from commit a405a5b on the drawn loop core.
+Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py) from runs that it makes itself into build/datasheet/, and carries a footer naming the commit of those runs. The curves shown here are from the runs of commit 427b2bd, whose `make datasheet` took 64 minutes on two cores, 39 of them for the two mismatch runs.
 
 | Curve | Runs | Netlist |
 |---|---|---|
@@ -148,7 +148,7 @@ Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py)
 
 ![Output error before and after trim](datasheet/mismatch.png)
 
-The two sets of samples in the mismatch curve are sorted separately. The untrimmed bench simulates sialdo and the start-up deck simulates sialdo_ms, and the two netlists draw their mismatch in a different order, so the same sample number is not the same die in both.
+The two sets of samples in the mismatch curve are sorted separately. Over the 30 samples the error before trim has a standard deviation of 2.47 mV, and after calibration 0.95 mV, with final codes from 8 to 25. The untrimmed bench simulates sialdo and the start-up deck simulates sialdo_ms, and the two netlists draw their mismatch in a different order, so the same sample number is not the same die in both.
 
 The load step of the transistors and the Verilog-A model overlaid is not drawn yet, because the model bench does not exist. `make datasheet` runs every other part and then exits non-zero for this one.
 
@@ -161,4 +161,4 @@ python3 scripts/datasheet.py --only mismatch --samples 3   # a short mismatch ru
 python3 scripts/datasheet.py --only startup --no-run       # redraw from the runs in build/datasheet
 ```
 
-The parts are loadstep, loopgain, rejection, startup, mismatch, core and table. The table part runs the start-up, ground-current, load-step and rejection benches at the three corners and writes build/datasheet/characteristics.md from their spec/values.csv, together with the loop-gain, noise and mismatch runs of the other parts. The 30-sample mismatch run takes about 40 minutes on two cores.
+The parts are loadstep, loopgain, rejection, startup, mismatch, core and table. The table part runs the start-up, ground-current, load-step and rejection benches at the three corners and writes build/datasheet/characteristics.md from their spec/values.csv, together with the loop-gain, noise and mismatch runs of the other parts.
