@@ -112,3 +112,9 @@ flow:
 
 records-calibration: all layout
 	$(PYTHON) -m sialdo_meas.calibration
+
+# DATASHEET
+# the curves of doc/datasheet.md from runs into build/datasheet, at most two cores
+.PHONY: datasheet
+datasheet: all layout
+	$(PYTHON) scripts/datasheet.py --jobs 2

@@ -169,3 +169,7 @@ make records-calibration    # fit at tt, then 65 enables with -8 to +8 mV plante
 ```
 
 It writes doc/records/model_calibration.md with the final code and residual of each run, in about 3 minutes. doc/notes/model-calibration.md explains what the record shows.
+
+## Datasheet
+
+doc/datasheet.md is the datasheet. Its curves in doc/datasheet/ are written by `make datasheet` (scripts/datasheet.py), which runs its own benches into build/datasheet/ at two cores, and each curve names the commit of its runs. The decks that the CI benches lack (the supply rejection against frequency, and the start-up with READY and the trim code) are in sim/datasheet/ and run through sim/datasheet.toml, which is kept out of CI. `python3 scripts/datasheet.py --only startup` reruns one part, and `--samples 3` shortens the mismatch run.
