@@ -32,9 +32,7 @@ XMOFFP PBIAS EN_H VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 * PRECHARGE
 * While CAL_H is high a 10 uA copy of each line drives the filter caps, because the 1 uA
 * diodes alone need about 7 us to charge them. The copies run at the unit density, so the
-* caps hold the final voltage when CAL_H falls. The PBIAS switch sits in its own well on HP:
-* with its body on VIN it passed only to about 45 mV above HP at ss, -20 C and 1.8 V, and the
-* filter then took over 100 us to close the gap.
+* caps hold the final voltage when CAL_H falls.
 XMHN1 HP1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
 XMHN2 HP CAL_H HP1 VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHP1 HP HP VIN VIN sg13_hv_pmos w=4u l=2u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ten PBIAS units
@@ -42,7 +40,7 @@ XMHP2 HN1 HP VIN VIN sg13_hv_pmos w=4u l=2u m=10 as=1.36p ad=1.36p ps=8.68u pd=8
 XMHP3 HN CALB HN1 VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMHN3 HN HN VSS VSS sg13_hv_nmos w=2u l=2u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ten NBIAS units
 XMHSN HN CAL_H NBIAS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHSP HP CALB PBIAS HP sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own well, no body effect
+XMHSP HP CALB PBIAS VIN sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * LOAD REPLICA
 XMREP NADAPT GATE VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/200 of the pass device

@@ -223,14 +223,15 @@ and whether that run has been made. A figure quoted here names its run.
    * - M1
      - The load step of the loadstep bench comes 3.8 us after the soft start, before the regulator has
        settled. At ss_cold it dipped 132.4 mV there and 55.5 mV from the operating point, and S1B was
-       still drifting at 40 us. The PBIAS precharge switch, with its body on VIN, stopped 45 mV short of
-       its level at ss_cold, and the bias filter took about 100 us to close the gap.
-     - high
-     - The PBIAS precharge switch sits in its own well on HP (doc/notes/pbias-precharge.md). The step
-       then dips 75.4 mV at ss_cold. The model bench compares the model with the transistors started from
-       their operating point (doc/notes/model-loadstep-settling.md).
-     - sim/slow_settle.sp at ss_cold through sim/records.toml (by hand), and loadstep undershoot_mv and
-       startup at every corner (run in CI).
+       still drifting at 40 us. The PBIAS precharge switch, with its body on VIN, stops 45 mV short of
+       its level at ss_cold, and the bias filter takes about 100 us to close the gap.
+     - medium
+     - None yet. The switch in its own well settled the bias and cut the dip to 75.4 mV, but the soft start
+       at ss_cold then overshot by 96.7 mV against the 100 mV row, so it was withdrawn
+       (doc/notes/pbias-precharge.md). The model bench compares the model with the transistors started
+       from their operating point (doc/notes/model-loadstep-settling.md).
+     - sim/slow_settle.sp at ss_cold through sim/records.toml (by hand), the trial CI run of a38df97 for
+       the withdrawn change, and loadstep and vin_ramp at every corner (run in CI).
    * - M2
      - The fast path's output is not limited near 110 uA as its comments say. It sinks 2.5 mA at full droop
        and sources 1.5 mA at tt.

@@ -14,4 +14,4 @@ At ss_cold S1B was still creeping up at 40 us (0.755 V at 25 us, 0.769 V at 40 u
 
 The model bench now runs the transistors from their operating point: benches/loadstep.sp with EN high, CAL low and SSDONE high from the outset, the operating point hinted at VOUT, VFB and GATE, and S1B checked to drift less than 2 mV in the 10 us before the step. The load, its step and edges, the supplies and the source impedances are the bench's own. All figures are from `signoff sim signoff/sialdo.toml model` and hand runs of the same decks on the extracted loop core.
 
-The slow state at ss_cold was the PBIAS precharge, which stopped 45 mV short of its level. It is mended in the bias block (doc/notes/pbias-precharge.md).
+The slow state at ss_cold is the PBIAS precharge, which stops 45 mV short of its level (doc/notes/pbias-precharge.md). A fix was tried and withdrawn, so the finding is open.
