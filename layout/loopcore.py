@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 try:
@@ -184,7 +186,14 @@ def make_pcells(specs):
     """Run the kit's PCells once each in KLayout and keep static copies in one GDS."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
+
+    # The kit's library writes and deletes a fixed file name in the temp folder while it loads,
+    # so two builds at once (the planted layout faults) break each other. Each load gets its own.
+    private = tempfile.mkdtemp(prefix="loopcore_pycells_")
+    tempfile.tempdir = private
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    tempfile.tempdir = None
+    shutil.rmtree(private, ignore_errors=True)
 
     layout = kdb.Layout()
     layout.dbu = 0.001
