@@ -1,5 +1,4 @@
 import argparse
-import csv
 import io
 import math
 import re
@@ -36,7 +35,7 @@ from sialdo_meas.measure import (  # noqa: E402
 CI_CONFIG = "signoff/sialdo.toml"
 OWN_CONFIG = "sim/datasheet.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-PARTS = ("loadstep", "loopgain", "rejection", "startup", "mismatch", "core", "table")
+PARTS = ("loadstep", "loopgain", "rejection", "startup", "mismatch", "core")
 REJECTION_VIN = 1.8
 ERROR_LIMIT_MV = 6.0  # output error after calibration, the specification's limit
 FIGURE_SIZE = (6.0, 3.5)
@@ -444,90 +443,6 @@ def part_core(runs):
          tight=False)
 
 
-# CHARACTERISTICS TABLE
-
-
-# The loop-gain and noise rows are read from the runs of those parts.
-TABLE_BENCHES = ("startup", "iq", "loadstep", "psrr")
-# row of the table, the row whose values it shows, and the run folder
-TABLE_ROWS = (
-    ("regulation", "regulation", "characteristics"),
-    ("trimmed_error", "datasheet_trimmed_error", "mismatch"),
-    ("untrimmed_error", "untrimmed_error", "untrimmed"),
-    ("trim_residual", "trim_residual", "characteristics"),
-    ("enable_time", "enable_time", "characteristics"),
-    ("ground_current", "ground_current", "characteristics"),
-    ("undershoot", "undershoot", "characteristics"),
-    ("settling", "settling", "characteristics"),
-    ("phase_margin_light", "phase_margin_light", "loopgain"),
-    ("phase_margin_heavy", "phase_margin_heavy", "loopgain"),
-    ("phase_margin_sweep", "phase_margin_sweep", "loopgain"),
-    ("psrr_dc", "psrr_dc", "characteristics"),
-    ("psrr_100k", "psrr_100k", "characteristics"),
-    ("output_noise", "output_noise", "noise"),
-)
-
-
-def read_values(out):
-    """{row: [(where, value)]} from a run's spec/values.csv."""
-    path = out / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)} is missing")
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise DatasheetError(f"{shown(path)}: a line without a numeric value: {record}") from None
-            values.setdefault(record["row"], []).append((record["where"], value))
-    return values
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return ", ".join(parts) or "none"
-
-
-def part_table(runs):
-    out = runs.build / "characteristics"
-    if runs.run:
-        simulate(runs, CI_CONFIG, TABLE_BENCHES, out, CORNERS)
-    specs = {spec["name"]: spec for spec in config_tables(OWN_CONFIG, "spec")}
-    folders = {}
-    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Min at | Max at | Run |", "|---|---|---|---|---|---|---|---|---|"]
-    for row, source, folder_name in TABLE_ROWS:
-        folder = runs.build / folder_name
-        if folder_name not in folders:
-            folders[folder_name] = (read_values(folder), runs_commit(folder))
-        values, commit = folders[folder_name]
-        if source not in values:
-            raise DatasheetError(f"{shown(folder)}/spec/values.csv has no row {source}")
-        pairs = values[source]
-        numbers = np.array([value for _, value in pairs])
-        sampled = all("sample" in where for where, _ in pairs)
-        if sampled:
-            typical = float(np.median(numbers))
-        else:
-            nominal = [value for where, value in pairs if where.split()[0] == "tt"]
-            if not nominal:
-                raise DatasheetError(f"row {source} has no value at tt")
-            typical = nominal[0]
-        low, high = int(np.argmin(numbers)), int(np.argmax(numbers))
-        spec = specs[row]
-        run = f"{folder_name}, {commit}" + (f", {len(pairs)} samples" if sampled else "")
-        lines.append(f"| {spec.get('about', row)} | {numbers[low]:.4g} | {typical:.4g} | {numbers[high]:.4g} | "
-                     f"{spec.get('unit', '')} | {limit_text(spec)} | {pairs[low][0]} | {pairs[high][0]} | {run} |")
-    path = runs.build / "characteristics.md"
-    path.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    print(f"wrote {shown(path)}")
-
-
 # MAIN
 
 
@@ -538,7 +453,6 @@ PART_FUNCTIONS = {
     "startup": part_startup,
     "mismatch": part_mismatch,
     "core": part_core,
-    "table": part_table,
 }
 
 

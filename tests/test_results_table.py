@@ -34,9 +34,9 @@ def test_characteristics():
     values = results_table.read_values(CASES / "results_values.csv")
     sheet = results_table.render_sheet(values, rows(), "case run", locked=True)
     undershoot = next(line for line in sheet.splitlines() if line.startswith("| Undershoot"))
-    assert "| 62.34 | 62.8 | 132.4 | mV | at most 150 |" in undershoot
+    assert "| 62.34 (ff_hot) | 62.8 | 132.4 (ss_cold) | mV | at most 150 |" in undershoot
     untrimmed = next(line for line in sheet.splitlines() if line.startswith("| Output error at 1 mA before"))
-    assert "| 0.001 | 0.862 | 6.412 | mV | none |" in untrimmed
+    assert "| 0.001 (tt sample 3) | 0.862 | 6.412 (tt sample 2) | mV | none |" in untrimmed
 
 
 def test_missing_markers(tmp_path):
