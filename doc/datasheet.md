@@ -110,7 +110,7 @@ VREF is switched onto both amplifier inputs during calibration and charges the s
 
 ### Load
 
-The benches load VOUT with a model of the TIA: a current sink set to the load current and 2 pF to VSS. The sink's current fades below 0.2 V at VOUT, as a TIA draws its current only once its supply is up. The load steps in the characteristics have 1 us edges. Faster load edges and other load capacitances were not run.
+The benches load VOUT with a model of the TIA: a current sink set to the load current and 2 pF to VSS. The sink's current fades below 0.2 V at VOUT, as a TIA draws its current only once its supply is up. The load steps in the characteristics have 1 us edges. Edges from 100 ns to 10 us and steps between 0.1, 1 and 5 mA were run on the model only (doc/records/model_loadstep.md). Other load capacitances were not run.
 
 ### Supply
 
@@ -118,7 +118,7 @@ VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 1
 
 ## Curves
 
-Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py) from runs that it makes itself into build/datasheet/, and carries a footer naming the commit of those runs. The curves shown here are from the runs of commit 427b2bd, whose `make datasheet` took 64 minutes on two cores, 39 of them for the two mismatch runs.
+Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py) from runs that it makes itself into build/datasheet/, and carries a footer naming the commit of those runs. The loop-gain, rejection, start-up, mismatch and layout curves are from the runs of commit 427b2bd, whose `make datasheet` took 64 minutes on two cores, 39 of them for the two mismatch runs. Its circuits are those of this release. The load step is from the model bench of commit fc42182 (`python3 scripts/datasheet.py --only loadstep --jobs 1`, 104 s).
 
 | Curve | Runs | Netlist |
 |---|---|---|
@@ -127,7 +127,7 @@ Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py)
 | datasheet/startup.png | startup_codes deck at tt | loopcore extracted |
 | datasheet/mismatch.png | untrimmed bench and startup_codes deck, tt samples 1 to 30 | loopcore extracted |
 | datasheet/loopcore.png | layout/plot.py on build/gds/loopcore.gds | drawn layout |
-| datasheet/loadstep.png | model bench at tt, transistors and model | not drawn yet |
+| datasheet/loadstep.png | model bench at tt, transistors and model from their operating points | loopcore extracted, and the model fitted from it |
 
 ![Loop gain at 0.1 and 5 mA](datasheet/loopgain.png)
 
@@ -137,7 +137,21 @@ Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py)
 
 The two sets of samples in the mismatch curve are sorted separately. Over the 30 samples the error before trim has a standard deviation of 2.47 mV, and after calibration 0.95 mV, with final codes from 8 to 25. The untrimmed bench simulates sialdo and the start-up deck simulates sialdo_ms, and the two netlists draw their mismatch in a different order, so the same sample number is not the same die in both.
 
-The load step of the transistors and the Verilog-A model overlaid is not drawn yet, because the model bench does not exist. `make datasheet` runs every other part and then exits non-zero for this one.
+![Load step of the transistors and the model](datasheet/loadstep.png)
+
+The model bench starts both runs from their operating point (doc/notes/model-loadstep-settling.md), so this step is shallower than the load-step bench's at ss_cold, where that bench's step comes before the bias has settled. At tt the transistors dip 57.3 mV and the model 55.6 mV.
+
+## Records from the model
+
+Runs too long for CI use the Verilog-A model, fitted at each corner from the block benches of the extracted core, and are kept as tables with the command that made them:
+
+| Record | Contents | Command |
+|---|---|---|
+| doc/records/model_loadstep.md | load steps between 0.1, 1 and 5 mA with edges from 100 ns to 10 us, three corners | `make records-model` |
+| doc/records/model_spectra.md | rejection and output noise from 1 Hz to 100 MHz at 0.1, 1 and 5 mA, three corners | `make records-model` |
+| doc/records/model_calibration.md | one enable through the sequencer in d_cosim for each planted offset from -8 to +8 mV in 0.25 mV steps, with the final code and residual, tt | `make records-calibration` |
+
+In the calibration record 28 of the 51 searches inside the trim range end on the code that the model's settled balance asks for, and 23 end one or two codes away, with residuals up to 1.79 mV. S1B settles with a time constant near the bit time (doc/notes/model-calibration.md). The trimmed error of the transistors over the mismatch run is in the characteristics above.
 
 ## Running
 
@@ -148,4 +162,8 @@ python3 scripts/datasheet.py --only mismatch --samples 3   # a short mismatch ru
 python3 scripts/datasheet.py --only startup --no-run       # redraw from the runs in build/datasheet
 ```
 
-The parts are loadstep, loopgain, rejection, startup, mismatch, core and table. The table part runs the start-up, ground-current, load-step and rejection benches at the three corners and writes build/datasheet/characteristics.md from their spec/values.csv, together with the loop-gain, noise and mismatch runs of the other parts.
+The parts are loadstep, loopgain, rejection, startup, mismatch and core. The characteristics tables are written from a CI run instead:
+
+```
+python3 scripts/results_table.py --run "CI run of COMMIT"   # README's table and this datasheet's tables, from build/signoff/sialdo
+```
