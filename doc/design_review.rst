@@ -5,9 +5,10 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 concrete cases by hand. Each fault below was shown with its failing case, and the plan was changed for it.
 The first review's findings are DR1 to DR13. A second review, also by reading alone, added the cases S1 to
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
-the review of its change for V1 (U1 to U5) by reading. The findings M1 to M3 came from the runs that fit the
-Verilog-A model and its calibration record, and L1 from the sequencer's self-checking bench. The last column names the run that covers each finding
-and whether that run has been made. A figure quoted here names its run.
+the review of its change for V1 (U1 to U5) by reading. The findings M1 to M4 came from the runs that fit the
+Verilog-A model and from its calibration record, L1 from the sequencer's self-checking bench and L2 from the
+datasheet's runs. The last column names the run that covers each finding and whether that run has been made.
+A figure quoted here names its run.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +265,12 @@ and whether that run has been made. A figure quoted here names its run.
      - low
      - The RTL's parameters are the reference. README and the datasheet give the sequence from them.
      - rtl checks every output against these edges at every clock (run in CI, doc/notes/sequencer-bench.md).
+   * - L2
+     - READY rises 20.3 us after EN and VGOOD, later than the 20 us within which the specification asks
+       for VOUT within 1% with calibration done. VOUT is there 16.3 to 17.4 us after EN, and READY waits
+       a further 2 us (SETTLE_CLOCKS of 20) after the soft start.
+     - low
+     - None. The row judges VOUT, not READY, and the datasheet says that READY is the later of the two.
+       A shorter settle count moves READY toward the soft start's end, where the VIN-ramp row
+       vin_ramp_ready_early checks that READY never rises before VOUT is within 1%.
+     - startup t_ready_us at every corner and vin_ramp ready_early (run in CI), rtl's edge checks.
