@@ -12,4 +12,6 @@ XMHSP was put in its own n-well tied to HP, as the Miller switch's PMOS is. With
 
 The first CI run with the change (commit a38df97, a trial of the clean clone) showed the cost. With the bias at its full current when CAL falls, the soft start at ss_cold overshot: the VIN-ramp bench peaked 96.4 and 96.7 mV above 1.2 V (row vin_ramp_peak, at most 100 mV; 22.1 mV before), and the start-up bench 87.2 mV at 18.0 us, 2.7 us after CAL fell, where VOUT rose from 0 to 0.67 V in the first 0.5 us of the soft start. tt and ff_hot stayed at 12 and 17 mV. So the weak bias at ss_cold had also been holding the soft start back. A margin of 3 mV on that row, with no mismatch run behind it, is not enough to release, and the soft start's overshoot at full bias is not traced yet, so the change was withdrawn and the switch's body is on VIN again.
 
-The finding stays open. The bias at ss_cold is about 45 mV short at CAL fall and settles over about 100 us after READY. VOUT moves by 0.3 mV over that time, and every row of the specification is met with it, but the loop is weaker than designed for the first tens of microseconds after READY at that corner. Mending it needs the switch in its own well together with a soft start that does not overshoot at full bias (a slower start of the ramp, or the second stage's pull-up limited while GATE is released).
+We traced the overshoot with the switch in its own well, in a copy of sim/slow_settle.sp with CAL held to 14.2 us and a 30 us run that saved GATE, INP, S1A and S1B at ss_cold (run by hand through signoff sim, not kept as a record). When CAL fell at 14.2 us GATE dropped from 1.79 V to 0.90 V within 0.3 us, near its regulated 0.92 V, while INP climbed the steep start of the RC ramp. VFB lagged INP, so the first stage drove S1B to its rail: S1B stayed above 1.4 V from 14.7 to 17.8 us and the integrator wound up. VOUT swung between 1.12 and 1.28 V from 16 to 17.5 us with GATE held near 0.92 V by the fast path, and S1B then took several microseconds to fall back to its regulated level near 0.86 V. With the bias 45 mV short, the tail and the second stage carried far less current and the wind-up stayed small, which is why the bench figures were benign.
+
+The finding stays open. The bias at ss_cold is about 45 mV short at CAL fall and settles over about 100 us after READY. VOUT moves by 0.3 mV over that time, and every row of the specification is met with it, but the loop is weaker than designed for the first tens of microseconds after READY at that corner. Mending it needs the switch in its own well together with a soft start that keeps the first stage out of saturation at full bias. The RC ramp's initial slope (about 2.6 V/us at VOUT) is the cause, and its time constant cannot grow much, because INP must settle within the 4 us phase (3.41 us at worst now). A current-driven linear ramp, or a clamp on S1B during the soft start, are the candidates.
