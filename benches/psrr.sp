@@ -40,6 +40,7 @@ print vout_op_err_mv
 
 save v(vout)
 ac dec 20 10 10meg
+wrdata psrr.txt v(vout)
 let rejection = -db(v(vout))
 meas ac dc_db find rejection at=10
 meas ac at_100k_db find rejection at=100k

@@ -30,7 +30,7 @@ A figure quoted here names its run.
      - high
      - Integral gain k = beta gm1 gm_p / Cm of at least 4.5e4 S/s, so the droop tends to S/k.
      - loadstep undershoot_mv at every corner (run in CI). The model's undershoot against the transistors' is
-       row model_agreement (doc/notes/model-fit.md, by `signoff sim`).
+       row model_agreement at every corner (run in CI, doc/notes/model-fit.md).
    * - DR3
      - A 4 us slow-loop time constant leaves 0.5 V of error 3 us after the step.
      - high
@@ -239,14 +239,14 @@ A figure quoted here names its run.
      - low
      - The model fits the measured expansion and limits (doc/notes/model-fit.md), and the comments of
        cells/fastpath.spice no longer claim a peak.
-     - model prints vexp_sink, vexp_source, ilim_sink and ilim_source at every corner, by `signoff sim`.
+     - model prints vexp_sink, vexp_source, ilim_sink and ilim_source at every corner (run in CI).
    * - M3
      - GATE slews at 3.6 to 4.3 V/us, not at I_tail/Cm, because part of the tail charges Cm as S1B rises.
      - low
      - Row model_gate_slew holds the fitted slew to the architecture's 3 V/us. A tail mirror with a tenth of
        its units is planted as a fault on that row.
-     - model_blocks at every corner, by `signoff sim`; the fault caught at all three corners in a patched
-       copy, not yet in a CI run.
+     - model_blocks at every corner and the planted fault tail_mirror_three_units (run in CI; the fault
+       was caught in the CI run of fb2695f).
    * - M4
      - The calibration record of the model at tt ends 23 of the 51 searches inside the trim range one or
        two codes from the settled balance (worst residual 1.79 mV at -2.75 mV planted), because S1B settles

@@ -28,12 +28,12 @@ from sialdo_meas.measure import (  # noqa: E402
     integrated_noise,
     read_columns,
     stability,
-    tian_return_ratio,
+    tian_loop_gain,
     wrdata_names,
 )
 
 CI_CONFIG = "signoff/sialdo.toml"
-OWN_CONFIG = "sim/datasheet.toml"
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PARTS = ("loadstep", "loopgain", "rejection", "startup", "mismatch", "core")
 REJECTION_VIN = 1.8
@@ -223,16 +223,6 @@ def part_loadstep(runs):
 # LOOP GAIN
 
 
-def loop_gain(folder, load):
-    names = wrdata_names("frequency", ["current", "voltage"], True)
-    tables = [read_columns(folder / f"loop_{load}_{drive}.txt", names) for drive in ("v", "i")]
-    frequency = tables[0]["frequency"]
-    if len(frequency) != len(tables[1]["frequency"]) or not np.allclose(frequency, tables[1]["frequency"]):
-        raise DatasheetError(f"{folder}: the two injections at {load} load were swept over different frequencies")
-    runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in tables for name in ("current", "voltage")]
-    return frequency, tian_return_ratio(*runs)
-
-
 def part_loopgain(runs):
     out = runs.build / "loopgain"
     if runs.run:
@@ -241,7 +231,7 @@ def part_loopgain(runs):
     for corner in CORNERS:
         folder = run_folder(out, "loopgain", corner)
         for load, label, color in (("light", "0.1 mA", "C0"), ("heavy", "5 mA", "C3")):
-            frequency, gain = loop_gain(folder, load)
+            frequency, gain = tian_loop_gain(folder / f"loop_{load}")
             margin, crossover, _ = stability(frequency, gain)
             phase = np.degrees(np.unwrap(np.angle(gain)))
             phase -= 360 * np.round(phase[0] / 360)
@@ -269,14 +259,14 @@ def part_loopgain(runs):
 
 
 def part_rejection(runs):
-    rejection_out = runs.build / "psrr_sweep"
+    rejection_out = runs.build / "psrr"
     noise_out = runs.build / "noise"
     if runs.run:
-        simulate(runs, OWN_CONFIG, "psrr_sweep", rejection_out, CORNERS, at=f"vdd={REJECTION_VIN}")
+        simulate(runs, CI_CONFIG, "psrr", rejection_out, CORNERS, at=f"vdd={REJECTION_VIN}")
         simulate(runs, CI_CONFIG, "noise", noise_out, CORNERS)
     figure, (rejection_axes, noise_axes) = new_figure(1, 2)
     for corner in CORNERS:
-        folder = run_folder(rejection_out, "psrr_sweep", f"{corner}_vdd_{REJECTION_VIN}")
+        folder = run_folder(rejection_out, "psrr", f"{corner}_vdd_{REJECTION_VIN}")
         data = read_columns(folder / "psrr.txt", wrdata_names("frequency", ["vout"], True))
         rejection = -20 * np.log10(np.abs(data["vout_re"] + 1j * data["vout_im"]))
         rejection_axes.semilogx(data["frequency"], rejection, color="C0", linestyle=CORNER_STYLES[corner],
@@ -300,9 +290,9 @@ def part_rejection(runs):
     noise_axes.legend(fontsize=6, title="10 Hz to 1 MHz", title_fontsize=6)
     for axes in (rejection_axes, noise_axes):
         style(axes)
-    note = f"{runs_commit(rejection_out)}, psrr_sweep and noise benches at " + ", ".join(CORNERS)
+    note = f"{runs_commit(rejection_out)}, psrr and noise benches at " + ", ".join(CORNERS)
     if runs_commit(noise_out) != runs_commit(rejection_out):
-        note = f"{runs_commit(rejection_out)} (psrr_sweep) and {runs_commit(noise_out)} (noise), at " + ", ".join(CORNERS)
+        note = f"{runs_commit(rejection_out)} (psrr) and {runs_commit(noise_out)} (noise), at " + ", ".join(CORNERS)
     save(runs, figure, "rejection_noise.png", note)
 
 
@@ -326,8 +316,8 @@ def read_startup(folder):
 def part_startup(runs):
     out = runs.build / "startup"
     if runs.run:
-        simulate(runs, OWN_CONFIG, "startup_codes", out, ["tt"])
-    folder = run_folder(out, "startup_codes", "tt")
+        simulate(runs, CI_CONFIG, "startup", out, ["tt"])
+    folder = run_folder(out, "startup", "tt")
     time, vout, enable, cal, ready, code, vddd = read_startup(folder)
     microseconds = time * 1e6
     figure, (vout_axes, logic_axes, code_axes) = plt.subplots(3, 1, figsize=(FIGURE_SIZE[0], 4.2), dpi=DPI, sharex=True,
@@ -352,7 +342,7 @@ def part_startup(runs):
     for axes in (vout_axes, logic_axes, code_axes):
         style(axes)
     logic_axes.grid(False, axis="y")
-    save(runs, figure, "startup.png", runs_commit(out) + ", startup_codes bench at tt")
+    save(runs, figure, "startup.png", runs_commit(out) + ", startup bench at tt")
     half = 0.5 * supply
     enable_rise = crossing_time(time, enable, half)
     cal_fall = crossing_time(time, cal, half, rising=False, after=enable_rise)
@@ -378,12 +368,12 @@ def part_mismatch(runs):
     after_out = runs.build / "mismatch"
     if runs.run:
         simulate(runs, CI_CONFIG, "untrimmed", before_out, ["tt"], samples=samples)
-        simulate(runs, OWN_CONFIG, "startup_codes", after_out, ["tt"], samples=samples)
+        simulate(runs, CI_CONFIG, "startup", after_out, ["tt"], samples=samples)
     before, after, codes = [], [], []
     for sample in range(1, samples + 1):
         folder = run_folder(before_out, "untrimmed", f"tt_sample_{sample}")
         before.append(1e3 * (log_value(folder / "run.log", "vout_mean") - TARGET_V))
-        folder = run_folder(after_out, "startup_codes", f"tt_sample_{sample}")
+        folder = run_folder(after_out, "startup", f"tt_sample_{sample}")
         time, vout, _, _, _, code, _ = read_startup(folder)
         after.append(1e3 * final_error(time, vout))
         codes.append(int(code[-1]))
@@ -401,7 +391,7 @@ def part_mismatch(runs):
     axes.set_title(f"Output error over {samples} mismatch samples at tt", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     style(axes)
-    note = f"{runs_commit(after_out)}, untrimmed and startup_codes benches, tt samples 1 to {samples}"
+    note = f"{runs_commit(after_out)}, untrimmed and startup benches, tt samples 1 to {samples}"
     save(runs, figure, "mismatch.png", note)
 
     worst = int(np.argmax(np.abs(after)))

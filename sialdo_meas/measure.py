@@ -101,6 +101,18 @@ def tian_return_ratio(current_v, voltage_v, current_i, voltage_i):
     return -1 / (1 - 1 / (2 * (a1 * b2 - b1 * a2) + b1 + a2))
 
 
+def tian_loop_gain(prefix):
+    """Frequency and loop gain from the voltage and current injections that a bench wrote to
+    PREFIX_v.txt and PREFIX_i.txt, each holding i(vprobe) and the probe's voltage."""
+    names = wrdata_names("frequency", ["current", "voltage"], True)
+    first, second = (read_columns(f"{prefix}_{drive}.txt", names) for drive in ("v", "i"))
+    frequency = first["frequency"]
+    if len(frequency) != len(second["frequency"]) or not np.allclose(frequency, second["frequency"]):
+        raise MeasureError(f"{Path(prefix).name}: the two injections were swept over different frequencies")
+    runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in (first, second) for name in ("current", "voltage")]
+    return frequency, tian_return_ratio(*runs)
+
+
 def stability(frequency, loop_gain):
     """(phase margin in degrees, crossover in Hz, gain margin in dB, or nan where the phase never reaches -180).
 
@@ -334,13 +346,7 @@ LOOP_LOADS = ("light", "0m3", "1m", "2m", "heavy")  # 0.1, 0.3, 1, 2 and 5 mA
 def post_loopgain(folder):
     margins = []
     for load in LOOP_LOADS:
-        first = read_columns(folder / f"loop_{load}_v.txt", wrdata_names("frequency", ["current", "voltage"], True))
-        second = read_columns(folder / f"loop_{load}_i.txt", wrdata_names("frequency", ["current", "voltage"], True))
-        frequency = first["frequency"]
-        if len(frequency) != len(second["frequency"]) or not np.allclose(frequency, second["frequency"]):
-            raise MeasureError("the two injections were swept over different frequencies")
-        runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in (first, second) for name in ("current", "voltage")]
-        gain = tian_return_ratio(*runs)
+        frequency, gain = tian_loop_gain(folder / f"loop_{load}")
         margin, crossover, gain_margin = stability(frequency, gain)
         margins.append(margin)
         figure(f"pm_{load}_deg", margin)

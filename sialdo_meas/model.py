@@ -19,7 +19,7 @@ from sialdo_meas.measure import (
     read_columns,
     regulated_level,
     stability,
-    tian_return_ratio,
+    tian_loop_gain,
     undershoot,
     wrdata_names,
 )
@@ -938,37 +938,40 @@ save i(vprobe) v(gpass)
 """ + "\n".join(blocks) + "\n.endc\n.end\n"
 
 
-def model_ac_deck(corner):
-    return model_head(corner, "sialdo model: output noise and supply rejection at 5 mA") + f"""
+def spectrum_deck(corner, title, load, tag, sweep):
+    """Output noise and supply rejection of the model at one load; sweep is ngspice's 'dec N f1 f2'."""
+    return model_head(corner, title) + f"""
 VIN vin 0 dc {{vdd}} ac 0
 VREF vref_src 0 dc 0.6 ac 0
 RREF vref_src vref 1k noisy=0
 CREF vref 0 1p
-VLOAD iset 0 {LOAD_HEAVY:g}
+VLOAD iset 0 {load:g}
 XDUT vin 0 vref vout sialdo_model
 NLOAD vout 0 iset sialdo_tia
 .control
 op
 let vout_op = v(vout)
 print vout_op
-noise v(vout) vref dec 20 10 1meg 1
+noise v(vout) vref {sweep} 1
 setplot noise1
-wrdata model_noise.txt onoise_spectrum
+wrdata {tag}_noise.txt onoise_spectrum
 setplot const
 alter vin acmag=1
 save v(vout)
-ac dec 20 10 10meg
-wrdata model_psrr.txt v(vout)
+ac {sweep}
+wrdata {tag}_psrr.txt v(vout)
 .endc
 .end
 """
 
 
+def model_ac_deck(corner):
+    return spectrum_deck(corner, "sialdo model: output noise and supply rejection at 5 mA", LOAD_HEAVY, "model",
+                         "dec 20 10 10meg")
+
+
 def loop_margin(corner, tag):
-    first = read_columns(corner.folder / f"model_loop_{tag}_v.txt", wrdata_names("frequency", ["current", "voltage"], True))
-    second = read_columns(corner.folder / f"model_loop_{tag}_i.txt", wrdata_names("frequency", ["current", "voltage"], True))
-    runs = [table[name + "_re"] + 1j * table[name + "_im"] for table in (first, second) for name in ("current", "voltage")]
-    margin, crossover, _ = stability(first["frequency"], tian_return_ratio(*runs))
+    margin, crossover, _ = stability(*tian_loop_gain(corner.folder / f"model_loop_{tag}"))
     return margin, crossover
 
 

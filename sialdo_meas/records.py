@@ -128,29 +128,6 @@ def record_steps(corners):
 # SPECTRA
 
 
-def spectrum_deck(corner, tag, load):
-    return model.model_head(corner, f"sialdo model record: rejection and noise at {load * 1e3:g} mA") + f"""
-VIN vin 0 dc {{vdd}} ac 0
-VREF vref_src 0 dc 0.6 ac 0
-RREF vref_src vref 1k noisy=0
-CREF vref 0 1p
-VLOAD iset 0 {load:g}
-XDUT vin 0 vref vout sialdo_model
-NLOAD vout 0 iset sialdo_tia
-.control
-noise v(vout) vref dec 10 1 100meg
-setplot noise1
-wrdata {tag}_noise.txt onoise_spectrum
-setplot const
-alter vin acmag=1
-save v(vout)
-ac dec 10 1 100meg
-wrdata {tag}_psrr.txt v(vout)
-.endc
-.end
-"""
-
-
 def record_spectra(corners):
     rows, failures = [], []
     for name, corner in corners.items():
@@ -158,7 +135,9 @@ def record_spectra(corners):
             tag = f"spectrum_{load * 1e3:g}ma".replace(".", "p")
             label = (name, f"{load * 1e3:g}")
             try:
-                model.simulate(corner, tag, spectrum_deck(corner, tag, load), [f"{tag}_noise.txt", f"{tag}_psrr.txt"])
+                title = f"sialdo model record: rejection and noise at {load * 1e3:g} mA"
+                deck = model.spectrum_deck(corner, title, load, tag, "dec 10 1 100meg")
+                model.simulate(corner, tag, deck, [f"{tag}_noise.txt", f"{tag}_psrr.txt"])
                 noise = read_columns(corner.folder / f"{tag}_noise.txt", wrdata_names("frequency", ["density"]))
                 frequency, runs = model.complex_columns(corner.folder / f"{tag}_psrr.txt", ["vout"])
                 rejection = [-20 * math.log10(float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(runs["vout"])))))

@@ -1,72 +1,0 @@
-* sialdo start-up at 1 mA with READY and the trim code written out
-.include ../../cells/sialdo_ms.spice
-
-.param vddd=1.2
-.param iload=1m
-.param ioff_s1a=0
-.param ioff_s1b=0
-
-* SUPPLIES
-VIN vin 0 {vdd}
-VDDD vddd 0 {vddd}
-VBSUP bsup 0 {vdd}
-
-* REFERENCE AND BIAS
-VREF vref_src 0 0.6
-RREF vref_src vref 1k
-CREF vref 0 1p
-IBIAS bsup ibias 1u
-CIBIAS ibias 0 1p
-
-* CLOCK AND ENABLE
-VCLK clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
-RCLK clk_src clk 50
-CCLK clk 0 20f
-VEN en_src 0 pwl(0 0 1u 0 1.001u {vddd})
-REN en_src en 1k
-CEN en 0 20f
-
-* LOGIC THRESHOLD
-EHALF half 0 vddd 0 0.5
-
-* TIA LOAD
-* The TIA draws its current only once its supply is up, so the sink fades below 0.2 V.
-VLOAD iset 0 {iload}
-BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
-CLOAD vout 0 2p
-
-XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
-
-* PLANTED OFFSET
-* Rows set one of these to 0.8 uA, about 4.6 mV at the input, which calibration must null.
-* The trim spans about 7 mV at the input either way.
-IOFFA 0 xdut.xana.s1a {ioff_s1a}
-IOFFB 0 xdut.xana.s1b {ioff_s1b}
-
-.option method=gear reltol=1e-4 rshunt=1e12
-* The run must stay under 90 s. reltol=1e-3 takes a third off and moved VOUT's mean by under 1 uV at tt.
-.option reltol=1e-3
-.control
-save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
-+ v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
-tran 20n 30u
-wrdata startup.txt v(vout) v(en) v(xdut.cal) v(vddd)
-wrdata startup_codes.txt v(ready) v(xdut.strobe) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-let ds1b = v(xdut.xana.s1b) - v(xdut.xana.s1a)
-meas tran ds1b_1 find ds1b when v(xdut.strobe)=v(half) rise=1
-meas tran ds1b_2 find ds1b when v(xdut.strobe)=v(half) rise=2
-meas tran ds1b_3 find ds1b when v(xdut.strobe)=v(half) rise=3
-meas tran ds1b_4 find ds1b when v(xdut.strobe)=v(half) rise=4
-meas tran ds1b_5 find ds1b when v(xdut.strobe)=v(half) rise=5
-meas tran t_cal_fall when v(xdut.cal)=v(half) fall=1
-meas tran vout_ramp_end find v(vout) when v(xdut.ssdone)=v(half) rise=1
-meas tran t4 find v(xdut.trim4) at=29u
-meas tran t3 find v(xdut.trim3) at=29u
-meas tran t2 find v(xdut.trim2) at=29u
-meas tran t1 find v(xdut.trim1) at=29u
-meas tran t0 find v(xdut.trim0) at=29u
-meas tran half_level find v(half) at=29u
-let trim_code = 16*(t4 gt half_level) + 8*(t3 gt half_level) + 4*(t2 gt half_level) + 2*(t1 gt half_level) + (t0 gt half_level)
-print trim_code
-.endc
-.end

@@ -135,7 +135,7 @@ python3 scripts/results_table.py --run "CI run of COMMIT"   # this table and the
 .ci/run          # CI: installs, builds, then runs make check (pytest, signoff run on each configuration, the open list)
 ```
 
-One bench at one corner runs with `signoff sim signoff/sialdo.toml BENCH --corner tt`, for example `signoff sim signoff/sialdo.toml levelshift --corner ss_cold --at vdd=3.3`. The block benches of levelshift, trimdac (on loopcore), refsel and comparator are one deck each in benches/blocks/, run by signoff at every corner and at the temperature and supply crossings. The other decks there (loop_*.sp and trimdac_mismatch.sp) are run by hand from the project's root after `make models`, for example `SPICE_USERINIT_DIR=sim ngspice -b benches/blocks/loop_gain.sp`. Runs kept out of CI are in sim/records.toml and sim/datasheet.toml.
+One bench at one corner runs with `signoff sim signoff/sialdo.toml BENCH --corner tt`, for example `signoff sim signoff/sialdo.toml levelshift --corner ss_cold --at vdd=3.3`. The block benches of levelshift, trimdac (on loopcore), refsel and comparator are one deck each in benches/blocks/, run by signoff at every corner and at the temperature and supply crossings. The other decks there (loop_*.sp and trimdac_mismatch.sp) are run by hand from the project's root after `make models`, for example `SPICE_USERINIT_DIR=sim ngspice -b benches/blocks/loop_gain.sp`. Runs kept out of CI are in sim/records.toml.
 
 `signoff run` ends with a verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints.
 
@@ -149,7 +149,7 @@ One bench at one corner runs with `signoff sim signoff/sialdo.toml BENCH --corne
 | layout/ | the loop core's gdstk script (loopcore.py) and its picture's script (plot.py, doc/loopcore.png) |
 | model/ | the Verilog-A model of the regulator (sialdo.va) and its SPICE wrapper |
 | flow/ | the sequencer's OpenROAD configuration, SDC and run script |
-| sim/ | decks run by hand through sim/records.toml and sim/datasheet.toml, recorded in doc/notes and doc/datasheet.md |
+| sim/ | decks run by hand through sim/records.toml, recorded in doc/notes |
 | sialdo_meas/ | measurement code run as the benches' post (Tian loop gain, noise, undershoot, settling), the model's fit and records (model.py, records.py, calibration.py) |
 | scripts/ | gm/ID tables (gmid.py), the own layout rules (rulecheck.py), the logic benches' drivers (rtl_bench.py, flow_figures.py), the datasheet's curves (datasheet.py) and the results tables (results_table.py) |
 | signoff/ | sign-off configuration, the locked limits and the open list |

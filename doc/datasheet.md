@@ -146,8 +146,8 @@ The rejection rows are taken at VIN 1.8 V at every corner, and the noise rows at
 
 The following rows are not met:
 
-- Supply rejection at 100 kHz misses its 30 dB stretch row at every corner (29.2 dB at ss_cold), because GATE does not follow VIN in that band.
-- Output noise misses its 40 uVrms stretch row (62.1 uVrms at ff_hot). Meeting it needs a lower divider impedance or a bypass across the divider's upper half.
+- Supply rejection at 100 kHz misses its 30 dB stretch row at every corner (29.2 dB at ss_cold in the CI run named above the tables), because GATE does not follow VIN in that band.
+- Output noise misses its 40 uVrms stretch row (62.1 uVrms at ff_hot in the same run). Meeting it needs a lower divider impedance or a bypass across the divider's upper half.
 
 Noise is simulated by .noise with the logic pinned and the calibration idle. ngspice has no periodic noise analysis, so the clock's share of the output noise is not included.
 
@@ -178,7 +178,7 @@ The 8 us bias phase also lets a VIN ramp of up to 20 us from 0 V end before the 
 
 ### Reference
 
-VREF is switched onto both amplifier inputs during calibration and charges the soft-start RC when CAL falls. Its source impedance is part of the soft-start time constant (0.43 us at tt with 10 kOhm) and sets the droop at CAL fall.
+VREF is switched onto both amplifier inputs during calibration and charges the soft-start RC when CAL falls. Its source impedance is part of the soft-start time constant (0.43 us at tt with 10 kOhm, doc/notes/refsel-soft-start.md) and sets the droop at CAL fall.
 
 - The top-level benches drive VREF from 0.6 V through 1 kOhm with 1 pF at the pin. The refsel block bench uses 10 kOhm. Higher source impedances were not run.
 - VREF carries no DC current during calibration or once the soft start has ended (at most 0.064 nA over the refsel bench's corners and crossings in the CI run of fb2695f, against a 1 nA row).
@@ -200,9 +200,9 @@ Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py)
 | Curve | Runs | Netlist |
 |---|---|---|
 | datasheet/loopgain.png | loopgain bench at tt, ss_cold and ff_hot | loopcore extracted |
-| datasheet/rejection_noise.png | psrr_sweep deck at the three corners at VIN 1.8 V, noise bench at the three corners | loopcore extracted |
-| datasheet/startup.png | startup_codes deck at tt | loopcore extracted |
-| datasheet/mismatch.png | untrimmed bench and startup_codes deck, tt samples 1 to 30 | loopcore extracted |
+| datasheet/rejection_noise.png | psrr bench at the three corners at VIN 1.8 V, noise bench at the three corners | loopcore extracted |
+| datasheet/startup.png | startup bench at tt | loopcore extracted |
+| datasheet/mismatch.png | untrimmed and startup benches, tt samples 1 to 30 | loopcore extracted |
 | datasheet/loopcore.png | layout/plot.py on build/gds/loopcore.gds | drawn layout |
 | datasheet/loadstep.png | model bench at tt, transistors and model from their operating points | loopcore extracted, and the model fitted from it |
 
