@@ -246,7 +246,7 @@ A figure quoted here names its run.
      - Row model_gate_slew holds the fitted slew to the architecture's 3 V/us. A tail mirror with a tenth of
        its units is planted as a fault on that row.
      - model_blocks at every corner and the planted fault tail_mirror_three_units (run in CI; the fault
-       was caught in the CI run of fb2695f).
+       was caught in the CI run of cfbc1fa).
    * - M4
      - The calibration record of the model at tt ends 23 of the 51 searches inside the trim range one or
        two codes from the settled balance (worst residual 1.79 mV at -2.75 mV planted), because S1B settles
