@@ -39,10 +39,11 @@ let vout_op_err_mv = 1000*abs(v(vout) - 1.2)
 print vout_op_err_mv
 
 save v(vout)
-ac dec 20 10 10meg
+ac dec 20 10 100meg
 wrdata psrr.txt v(vout)
 let rejection = -db(v(vout))
 meas ac dc_db find rejection at=10
 meas ac at_100k_db find rejection at=100k
+meas ac lowest_db min rejection
 .endc
 .end

@@ -18,7 +18,7 @@ XMLB1 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XMLB2 S1B S1A VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * SECOND STAGE
-XM2 G2D S1B VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ five mirror units, 40 uA at about the mirror density
+XM2 G2D S1B VSS VSS sg13_hv_nmos w=5u l=1u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror W/L at a quarter of the area, so S1B settles within a bit
 XM2S GATE HOLDB G2D VSS sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ opens the second stage while HOLD_H, about 25 mV drop at 240 uA
 XML2 GATE PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 PBIAS units
 
@@ -30,7 +30,12 @@ XMAD ADP ADP VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMAO GATE ADP VIN VIN sg13_hv_pmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 6 I_adapt, 150 uA at 5 mA
 
 * MILLER CAPACITOR
-XCM CMX GATE cap_cmim w=52.9u l=52.9u $ 4.2 pF, integral gain high enough for the step at ss_cold
+XCM CMX GATE cap_cmim w=48.4u l=48.4u $ 3.5 pF
+
+* SUPPLY FEEDFORWARD
+* Through the mirror, CFF draws the Miller cap's displacement current out of S1B when VIN
+* moves, so the second stage lets GATE follow VIN instead of holding it to ground.
+XCFF S1A VIN cap_cmim w=48.4u l=48.4u $ equal to Cm, top plate on S1A
 * The switch is a transmission gate because S1B reaches 1 V at 5 mA. At ss, -20 C and
 * 1.8 V the NMOS alone is then cut off by body effect, and the PMOS sits in its own well
 * (tied to CMX) to stay clear of it. Together they stay under 1.5 kOhm from 0.5 to 1.2 V.

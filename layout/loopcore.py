@@ -38,7 +38,7 @@ DEVICES = {
     "ea.MLB1": ("n", 10, 2, 1, 2, "S1B", "S1A", "VSS", "VSS"),
     "ea.MLB2": ("n", 10, 2, 1, 2, "S1B", "S1A", "VSS", "VSS"),
     # ea: second stage, adaptive load, Miller switch and hold
-    "ea.M2": ("n", 10, 2, 5, 2, "ea.G2D", "S1B", "VSS", "VSS"),
+    "ea.M2": ("n", 5, 1, 5, 1, "ea.G2D", "S1B", "VSS", "VSS"),
     "ea.M2S": ("n", 40, 0.5, 1, 8, "GATE", "ea.HOLDB", "ea.G2D", "VSS"),
     "ea.ML2": ("p", 4, 2, 40, 1, "GATE", "PBIAS", "VIN", "VIN"),
     "ea.MAN": ("n", 2, 2, 2, 1, "ea.ADP", "NADAPT", "VSS", "VSS"),
@@ -52,17 +52,15 @@ DEVICES = {
     "fast.MENP": ("p", 1, 0.5, 1, 1, "fast.ENB", "EN_H", "VIN", "VIN"),
     "fast.MENN": ("n", 0.5, 0.5, 1, 1, "fast.ENB", "EN_H", "VSS", "VSS"),
     "fast.MOFFN": ("n", 0.5, 0.5, 1, 1, "fast.XN", "fast.ENB", "VSS", "VSS"),
-    "fast.MOFFP": ("p", 0.5, 0.5, 1, 1, "fast.XP", "EN_H", "VIN", "VIN"),
-    # fastpath: sense nodes
+    # fastpath: sense node
     "fast.MBN": ("p", 4, 2, 1, 1, "fast.XRN", "PBIAS", "VIN", "VIN"),
     "fast.MDN": ("n", 1, 2, 10, 1, "fast.XRN", "fast.XRN", "VSS", "VSS"),
-    "fast.MBP": ("n", 2, 2, 1, 1, "fast.XRP", "NBIAS", "VSS", "VSS"),
-    "fast.MDP": ("p", 2, 2, 10, 1, "fast.XRP", "fast.XRP", "VIN", "VIN"),
     # fastpath: source and sink halves
     "fast.MN1": ("n", 1, 2, 40, 1, "fast.SRC", "fast.XN", "VSS", "VSS"),
     "fast.MSD": ("p", 5, 0.5, 1, 1, "fast.SRC", "fast.SRC", "VIN", "VIN"),
     "fast.MSO": ("p", 5, 0.5, 5, 1, "GATE", "fast.SRC", "VIN", "VIN"),
-    "fast.MP1": ("p", 2, 2, 40, 1, "fast.SNK", "fast.XP", "VIN", "VIN"),
+    "fast.MN2": ("n", 1, 2, 40, 1, "fast.SNK", "fast.XN", "VSS", "VSS"),
+    "fast.MKS": ("p", 4, 2, 8, 1, "fast.SNK", "PBIAS", "VIN", "VIN"),
     "fast.MKD": ("n", 2.5, 0.5, 1, 1, "fast.SNK", "fast.SNK", "VSS", "VSS"),
     "fast.MKO": ("n", 2.5, 0.5, 5, 1, "GATE", "fast.SNK", "VSS", "VSS"),
     # trimdac: inverter, unit sinks and steering
@@ -90,15 +88,14 @@ DEVICES = {
 
 # cap_cmim: w, l, top plate, bottom plate
 CAPS = {
-    "ea.CM": (52.9, 52.9, "ea.CMX", "GATE"),
+    "ea.CM": (48.4, 48.4, "ea.CMX", "GATE"),
+    "ea.CFF": (48.4, 48.4, "S1A", "VIN"),
     "fast.CCN": (51.6, 51.6, "VOUT", "fast.XN"),
-    "fast.CCP": (51.6, 51.6, "VOUT", "fast.XP"),
 }
 
 # rhigh: w, l, segments in series, ends
 RESISTORS = {
     "fast.RN": (0.5, 110, 2, "fast.XRN", "fast.XN"),
-    "fast.RP": (0.5, 110, 2, "fast.XRP", "fast.XP"),
 }
 
 PORTS = ("VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H "
@@ -124,15 +121,14 @@ BLOCKS = {
         ["trim.MCALP"],
     ],
     "fast": [
-        [("fast.MN1", "1/2"), "fast.MDN"],
-        [("fast.MN1", "2/2"), "fast.MKD", "fast.MKO", "fast.MBP", "fast.MENN", "fast.MOFFN"],
-        [("fast.MP1", "1/2"), "fast.MDP"],
-        [("fast.MP1", "2/2"), "fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MOFFP"],
-        ["fast.RN", "fast.RP"],
+        [("fast.MN1", "1/2"), "fast.MDN", ("fast.MN2", "1/2")],
+        [("fast.MN1", "2/2"), ("fast.MN2", "2/2"), "fast.MKD", "fast.MKO", "fast.MENN", "fast.MOFFN"],
+        ["fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MKS"],
+        ["fast.RN"],
     ],
 }
 # Where each cap goes: over its block, beside the block's last row, or left of the block's lane
-CAP_PLACES = {"ea.CM": ("ea", "over"), "fast.CCN": ("fast", "beside"), "fast.CCP": ("fast", "left")}
+CAP_PLACES = {"ea.CM": ("ea", "over"), "ea.CFF": ("fast", "left"), "fast.CCN": ("fast", "beside")}
 
 # LAYERS
 ACTIV, POLY, CONT, NSD, M1, PSD, V1, M2, V2, M3, V3, M4, V4, M5 = 1, 5, 6, 7, 8, 14, 19, 10, 29, 30, 49, 50, 66, 67
