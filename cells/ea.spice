@@ -34,8 +34,11 @@ XCM CMX GATE cap_cmim w=48.4u l=48.4u $ 3.5 pF
 
 * SUPPLY FEEDFORWARD
 * Through the mirror, CFF draws the Miller cap's displacement current out of S1B when VIN
-* moves, so the second stage lets GATE follow VIN instead of holding it to ground.
-XCFF S1A VIN cap_cmim w=48.4u l=48.4u $ equal to Cm, top plate on S1A
+* moves, so the second stage lets GATE follow VIN instead of holding it to ground. The
+* resistor keeps the cap off S1A above about 2 MHz, because the mirror then lags when the
+* soft start steers the whole tail into S1B, and the loop rang at 3 MHz with full bias.
+XCFF FFT VIN cap_cmim w=48.4u l=48.4u $ equal to Cm
+XRFF FFT S1A VSS rhigh w=1u l=14.7u $ 20 kOhm
 * The switch is a transmission gate because S1B reaches 1 V at 5 mA. At ss, -20 C and
 * 1.8 V the NMOS alone is then cut off by body effect, and the PMOS sits in its own well
 * (tied to CMX) to stay clear of it. Together they stay under 1.5 kOhm from 0.5 to 1.2 V.

@@ -89,13 +89,14 @@ DEVICES = {
 # cap_cmim: w, l, top plate, bottom plate
 CAPS = {
     "ea.CM": (48.4, 48.4, "ea.CMX", "GATE"),
-    "ea.CFF": (48.4, 48.4, "S1A", "VIN"),
+    "ea.CFF": (48.4, 48.4, "ea.FFT", "VIN"),
     "fast.CCN": (51.6, 51.6, "VOUT", "fast.XN"),
 }
 
 # rhigh: w, l, segments in series, ends
 RESISTORS = {
     "fast.RN": (0.5, 110, 2, "fast.XRN", "fast.XN"),
+    "ea.RFF": (1, 14.7, 2, "ea.FFT", "S1A"),
 }
 
 PORTS = ("VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H "
@@ -124,7 +125,7 @@ BLOCKS = {
         [("fast.MN1", "1/2"), "fast.MDN", ("fast.MN2", "1/2")],
         [("fast.MN1", "2/2"), ("fast.MN2", "2/2"), "fast.MKD", "fast.MKO", "fast.MENN", "fast.MOFFN"],
         ["fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MKS"],
-        ["fast.RN"],
+        ["fast.RN", "ea.RFF"],
     ],
 }
 # Where each cap goes: over its block, beside the block's last row, or left of the block's lane
