@@ -33,6 +33,25 @@ XMHYS HYS VGOODB_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 * The divider's own 1.7 MOhm at the tap sets the time constant with this cap.
 XCTAP TAP VSS cap_cmim w=30u l=30u $ 1.3 pF, tau near 2.2 us at tt and above 1 us at ff
 
+* FAST DIVIDER
+* 7 of 15 units and no cap, so a dip below about 1.29 V reaches the VIN comparator within
+* the divider's own RC, an estimated 0.2 us, instead of the tap filter's microseconds.
+XRF1 VIN FASTT1 VSS rhigh w=0.5u l=150u
+XRF2 FASTT1 FASTT2 VSS rhigh w=0.5u l=150u
+XRF3 FASTT2 FASTT3 VSS rhigh w=0.5u l=150u
+XRF4 FASTT3 FASTT4 VSS rhigh w=0.5u l=150u
+XRF5 FASTT4 FASTT5 VSS rhigh w=0.5u l=150u
+XRF6 FASTT5 FASTT6 VSS rhigh w=0.5u l=150u
+XRF7 FASTT6 FASTT7 VSS rhigh w=0.5u l=150u
+XRF8 FASTT7 FAST VSS rhigh w=0.5u l=150u
+XRF9 FAST FASTB1 VSS rhigh w=0.5u l=150u
+XRF10 FASTB1 FASTB2 VSS rhigh w=0.5u l=150u
+XRF11 FASTB2 FASTB3 VSS rhigh w=0.5u l=150u
+XRF12 FASTB3 FASTB4 VSS rhigh w=0.5u l=150u
+XRF13 FASTB4 FASTB5 VSS rhigh w=0.5u l=150u
+XRF14 FASTB5 FASTB6 VSS rhigh w=0.5u l=150u
+XRF15 FASTB6 VSS VSS rhigh w=0.5u l=150u
+
 * BIAS
 * A resistor sets the current from VIN, so it rises with VIN (0.1 to 0.5 uA over the corners).
 XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units, each copy is one
@@ -53,6 +72,7 @@ XMHALF2 VSS VSS VHALF VHALF sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd
 * PMOS pair, because the inputs sit at 0.6 V. At VIN 1.4 V the tail still keeps 0.15 V.
 XMTAIL1 TAIL1 PB VIN VIN sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
 XMTAP MIR1 TAP TAIL1 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion for a low Vsg
+XMFAST MIR1 FAST TAIL1 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off by over 0.2 V above 1.8 V
 XMREF1 HIGHVIN VREF TAIL1 VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as its partner
 XMMIR1 MIR1 MIR1 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMIR2 HIGHVIN MIR1 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -75,7 +95,7 @@ XMCSL1 LOWVIN PB VIN VIN sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=
 XMCS2 LOWREF HIGHREF VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCSL2 LOWREF PB VIN VIN sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter unit
 
-* NOR AND BUFFERS
+* NOR
 * The PMOS on NB keeps GOOD low while VIN is under about one Vgs and the loads are too
 * weak to flag the starved comparators.
 XMNOR1N GOOD LOWVIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -83,23 +103,59 @@ XMNOR2N GOOD LOWREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.6
 XMNOR0P NORM0 NB VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off until VIN clears the NB diode
 XMNOR1P NORM LOWVIN NORM0 VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series stack, four times the NMOS
 XMNOR2P GOOD LOWREF NORM VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMINV1N VGOODB_H GOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMINV1P VGOODB_H GOOD VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMINV2N VGOOD_H VGOODB_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the enable gate in core
-XMINV2P VGOOD_H VGOODB_H VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* FALL FILTER
+* GOOD low lets DELAY decay from VIN through 1.2 MOhm of rppd until the Schmitt stage reads
+* it low. rppd is used rather than a bias current, which would add the bias's own spread at
+* VIN 1.2 V to rhigh's, and rppd has under a tenth of rhigh's temperature coefficient.
+XMTRIPN TRIP GOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTRIPP TRIP GOOD VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCHARGE DELAY TRIP VIN VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges in about 0.2 us; a stronger one stalls the time step at the release
+XRD1 DELAY DRAIN1 VSS rppd w=0.5u l=550u
+XRD2 DRAIN1 DRAIN2 VSS rppd w=0.5u l=550u
+XRD3 DRAIN2 DRAIN3 VSS rppd w=0.5u l=550u
+XRD4 DRAIN3 DRAIN VSS rppd w=0.5u l=550u
+XMDRAIN DRAIN TRIP VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ at the ground end, so it keeps its full Vgs at 1.2 V
+XCDELAY DELAY VSS cap_cmim w=37u l=37u $ 2 pF
+
+* SCHMITT STAGE
+XMSN1 LATE DELAY SN VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN2 SN DELAY VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSNF SN LATE VIN VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSP1 LATE DELAY SP VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong, so the falling level stays near half VIN at 1.2 V
+XMSP2 SP DELAY VIN VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSPF SP LATE VSS VIN sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak feedback, a little hysteresis
+
+* OUTPUT BUFFERS
+XMINV1N HELD LATE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMINV1P HELD LATE VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINV2N VGOODB_H HELD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMINV2P VGOODB_H HELD VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINV3N VGOOD_H VGOODB_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the enable gate in core
+XMINV3P VGOOD_H VGOODB_H VIN VIN sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
 XCWHYS HYS VSS cparasitic c=5f
+XCWHYS1 HYS1 VSS cparasitic c=2f
+XCWHYS2 HYS2 VSS cparasitic c=2f
+XCWHYS3 HYS3 VSS cparasitic c=2f
 XCWLOWVIN LOWVIN VSS cparasitic c=2f
 XCWLOWREF LOWREF VSS cparasitic c=2f
 XCWGOOD GOOD VSS cparasitic c=2f
+XCWTRIP TRIP VSS cparasitic c=2f
+XCWSN SN VSS cparasitic c=2f
+XCWSP SP VSS cparasitic c=2f
+XCWLATE LATE VSS cparasitic c=2f
+XCWHELD HELD VSS cparasitic c=2f
 XCWGOODB VGOODB_H VSS cparasitic c=5f
 XCWGOODL VGOOD_L VSS cparasitic c=20f $ route to the VDDD side
 
 * VDDD COPY
-* The pull-up holds VGOOD low while VIN is absent, so it is static and kept to tens of nA.
-XMDOWN VGOOD_L VGOOD_H VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPULL VGOOD_L VSS VDDD VDDD sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hv and long, under 60 nA
+* An inverter on VDDD whose hv gates take VGOOD_H directly. VGOOD_H is high only above the
+* trip level, which is above the highest VDDD, so the PMOS is then off. With VIN absent
+* VGOOD_H is low and VGOOD stays low.
+XMDOWN VGOOD_L VGOOD_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPULL VGOOD_L VGOOD_H VDDD VDDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOUTN VGOOD VGOOD_L VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOUTP VGOOD VGOOD_L VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -1,4 +1,4 @@
-uvlo thresholds on slow VIN ramps, VIN current, and the VREF check
+uvlo thresholds on slow VIN ramps, VIN current, the VREF check, and VIN edges and dips
 .include ../../cells/uvlo.spice
 
 .param vddd=1.2
@@ -7,10 +7,17 @@ uvlo thresholds on slow VIN ramps, VIN current, and the VREF check
 * VIN crosses 1.3 to 1.8 V up and 1.55 to 1.3 V down at 1 mV/us, so the tap filter
 * lags by about 2 mV of VIN. Back at vdd, a 0.1 V step gives the filter's time constant,
 * and then VREF falls at 3 mV/us.
+* VREF returns at 1142 us. From 1160 us VIN steps between 1.8 and 3.3 V, then dips to
+* 1.2 V for 0.5 us and for 5 us, and at 1250 us steps to 1.2 V for 15 us. Edges are 100 ns.
 VIN vin 0 pwl(0 0 10u 1.3 510u 1.8 520u {vdd} 570u {vdd} 580u 1.55 830u 1.3 840u 0 850u 0 860u {vdd}
-+ 900u {vdd} 900.01u {vdd-0.1} 925u {vdd-0.1} 925.01u {vdd})
++ 900u {vdd} 900.01u {vdd-0.1} 925u {vdd-0.1} 925.01u {vdd}
++ 1160u {vdd} 1160.1u 3.3 1170u 3.3 1170.1u 1.8 1180u 1.8 1180.1u 3.3 1190u 3.3 1190.1u 1.8
++ 1200u 1.8 1200.1u {vdd}
++ 1210u {vdd} 1210.1u 1.2 1210.6u 1.2 1210.7u {vdd}
++ 1220u {vdd} 1220.1u 1.2 1225.1u 1.2 1225.2u {vdd}
++ 1250u {vdd} 1250.1u 1.2 1265u 1.2 1265.1u {vdd} 1280u {vdd})
 VDDD vddd 0 {vddd}
-VREF vref_src 0 pwl(0 0.6 940u 0.6 1140u 0)
+VREF vref_src 0 pwl(0 0.6 940u 0.6 1140u 0 1141u 0 1142u 0.6)
 RREF vref_src vref 1k
 CREF vref 0 1p
 
@@ -24,23 +31,66 @@ EHALFD halfd 0 vddd 0 0.5
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vin) v(vref) v(vgood_h) v(vgood) v(xdut.tap) v(half) v(halfd) i(vin) i(vddd)
-tran 100n 1140u 0 500n
+save v(vin) v(vref) v(vgood_h) v(vgood) v(xdut.tap) v(xdut.good) v(half) v(halfd) i(vin) i(vddd)
+tran 100n 1280u 0 500n
+
+* THRESHOLDS
 meas tran rise_v find v(vin) when v(vgood_h)=v(half) rise=1 td=15u
 meas tran fall_v find v(vin) when v(vgood_h)=v(half) fall=1 td=570u
 meas tran vref_fall_v find v(vref) when v(vgood_h)=v(half) fall=1 td=940u
 meas tran vgood_rise_v find v(vin) when v(vgood)=v(halfd) rise=1 td=15u
+
+* TAP FILTER
 meas tran tap_before find v(xdut.tap) at=899.9u
 meas tran tap_after find v(xdut.tap) at=924.9u
 let tap_level = tap_before - 0.632*(tap_before - tap_after)
 meas tran t_tap when v(xdut.tap)=$&tap_level fall=1 td=900u
 let filter_us = 1e6*(t_tap - 900.01e-6)
+
+* CURRENTS AND LOW VIN
 meas tran ivin_mean avg i(vin) from=540u to=570u
 meas tran ivddd_mean avg i(vddd) from=540u to=570u
 meas tran vgood_h_low_max_v max v(vgood_h) from=0 to=400u
 meas tran vgood_low_max_v max v(vgood) from=0 to=400u
 let ivin_ua = -1e6*ivin_mean
 let ivddd_ua = -1e6*ivddd_mean
-print ivin_ua ivddd_ua filter_us
+
+* EDGES AND DIPS
+* The trip figures and the fall filter come from minima and integrals, which exist in
+* every run, so a missing crossing gives a failing value instead of no value. VIN is 0
+* at the start, hence the offset in the ratio.
+let good_frac = v(vgood_h)/(v(vin) + 1e-9)
+let good_margin = v(vgood_h) - v(half)
+meas tran step_low_frac min good_frac from=1160u to=1210u
+meas tran short_margin min good_margin from=1210u to=1220u
+meas tran long_margin min good_margin from=1220u to=1226u
+let dip_short_trip = short_margin lt 0
+let dip_long_trip = long_margin lt 0
+
+* FALL FILTER
+* The step is timed from 1.42 V, within the measured trip levels. On a 100 ns edge the
+* exact level moves it by under a nanosecond. filter_own_us is the part that follows the
+* fall of the comparators' fault line GOOD.
+let good_high = v(vgood_h) gt v(half)
+meas tran t_trip when v(vin)=1.42 fall=1 td=1249u
+meas tran good_left integ good_high from=$&t_trip to=1265u
+let fall_filter_us = 1e6*good_left
+let held_up = (v(xdut.good) lt v(half))*good_high
+meas tran held_time integ held_up from=1250u to=1265u
+let filter_own_us = 1e6*held_time
+
+* COPY SKEW
+* Time during which VGOOD_H and VGOOD disagree, on each edge of the long dip and the step.
+let copy_high = v(vgood) gt v(halfd)
+let disagree = abs(good_high - copy_high)
+meas tran skew_dip_fall integ disagree from=1220u to=1225.1u
+meas tran skew_dip_rise integ disagree from=1225.1u to=1250u
+meas tran skew_step_fall integ disagree from=1250u to=1265u
+meas tran skew_step_rise integ disagree from=1265u to=1280u
+let skew_dip = (skew_dip_fall + skew_dip_rise + abs(skew_dip_fall - skew_dip_rise))/2
+let skew_step = (skew_step_fall + skew_step_rise + abs(skew_step_fall - skew_step_rise))/2
+let copy_skew_ns = 1e9*(skew_dip + skew_step + abs(skew_dip - skew_step))/2
+
+print ivin_ua ivddd_ua filter_us dip_short_trip dip_long_trip fall_filter_us filter_own_us copy_skew_ns
 .endc
 .end

@@ -16,6 +16,8 @@ We turned the polarity round so that a starved comparator reads as a fault. The 
 
 The loads were later cut to a quarter unit for the operating point (see uvlo-operating-point.md), which brought the glitch back at 27 C and 85 C. A PMOS with its gate on NB was added in series with the NOR's pull-up. NB follows VIN until VIN passes one NMOS Vgs, so GOOD cannot rise below that. Over the 18 cases of the block bench VGOOD_H now stays under 0.35 V (ff, 85 C) and VGOOD under 10 uV while VIN ramps from 0 to 1.3 V.
 
-The glitch is not gone at ff_hot. On the 20 us ramp of the vin_ramp bench (0.165 V/us), VGOOD_H briefly follows VIN at about 0.56 V, and VGOOD crosses half of VDDD once at 3.4 us. The sequencer needs two clocks of VGOOD to leave reset and is reset again at once, so the pulse starts nothing, but the block bench's figure for it (vgood_low_max_v) has no row yet, and the pulse should be removed.
+At ff_hot this left a pulse. On the 20 us ramp of the vin_ramp bench (0.165 V/us), VGOOD_H briefly followed VIN at about 0.56 V, and VGOOD crossed half of VDDD once at 3.4 us.
 
-The block-bench figures are from `signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --at vdd=1.8,3.3` runs of 2026-12-25 on the schematic (18 cases), and the pulse at ff_hot from `signoff sim signoff/sialdo.toml vin_ramp --corner ff_hot` of the same day.
+The pulse is gone since the fall filter was added (see the note on the uvlo fall filter and VDDD copy). VGOOD_H now follows a 2 pF cap that is charged only through a PMOS switched by GOOD, and a Schmitt stage reads that cap, so a brief and weak rise of GOOD at low VIN no longer reaches the output. Over the 18 cases of the block bench VGOOD_H stays under 0.018 V (ss_cold, 85 C) and VGOOD under 6.2 uV (ff_hot, 85 C) while VIN ramps from 0 to 1.69 V, and the row uvlo_low_vin holds VGOOD under 0.2 V. On the vin_ramp bench at ff_hot VGOOD first crosses half of VDDD at 12.4 us, with VIN at 2.05 V, the release being moved above 1.73 V mostly by the tap filter's lag on the ramp.
+
+The block-bench figures before the fall filter are from `signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --at vdd=1.8,3.3` runs of 2026-12-25 on the schematic (18 cases), and the pulse at ff_hot from `signoff sim signoff/sialdo.toml vin_ramp --corner ff_hot` of the same day. The figures with the fall filter are from `signoff sim signoff/sialdo.toml uvlo -j 2` and `signoff sim signoff/sialdo.toml vin_ramp --corner ff_hot --samples 0 -j 2`, also of 2026-12-25.
