@@ -69,3 +69,4 @@ The figures of the first two items are from ngspice runs outside signoff (the di
 - With the discharge switch between DELAY and the resistor, the switch dropped 0.8 V at ss_cold and 1.2 V, and the filter took 3.54 us at ss_cold, -20 C against 0.82 us at ff_hot, 85 C. With the switch at the ground end and 1.3 MOhm of rhigh with 0.9 pF, it took 1.81 and 0.51 us, still a spread of 3.6. The 1.2 MOhm rppd string with 2 pF brought it to 2.0 (1.33 to 2.72 us).
 - A recharge PMOS of w=2u l=0.45u stopped four of 18 cases with 'timestep too small' at the release, when it charged DELAY in nanoseconds inside the hysteresis loop. w=1u l=1u recharges in about 0.2 us and every case runs.
 - One-unit loads on LOWVIN and LOWREF cut the comparators' delay by 0.5 to 1.3 us and met dip_long_trip in all but ss_cold, -20 C, 3.3 V. One case then stopped with 'timestep too small', and the quarter units are what lets the regulator's operating point converge (see the note on the operating point with the lock-out), so we kept them.
+- Widening the VIN comparator's pair from w=4u l=2u to w=8u l=1u, for about 40 mV less Vsg at VIN 1.2 V, shortened the comparators' delay at ss_cold and -20 C only from 5.1 to 4.6 us at 1.8 V and from 7.1 to 6.4 us at 3.3 V, and lengthened it slightly at tt and ff_hot, so the pair was kept.
