@@ -26,15 +26,14 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
 
     // ERROR AMPLIFIER, MILLER COMPENSATION
     parameter real cm = 4.2e-12 from (0:inf);
-    parameter real rz = 1.5e3 from (0:inf);            // nulling switch
+    parameter real rz = 1.0 from (0:inf);              // nulling switch, which the responses do not show
 
     // ERROR AMPLIFIER, SECOND STAGE
     parameter real beta2 = 2.5e-3 from (0:inf);        // square-law NMOS driven by S1B
     parameter real vt2 = 0.6;
-    parameter real i2 = 40e-6;                         // fixed pull-up current
+    parameter real i2 = 40e-6 from (0:inf);            // pull-up current with GATE at the light load's level
     parameter real g2 = 30e-6 from [0:inf);            // output conductance to VIN
     parameter real adapt = 0.03 from [0:inf);          // pull-up added per ampere of pass current
-    parameter real c2 = 0.3e-12 from [0:inf);          // GATE to VSS
 
     // FAST PATH
     parameter real cc = 8e-12 from (0:inf);            // coupling from VOUT
@@ -176,13 +175,15 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         I(plate, gate) <+ ddt(cm * V(plate, gate));
 
         // SECOND STAGE
+        // The pull-up's conductance is taken from the light load's GATE level, where i2 is fitted.
+        vsg_light = vsg_at(i_light, beta, vth, nslope, ut);
+        vsg_heavy = vsg_at(i_heavy, beta, vth, nslope, ut);
         vov2 = 0.05 * softplus((V(s1, vss) - vt2) / 0.05);
         im2 = 0.5 * beta2 * vov2 * vov2;
         irep = pmos_current(V(vin, gate), V(vin, vout), beta, vth, nslope, lambda, ut);
-        iload2 = i2 + adapt * irep + g2 * V(vin, gate);
+        iload2 = i2 + adapt * irep + g2 * (V(vin, gate) - vsg_light);
         I(gate, vss) <+ (1 - cal_on) * im2;
         I(vin, gate) <+ iload2 + cal_on * V(vin, gate) / rhold;
-        I(gate, vss) <+ ddt(c2 * V(gate, vss));
 
         // FAST PATH
         I(vout, hp) <+ ddt(cc * V(vout, hp));
@@ -209,8 +210,6 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         // GATE CAPACITANCE
         // Cgs moves from cgs_light to cgs_heavy between the two loads' VSG along a tanh, written
         // as a charge so that it conserves charge.
-        vsg_light = vsg_at(i_light, beta, vth, nslope, ut);
-        vsg_heavy = vsg_at(i_heavy, beta, vth, nslope, ut);
         vmid = 0.5 * (vsg_light + vsg_heavy);
         vhalf = 0.5 * (vsg_heavy - vsg_light);
         cspan = 0.5 * (cgs_heavy - cgs_light) / tanh(1.0);

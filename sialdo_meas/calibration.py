@@ -6,10 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sialdo_meas import model, records
+from sialdo_meas import fitting, model, records
 from sialdo_meas.measure import MeasureError, crossing_time, mean_between, read_columns, wrdata_names
 
-ROOT = model.ROOT
+ROOT = fitting.ROOT
 OUT = records.OUT / "calibration"
 RECORD = records.RECORDS / "model_calibration.md"
 COMMAND = "make records-calibration"
@@ -168,8 +168,8 @@ def run_one(corner, card, planted):
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sialdo_cal.spice").write_text(card)
-    run = model.Corner(folder, corner.header, corner.netlist, corner.name, corner.vdd, corner.temp)
-    model.simulate(run, name, calibration_deck(run, name, planted), [f"{name}.txt"])
+    run = fitting.Corner(folder, corner.header, corner.netlist, corner.name, corner.vdd, corner.temp)
+    fitting.simulate(run, name, calibration_deck(run, name, planted), [f"{name}.txt"])
     return calibration_result(folder / f"{name}.txt")
 
 

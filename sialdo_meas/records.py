@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from sialdo_meas import model
+from sialdo_meas import fitting, model
 from sialdo_meas.measure import MeasureError, NotSettled, read_columns, settling_time, wrdata_names
 
-ROOT = model.ROOT
+ROOT = fitting.ROOT
 OUT = ROOT / "build/records"
 RECORDS = ROOT / "doc/records"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -45,7 +45,7 @@ def record_corner(name, fit_folder):
     (folder / "sialdo_fit.spice").write_text((fit_folder / "sialdo_fit.spice").read_text())
     vdd = {"tt": 2.5, "ss_cold": 1.8, "ff_hot": 3.3}[name]
     temp = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}[name]
-    return model.Corner(folder, fit_folder / "header.spice", fit_folder / "cells.spice", name, vdd, temp)
+    return fitting.Corner(folder, fit_folder / "header.spice", fit_folder / "cells.spice", name, vdd, temp)
 
 
 def supplies():
@@ -100,7 +100,7 @@ def record_steps(corners):
                 deck, up, back, end = step_deck(corner, tag, low, high, edge)
                 label = (name, f"{low * 1e3:g} to {high * 1e3:g}", f"{edge * 1e6:g}")
                 try:
-                    model.simulate(corner, tag, deck, [f"{tag}.txt"])
+                    fitting.simulate(corner, tag, deck, [f"{tag}.txt"])
                     rows.append((*label, step_figures(corner.folder / f"{tag}.txt", up, back, end, edge)))
                 except MeasureError as error:
                     failures.append((*label, str(error)))
@@ -137,9 +137,9 @@ def record_spectra(corners):
             try:
                 title = f"sialdo model record: rejection and noise at {load * 1e3:g} mA"
                 deck = model.spectrum_deck(corner, title, load, tag, "dec 10 1 100meg")
-                model.simulate(corner, tag, deck, [f"{tag}_noise.txt", f"{tag}_psrr.txt"])
+                fitting.simulate(corner, tag, deck, [f"{tag}_noise.txt", f"{tag}_psrr.txt"])
                 noise = read_columns(corner.folder / f"{tag}_noise.txt", wrdata_names("frequency", ["density"]))
-                frequency, runs = model.complex_columns(corner.folder / f"{tag}_psrr.txt", ["vout"])
+                frequency, runs = fitting.complex_columns(corner.folder / f"{tag}_psrr.txt", ["vout"])
                 rejection = [-20 * math.log10(float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(runs["vout"])))))
                              for at in SPECTRUM_POINTS]
                 density = [1e9 * float(10 ** np.interp(np.log10(at), np.log10(noise["frequency"]), np.log10(noise["density"])))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sialdo_meas import calibration, model
+from sialdo_meas import calibration, fit_trim, fitting, model
 from sialdo_meas.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,30 +19,30 @@ def card():
 
 def test_trim_line_gives_the_unit_and_the_fraction():
     codes = -1180 + 2 * 38 * np.arange(32)
-    lsb, fraction = model.trim_line(codes, codes[16] - 2 * 38 * 0.35)
+    lsb, fraction = fit_trim.trim_line(codes, codes[16] - 2 * 38 * 0.35)
     assert lsb == pytest.approx(38e-9, rel=1e-6)
     assert fraction == pytest.approx(0.35, rel=1e-6)
 
 
 def test_trim_line_stops_on_a_bent_sweep():
     codes = -1180 + 2 * 38 * np.arange(32) + 40 * (np.arange(32) == 16)
-    with pytest.raises(model.FitError):
-        model.trim_line(codes, 0.0)
+    with pytest.raises(fitting.FitError):
+        fit_trim.trim_line(codes, 0.0)
 
 
 def test_trim_line_stops_on_a_falling_sweep():
-    with pytest.raises(model.FitError):
-        model.trim_line(1180 - 2 * 38 * np.arange(32), 0.0)
+    with pytest.raises(fitting.FitError):
+        fit_trim.trim_line(1180 - 2 * 38 * np.arange(32), 0.0)
 
 
 def test_trim_line_needs_every_code():
     with pytest.raises(MeasureError):
-        model.trim_line(np.arange(31), 0.0)
+        fit_trim.trim_line(np.arange(31), 0.0)
 
 
 def test_trimdac_deck_takes_the_corner_and_prints_each_code():
-    corner = model.Corner(Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"), "tt", 2.5, 27)
-    deck = model.trimdac_deck(corner)
+    corner = fitting.Corner(Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"), "tt", 2.5, 27)
+    deck = fit_trim.trimdac_deck(corner)
     lines = deck.splitlines()
     assert lines[0].startswith("* trimdac")
     assert [line for line in lines if line.startswith(".include")] == [".include /run/header.spice", ".include /run/cells.spice"]

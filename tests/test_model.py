@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sialdo_meas import model
+from sialdo_meas import fit_amplifier, fit_fastpath, fit_pass, fit_trim, fitting, model
 from sialdo_meas.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,24 +15,99 @@ OSDI = ROOT / "build/model/sialdo.osdi"
 # FITTING
 
 
-def test_least_squares_finds_a_decay():
+DECAY_BOUNDS = {"amplitude": (0.1, 10.0), "tau": (0.1, 10.0)}
+
+
+def decay_residual(time, measured):
+    return lambda p: p["amplitude"] * np.exp(-time / p["tau"]) - measured
+
+
+def test_bounded_fit_finds_a_decay():
+    time = np.linspace(0, 5, 50)
+    residual = decay_residual(time, 3.0 * np.exp(-time / 1.5))
+    fitted, left = fitting.bounded_fit("decay", residual, {"amplitude": 1.0, "tau": 0.5}, DECAY_BOUNDS, 1e-6)
+    assert fitted["amplitude"] == pytest.approx(3.0, rel=1e-6)
+    assert fitted["tau"] == pytest.approx(1.5, rel=1e-6)
+    assert np.max(np.abs(left)) < 1e-8
+
+
+def test_bounded_fit_fails_when_the_bounds_cannot_reach_the_data():
+    time = np.linspace(0, 5, 50)
+    residual = decay_residual(time, 30.0 * np.exp(-time / 1.5))
+    with pytest.raises(fitting.FitError):
+        fitting.bounded_fit("decay", residual, {"amplitude": 1.0, "tau": 0.5}, DECAY_BOUNDS, 1.0)
+
+
+def test_bounded_fit_fails_on_a_bound_even_with_a_small_residual():
+    time = np.linspace(0, 5, 50)
+    residual = decay_residual(time, 10.2 * np.exp(-time / 1.5))
+    with pytest.raises(fitting.FitError, match="bound"):
+        fitting.bounded_fit("decay", residual, {"amplitude": 1.0, "tau": 0.5}, DECAY_BOUNDS, 10.0)
+
+
+def test_bounded_fit_fails_on_a_parameter_without_effect():
     time = np.linspace(0, 5, 50)
     measured = 3.0 * np.exp(-time / 1.5)
-    fitted, residual = model.least_squares(lambda p: p[0] * np.exp(-time / p[1]) - measured, [1.0, 0.5])
-    assert fitted == pytest.approx([3.0, 1.5], rel=1e-6)
-    assert np.max(np.abs(residual)) < 1e-8
+    residual = lambda p: p["amplitude"] * np.exp(-time / 1.5) + 0 * p["tau"] - measured
+    with pytest.raises(fitting.FitError, match="no effect"):
+        fitting.bounded_fit("decay", residual, {"amplitude": 1.0, "tau": 0.5}, DECAY_BOUNDS, 1e-6)
+
+
+def test_bounded_fit_refuses_a_start_outside_its_bounds():
+    residual = decay_residual(np.linspace(0, 5, 50), np.zeros(50))
+    with pytest.raises(fitting.FitError, match="start"):
+        fitting.bounded_fit("decay", residual, {"amplitude": 20.0, "tau": 1.0}, DECAY_BOUNDS, 1.0)
+
+
+def test_inside_takes_a_signed_range():
+    fitting.inside("vos", -1e-3, (-10e-3, 10e-3))
+    with pytest.raises(fitting.FitError):
+        fitting.inside("vos", 10e-3, (-10e-3, 10e-3))
+    with pytest.raises(fitting.FitError):
+        fitting.inside("i2", -1.27e-6, (5e-6, 200e-6))
+    with pytest.raises(fitting.FitError):
+        fitting.inside("c2", 2e-31, (10e-15, 5e-12))
+
+
+def test_every_card_parameter_has_bounds_and_the_fit_checks_them():
+    fit = {name: math.sqrt(low * high) if low > 0 else 0.5 * (low + high) for name, (low, high) in model.BOUNDS.items()}
+    model.check_bounds(fit)
+    fit["i2"] = -1.27e-6
+    with pytest.raises(fitting.FitError, match="i2"):
+        model.check_bounds(fit)
+
+
+def test_second_stage_recovers_a_square_law():
+    beta2, vt2, i2 = 3e-3, 0.62, 30e-6
+    rest = {"light": 4e-6, "heavy": 160e-6}
+    gm2 = {tag: math.sqrt(2 * beta2 * (i2 + rest[tag])) for tag in rest}
+    s1b = {tag: float(fit_amplifier.second_stage_level(i2 + rest[tag], beta2, vt2)) for tag in rest}
+    fitted = fit_amplifier.fit_second_stage(gm2, s1b, rest)
+    assert fitted["beta2"] == pytest.approx(beta2, rel=1e-3)
+    assert fitted["vt2"] == pytest.approx(vt2, abs=1e-4)
+    assert fitted["i2"] == pytest.approx(i2, rel=1e-3)
+
+
+def test_second_stage_fails_where_the_pull_up_would_be_negative():
+    beta2, vt2 = 3e-3, 0.62
+    rest = {"light": 4e-6, "heavy": 160e-6}
+    current = {"light": 2e-6, "heavy": 170e-6}
+    gm2 = {tag: math.sqrt(2 * beta2 * current[tag]) for tag in rest}
+    s1b = {tag: float(fit_amplifier.second_stage_level(current[tag], beta2, vt2)) for tag in rest}
+    with pytest.raises(fitting.FitError):
+        fit_amplifier.fit_second_stage(gm2, s1b, rest)
 
 
 def test_check_stops_above_its_bound():
-    model.check("inside", 0.01, 0.02)
-    with pytest.raises(model.FitError):
-        model.check("outside", 0.03, 0.02)
-    with pytest.raises(model.FitError):
-        model.check("not a number", math.nan, 0.02)
+    fitting.check("inside", 0.01, 0.02)
+    with pytest.raises(fitting.FitError):
+        fitting.check("outside", 0.03, 0.02)
+    with pytest.raises(fitting.FitError):
+        fitting.check("not a number", math.nan, 0.02)
 
 
 def test_log_error_wraps_the_phase():
-    error = model.log_error(np.exp(1j * 3.1), np.exp(-1j * 3.1))
+    error = fitting.log_error(np.exp(1j * 3.1), np.exp(-1j * 3.1))
     assert error[0] == pytest.approx(0, abs=1e-12)
     assert error[1] == pytest.approx(6.2 - 2 * math.pi, abs=1e-9)
 
@@ -43,7 +118,7 @@ def test_log_error_wraps_the_phase():
 def test_high_pass_of_a_ramp():
     time = np.linspace(0, 5e-6, 2001)
     tau = 1e-6
-    out = model.first_order_steps(time, 2e5 * time, tau, "high")
+    out = fit_fastpath.first_order_steps(time, 2e5 * time, tau, "high")
     assert out == pytest.approx(2e5 * tau * (1 - np.exp(-time / tau)), abs=1e-9)
 
 
@@ -51,7 +126,7 @@ def test_low_pass_of_a_step_held_from_the_start():
     time = np.linspace(0, 1e-6, 101)
     values = np.where(time > 0, 1.0, 0.0)
     values[1] = 1.0
-    out = model.first_order_steps(time[1:], values[1:], 1e-7, "low")
+    out = fit_fastpath.first_order_steps(time[1:], values[1:], 1e-7, "low")
     assert out == pytest.approx(np.ones(100))
 
 
@@ -59,17 +134,17 @@ def test_low_pass_of_a_step_held_from_the_start():
 
 
 def test_amplifier_at_dc_is_both_stages_gains():
-    shared = [200e-6, 1e-6, 1e-12, 4e-12, 1e3, 0.2e-12, 30e6]
-    s1, gate = model.amplifier_response(shared, [1e-3], (0.4e-3, 80e-6), 1.5e-12, "input")
+    shared = [200e-6, 1e-6, 1e-12, 4e-12, 1e3, 30e6]
+    s1, gate = fit_amplifier.amplifier_response(shared, [1e-3], (0.4e-3, 80e-6), 1.5e-12, "input")
     assert s1[0] == pytest.approx(-200, rel=1e-6)
     assert gate[0] == pytest.approx(200 * 0.4e-3 / 80e-6, rel=1e-6)
-    _, impedance = model.amplifier_response(shared, [1e-3], (0.4e-3, 80e-6), 1.5e-12, "gate")
+    _, impedance = fit_amplifier.amplifier_response(shared, [1e-3], (0.4e-3, 80e-6), 1.5e-12, "gate")
     assert impedance[0] == pytest.approx(1 / 80e-6, rel=1e-6)
 
 
 def test_amplifier_gate_looks_like_one_over_gm2_in_mid_band():
-    shared = [200e-6, 1e-6, 0.01e-12, 4e-12, 1.0, 0.0, 1e9]
-    _, impedance = model.amplifier_response(shared, [1e6], (0.4e-3, 80e-6), 0.01e-12, "gate")
+    shared = [200e-6, 1e-6, 0.01e-12, 4e-12, 1.0, 1e9]
+    _, impedance = fit_amplifier.amplifier_response(shared, [1e6], (0.4e-3, 80e-6), 0.01e-12, "gate")
     assert abs(impedance[0]) == pytest.approx(1 / (0.4e-3 + 80e-6), rel=0.02)
 
 
@@ -78,29 +153,29 @@ def test_amplifier_gate_looks_like_one_over_gm2_in_mid_band():
 
 def test_slew_line_of_a_clean_ramp(tmp_path):
     time = np.linspace(0, 2e-6, 2001)
-    gate = 1.9 - np.clip(time - model.SLEW_START_S, 0, None) * 4e6
+    gate = 1.9 - np.clip(time - fit_amplifier.SLEW_START_S, 0, None) * 4e6
     path = tmp_path / "slew.txt"
     np.savetxt(path, np.column_stack([time, gate]))
-    rate, spread = model.fit_slew_line(path)
+    rate, spread = fit_amplifier.fit_slew_line(path)
     assert rate == pytest.approx(4e6, rel=1e-6)
     assert spread < 1e-6
 
 
 def test_slew_line_needs_the_whole_window(tmp_path):
     time = np.linspace(0, 2e-6, 2001)
-    gate = 1.9 - np.clip(time - model.SLEW_START_S, 0, 0.1e-6) * 1e6
+    gate = 1.9 - np.clip(time - fit_amplifier.SLEW_START_S, 0, 0.1e-6) * 1e6
     path = tmp_path / "slew.txt"
     np.savetxt(path, np.column_stack([time, gate]))
     with pytest.raises(MeasureError):
-        model.fit_slew_line(path)
+        fit_amplifier.fit_slew_line(path)
 
 
 def test_fast_current_is_gmf_for_small_droops_and_bounded_for_large():
     p = [1e-3, 0.5, 0.4, 2e-3, 1.5e-3]
-    assert model.fast_current(np.array([-1e-4]), p)[0] == pytest.approx(-1e-7, rel=1e-3)
-    assert model.fast_current(np.array([1e-4]), p)[0] == pytest.approx(1e-7, rel=1e-3)
-    assert model.fast_current(np.array([-5.0]), p)[0] == pytest.approx(-2e-3, rel=1e-6)
-    assert model.fast_current(np.array([5.0]), p)[0] == pytest.approx(1.5e-3, rel=1e-6)
+    assert fit_fastpath.fast_current(np.array([-1e-4]), p)[0] == pytest.approx(-1e-7, rel=1e-3)
+    assert fit_fastpath.fast_current(np.array([1e-4]), p)[0] == pytest.approx(1e-7, rel=1e-3)
+    assert fit_fastpath.fast_current(np.array([-5.0]), p)[0] == pytest.approx(-2e-3, rel=1e-6)
+    assert fit_fastpath.fast_current(np.array([5.0]), p)[0] == pytest.approx(1.5e-3, rel=1e-6)
 
 
 # DECKS
@@ -112,7 +187,7 @@ def test_parents_have_no_includes():
 
 
 def test_transistor_load_step_starts_settled():
-    corner = model.Corner(Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"), "tt", 2.5, 27)
+    corner = fitting.Corner(Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"), "tt", 2.5, 27)
     deck = model.transistor_loadstep_deck(corner, 1.88)
     assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
     assert "../cells/sialdo.spice" not in deck
@@ -127,7 +202,7 @@ def test_transistor_load_step_needs_every_control(tmp_path, monkeypatch):
     deck = tmp_path / "loadstep.sp"
     deck.write_text("\n".join(line for line in model.LOADSTEP_DECK.read_text().splitlines() if not line.startswith("VCAL ")))
     monkeypatch.setattr(model, "LOADSTEP_DECK", deck)
-    corner = model.Corner(tmp_path, tmp_path / "h", tmp_path / "n", "tt", 2.5, 27)
+    corner = fitting.Corner(tmp_path, tmp_path / "h", tmp_path / "n", "tt", 2.5, 27)
     with pytest.raises(MeasureError, match="VCAL"):
         model.transistor_loadstep_deck(corner, 1.88)
 
@@ -159,8 +234,17 @@ def test_compiled_pass_law_is_the_fit_law(tmp_path):
     assert len(values) == len(points), result.stdout + result.stderr
     ut = 1.380649e-23 * 300.15 / 1.602176634e-19
     for (vsg, vsd), value in zip(points, values):
-        expected = model.pmos_current(vsg, vsd, law["beta"], law["vth"], law["nslope"], law["lambda"], ut)
+        expected = fit_pass.pmos_current(vsg, vsd, law["beta"], law["vth"], law["nslope"], law["lambda"], ut)
         assert value == pytest.approx(expected, rel=0.02)
+
+
+def test_vsg_at_inverts_the_pass_law():
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    law = {"beta": 0.07, "vth": 0.58, "nslope": 1.4, "ut": ut}
+    for current in (0.12e-3, 5.02e-3):
+        vsg = fit_pass.vsg_at(current, law)
+        saturated = fit_pass.pmos_current(vsg, 5.0, law["beta"], law["vth"], law["nslope"], 0.0, ut)
+        assert saturated == pytest.approx(current, rel=1e-6)
 
 
 # RECORDS
