@@ -17,6 +17,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     parameter real c1 = 0.5e-12 from [0:inf);          // S1B to VSS
     parameter real s1_level = 0.76;                    // mirror level (S1A)
     parameter real fmirror = 50e6 from (0:inf);        // pole of the mirror's half of the signal
+    parameter real cff = 0 from [0:inf);               // VIN to S1A, drawn out of S1B through the mirror
     parameter real cin = 0.3e-12 from [0:inf);         // INN to INP
     parameter real itail = 30e-6 from (0:inf);         // tail, the most that the pair puts into S1B
     parameter real vos = 0;                            // input offset, INN above INP
@@ -34,6 +35,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     parameter real i2 = 40e-6 from (0:inf);            // pull-up current with GATE at the light load's level
     parameter real g2 = 30e-6 from [0:inf);            // output conductance to VIN
     parameter real adapt = 0.03 from [0:inf);          // pull-up added per ampere of pass current
+    parameter real gvss = 0 from [0:inf);              // GATE to VSS, the sink devices' output conductance
 
     // FAST PATH
     parameter real cc = 8e-12 from (0:inf);            // coupling from VOUT
@@ -41,9 +43,8 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     parameter real rhp = 200e3 from (0:inf);           // sense node to VSS
     parameter real gmf = 0.8e-3 from [0:inf);          // droop to GATE current
     parameter real fpole = 50e6 from (0:inf);          // mirror pole
-    parameter real vexp_sink = 0.5 from (0:inf);       // class AB expansion, falling VOUT
-    parameter real vexp_source = 0.5 from (0:inf);     // and rising VOUT
-    parameter real ilim_sink = 2e-3 from (0:inf);      // output current limits
+    parameter real vexp_source = 0.5 from (0:inf);     // class AB expansion, rising VOUT
+    parameter real ilim_sink = 40e-6 from (0:inf);     // bounded by the sink half's fixed PBIAS copy
     parameter real ilim_source = 2e-3 from (0:inf);
 
     // PASS DEVICE
@@ -140,7 +141,9 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         // the node mirror (1 V per mA). While CAL both inputs sit at VREF.
         vd = (1 - cal_on) * (vref_seen - V(inn, vss)) + vos + V(vnoise_node);
         i1 = itail * tanh(gm1 * vd / itail);
-        I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1;
+        // cff's current into S1A is mirrored out of S1B, which cancels Cm's displacement current
+        // when GATE follows VIN. It enters twice, since S1B takes half of the node's current.
+        I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1 + 2 * cff * ddt(V(vin, vss));
         I(mirror, vss) <+ ddt(1e-3 / (2 * `M_PI * fmirror) * V(mirror, vss));
         I(s1, vss) <+ (V(s1, vss) - s1_level) / r1 - 0.5 * i1 - 0.5e-3 * V(mirror, vss);
         I(s1, vss) <+ ddt(c1 * V(s1, vss));
@@ -183,6 +186,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         irep = pmos_current(V(vin, gate), V(vin, vout), beta, vth, nslope, lambda, ut);
         iload2 = i2 + adapt * irep + g2 * (V(vin, gate) - vsg_light);
         I(gate, vss) <+ (1 - cal_on) * im2;
+        I(gate, vss) <+ gvss * V(gate, vss);
         I(vin, gate) <+ iload2 + cal_on * V(vin, gate) / rhold;
 
         // FAST PATH
@@ -193,8 +197,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         I(lag, vss) <+ ddt(1e-3 / (2 * `M_PI * fpole) * V(lag, vss));
         x = V(lag, vss);
         if (x < 0) begin
-            drive = gmf * x * (1 + (x / vexp_sink) * (x / vexp_sink));
-            ifast = ilim_sink * tanh(drive / ilim_sink);
+            ifast = ilim_sink * tanh(gmf * x / ilim_sink);
         end else begin
             drive = gmf * x * (1 + (x / vexp_source) * (x / vexp_source));
             ifast = ilim_source * tanh(drive / ilim_source);

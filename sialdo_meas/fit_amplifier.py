@@ -11,6 +11,7 @@ from sialdo_meas.fitting import (
     bounded_fit,
     check,
     complex_columns,
+    inside,
     log_error,
     loopcore_fixture,
     printed,
@@ -21,6 +22,7 @@ from sialdo_meas.measure import TARGET_V, MeasureError, read_columns, wrdata_nam
 # RESIDUAL BOUNDS
 BOUND_EA = 0.15  # rms complex log error of the amplifier's responses, 10 Hz to 30 MHz
 BOUND_SECOND_STAGE = 0.01  # rms of the gm log errors and of the S1B error in 100 mV
+BOUND_SUPPLY = 0.2  # rms complex log error of GATE against VIN, 10 Hz to 100 MHz
 BOUND_NOISE = 0.25  # relative error of the input noise density at 1 and 10 kHz
 BOUND_SLEW_LINE = 0.03  # rms distance of GATE from its fitted line, share of the window
 BOUND_CIN = 0.2  # input capacitance at 0.1 mA against 5 mA
@@ -39,6 +41,8 @@ BOUNDS = {
     "vnoise": (2e-9, 200e-9),  # V/rtHz
     "fcorner": (100.0, 10e6),
     "cm": (1e-12, 20e-12),
+    "cff": (0.1e-12, 20e-12),  # VIN to S1A
+    "gvss": (0.1e-6, 100e-6),  # GATE to VSS
     "beta2": (1e-4, 0.1),  # A/V2
     "vt2": (0.2, 1.2),
     "i2": (5e-6, 200e-6),  # 40 PBIAS units
@@ -54,6 +58,7 @@ BOUNDS = {
 RZ_OHM = 1.0
 
 EA_BAND = (10.0, 30e6)
+SUPPLY_BAND = (10.0, 100e6)
 NOISE_POINTS = (100.0, 100e3)
 NOISE_CHECKS = (1e3, 10e3)
 S1B_SCALE_V = 0.1
@@ -71,7 +76,7 @@ SOFTPLUS_V = 0.05  # the second stage's knee in model/sialdo.va
 def amplifier_fixture(tag, load):
     """The amplifier drives the pass device, and the loop closes at DC only, from VFB to INN through
     a large inductor. VOUT is held by a large capacitor, so the fast path sees no signal. AC enters
-    INN through a large capacitor from acs, or GATE from the current source IG."""
+    INN through a large capacitor from acs, GATE from the current source IG, or VIN."""
     s = "_" + tag
     return loopcore_fixture(tag, f"inp{s}", f"inn{s}", f"gate{s}", f"vout{s}") + f"""RREF{s} vref_src inp{s} 1k noisy=0
 CINP{s} inp{s} 0 10f
@@ -97,8 +102,8 @@ def op_lines(tags):
 
 
 def ea_deck(corner):
-    lines = [corner.head("sialdo model fit: error amplifier gain, poles and input noise"),
-             SUPPLIES,
+    lines = [corner.head("sialdo model fit: error amplifier gain, poles, supply coupling and input noise"),
+             SUPPLIES.replace("VIN vin 0 {vdd}", "VIN vin 0 dc {vdd} ac 0"),
              "VREF vref_src 0 0.6", "VAC acs 0 dc 0 ac 1"]
     for tag, load in LOADS.items():
         lines.append(amplifier_fixture(tag, load))
@@ -115,7 +120,7 @@ save {nodes} v(s1a_light) v(s1a_heavy) v(vout_light) v(vout_heavy) v(inp_light) 
 op
 {op_lines(LOADS)}
 
-* INPUT AND GATE RESPONSES
+* INPUT, GATE AND SUPPLY RESPONSES
 ac dec 10 10 1g
 wrdata ea_ac_input.txt {nodes}
 alter vac acmag=0
@@ -123,6 +128,11 @@ alter ig_light acmag=1
 alter ig_heavy acmag=1
 ac dec 10 10 1g
 wrdata ea_ac_gate.txt {nodes}
+alter ig_light acmag=0
+alter ig_heavy acmag=0
+alter vin acmag=1
+ac dec 10 10 1g
+wrdata ea_ac_supply.txt {nodes}
 .endc
 .end
 """)
@@ -132,14 +142,15 @@ wrdata ea_ac_gate.txt {nodes}
 # RESPONSES
 
 
-def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=(0.0, 0.0)):
+def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=(0.0, 0.0, 0.0)):
     """S1B and GATE of the model's amplifier with VOUT held, for a unit input at INN, a unit
-    current into GATE, or a unit step of VIN. supply is cff and the pass device's Cgs, which
-    couple VIN into S1B through the mirror and into GATE."""
+    current into GATE, or a unit step of VIN. supply is cff, the pass device's Cgs and GATE's
+    conductance to VSS. cff couples VIN into S1B through the mirror, and Cgs and the rest of GATE's
+    conductance couple it into GATE."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     gm1, g1, c1, cm, rz, fmirror = p
     gm2, gg = load_parameters
-    cff, cgs = supply
+    cff, cgs, gvss = supply
     gz = 1 / rz
     mirror = 1 / (1 + s / (2 * np.pi * fmirror))
     matrix = np.zeros((len(s), 3, 3), dtype=complex)
@@ -157,9 +168,8 @@ def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=
     elif excitation == "gate":
         source[:, 2, 0] = 1.0
     elif excitation == "supply":
-        # The load and Cgs tie GATE to VIN; the mirror draws cff's current out of S1B.
         source[:, 0, 0] = -s * cff * mirror
-        source[:, 2, 0] = gg + s * cgs
+        source[:, 2, 0] = gg - gvss + s * cgs
     else:
         raise ValueError(f"unknown excitation {excitation}")
     nodes = np.linalg.solve(matrix, source)[:, :, 0]
@@ -203,6 +213,36 @@ def fit_small_signal(frequency, by_input, by_gate, cgate):
     return values
 
 
+def sink_conductance(frequency, by_supply, small):
+    """GATE's conductance to VSS, from how far GATE falls short of VIN at the lowest frequency,
+    where the amplifier's only path from VIN to GATE is its conductance."""
+    # Read at 0.1 mA only. At 5 mA the replica's channel-length modulation adds a pull-up that
+    # grows with VIN, which the model does not have, and GATE can even rise above VIN's step
+    # (1.02 at ss_cold).
+    low = int(np.argmin(frequency))
+    gvss = small["gg_light"] * (1 - by_supply["gate_light"][low].real)
+    inside("gvss", gvss, BOUNDS["gvss"])
+    return gvss
+
+
+def fit_supply(frequency, by_supply, small, cgate, cgs, gvss):
+    """cff from GATE's response to VIN, with the rest of the amplifier as fitted."""
+    band = (frequency >= SUPPLY_BAND[0]) & (frequency <= SUPPLY_BAND[1])
+    f = frequency[band]
+    shared = shared_parameters(small)
+
+    def residual(values):
+        parts = []
+        for tag in LOADS:
+            stage = (small[f"gm2_{tag}"], small[f"gg_{tag}"])
+            _, gate = amplifier_response(shared, f, stage, cgate[tag], "supply", (values["cff"], cgs[tag], gvss))
+            parts.append(log_error(gate, by_supply[f"gate_{tag}"][band]))
+        return np.concatenate(parts)
+
+    values, _ = bounded_fit("GATE against VIN", residual, {"cff": small["cm"]}, BOUNDS, BOUND_SUPPLY)
+    return values["cff"]
+
+
 # SECOND STAGE
 # A square-law NMOS under the pull-up i2 + adapt * Ipass + g2 * (VSG - VSG at i_light). gm2 at
 # both loads and S1B at 0.1 mA fix beta2, i2 and vt2. S1B at 5 mA is held by the offset check.
@@ -228,18 +268,25 @@ def fit_second_stage(gm2, s1b, rest):
 
 
 def fit_ea(corner, fit):
-    values = simulate(corner, "ea", ea_deck(corner), ["ea_noise.txt", "ea_ac_input.txt", "ea_ac_gate.txt"])
+    values = simulate(corner, "ea", ea_deck(corner), ["ea_noise.txt", "ea_ac_input.txt", "ea_ac_gate.txt",
+                                                       "ea_ac_supply.txt"])
     op = {key[: -len("_op")]: value for key, value in values.items() if key.endswith("_op")}
     vectors = [f"{net}_{tag}" for tag in LOADS for net in ("gate", "s1b", "input")]
     frequency, by_input = complex_columns(corner.folder / "ea_ac_input.txt", vectors)
     _, by_gate = complex_columns(corner.folder / "ea_ac_gate.txt", vectors)
+    _, by_supply = complex_columns(corner.folder / "ea_ac_supply.txt", vectors)
     for tag in LOADS:
         if abs(printed(op, f"vout_{tag}") - TARGET_V) > 0.02 * TARGET_V:
             raise MeasureError(f"the amplifier bench at {tag} load regulates VOUT to {printed(op, f'vout_{tag}'):.4f} V")
     cgate = {tag: fit[f"cgg_{tag}"] for tag in LOADS}
+    cgs = {tag: fit[f"cgs_{tag}"] for tag in LOADS}
 
     small = fit_small_signal(frequency, by_input, by_gate, cgate)
     result = {name: small[name] for name in ("gm1", "r1", "c1", "cm", "fmirror")}
+
+    # SUPPLY COUPLING
+    gvss = sink_conductance(frequency, by_supply, small)
+    result.update({"gvss": gvss, "cff": fit_supply(frequency, by_supply, small, cgate, cgs, gvss)})
 
     # INPUT CAPACITANCE
     # The current into INN over 1 to 10 MHz, where the amplifier's loop gain no longer counts.
@@ -249,13 +296,15 @@ def fit_ea(corner, fit):
     result["cin"] = 0.5 * (cin["light"] + cin["heavy"])
 
     # SECOND STAGE
-    # The gate conductance is g2 plus the adaptive share of the replica's gm.
+    # The gate conductance is g2 plus the adaptive share of the replica's gm plus gvss, and gvss
+    # also takes its share of the pull-up's current at GATE's level.
     gm_replica = {tag: pass_gm(fit, fit[f"vsg_{tag}"], corner.vdd) for tag in LOADS}
     gg = {tag: small[f"gg_{tag}"] for tag in LOADS}
     adapt = (gg["heavy"] - gg["light"]) / (gm_replica["heavy"] - gm_replica["light"])
-    g2 = gg["light"] - adapt * gm_replica["light"]
+    g2 = gg["light"] - adapt * gm_replica["light"] - gvss
     vsg_light = vsg_at(fit["i_light"], fit)
-    rest = {tag: adapt * fit[f"i_{tag}"] + g2 * (vsg_at(fit[f"i_{tag}"], fit) - vsg_light) for tag in LOADS}
+    rest = {tag: adapt * fit[f"i_{tag}"] + g2 * (vsg_at(fit[f"i_{tag}"], fit) - vsg_light)
+            - gvss * (corner.vdd - vsg_at(fit[f"i_{tag}"], fit)) for tag in LOADS}
     stage = fit_second_stage({tag: small[f"gm2_{tag}"] for tag in LOADS},
                              {tag: op[f"s1b_{tag}"] for tag in LOADS}, rest)
     result.update({**stage, "g2": g2, "adapt": adapt, "s1_level": op["s1a_light"]})

@@ -19,15 +19,14 @@ BOUND_FAST_LARGE = 0.05  # rms error of the fast path's large-signal current, sh
 
 # PARAMETER BOUNDS
 BOUNDS = {
-    "cc": (1e-12, 20e-12),  # two 4 pF couplings
+    "cc": (1e-12, 20e-12),  # one 4 pF coupling
     "cn": (10e-15, 5e-12),
     "rhp": (10e3, 10e6),  # rhigh at 300 kOhm
     "gmf": (10e-6, 10e-3),
     "fpole": (1e6, 2e9),
-    "vexp_sink": (0.05, 5.0),  # V
-    "vexp_source": (0.05, 5.0),
-    "ilim_sink": (10e-6, 10e-3),
-    "ilim_source": (10e-6, 10e-3),
+    "vexp_source": (0.05, 5.0),  # V
+    "ilim_sink": (10e-6, 200e-6),  # five times the 8 uA PBIAS copy less the source half's 20 uA, near 40 uA
+    "ilim_source": (50e-6, 10e-3),  # no hard limit, 1.4 mA at tt for the 1.2 V step
 }
 
 FAST_BAND = (1e3, 30e6)
@@ -79,9 +78,9 @@ def first_order_steps(time, values, tau, kind):
 
 def fast_current(x, p):
     """The model's fast-path current for a lagged, high-passed droop x (positive pushes GATE up)."""
-    gmf, vexp_sink, vexp_source, ilim_sink, ilim_source = p
+    gmf, vexp_source, ilim_sink, ilim_source = p
     sink = x < 0
-    drive = gmf * x * (1 + (x / np.where(sink, vexp_sink, vexp_source)) ** 2)
+    drive = gmf * x * np.where(sink, 1.0, 1 + (x / vexp_source) ** 2)
     limit = np.where(sink, ilim_sink, ilim_source)
     return limit * np.tanh(drive / limit)
 
@@ -123,7 +122,10 @@ def fit_fast(corner, fit):
     sensed = cc / (cc + cn) * first_order_steps(grid, vout, (cc + cn) * small["rhp"], "high")
     x = first_order_steps(grid, sensed, 1 / (2 * np.pi * small["fpole"]), "low")
     within = lambda window: (grid >= window[0]) & (grid < window[1])
-    limits = {"ilim_sink": float(np.max(-current[within(FAST_DEEP["sink"])])),
+    # The sink half is bounded, so its limit is the level it holds through the step to VSS, not
+    # the peak of 1 to 3 uA that its sense node's recovery adds. The source half has no hard limit,
+    # and its peak in the step to the top is taken.
+    limits = {"ilim_sink": float(np.median(-current[within(FAST_DEEP["sink"])])),
               "ilim_source": float(np.max(current[within(FAST_DEEP["source"])]))}
     for name, value in limits.items():
         inside(name, value, BOUNDS[name])
@@ -131,9 +133,9 @@ def fit_fast(corner, fit):
     peak = float(np.max(np.abs(current[moderate])))
 
     def large_residual(p):
-        law = [small["gmf"], p["vexp_sink"], p["vexp_source"], limits["ilim_sink"], limits["ilim_source"]]
+        law = [small["gmf"], p["vexp_source"], limits["ilim_sink"], limits["ilim_source"]]
         return (fast_current(x[moderate], law) - current[moderate]) / peak
 
-    expansion, _ = bounded_fit("fast path large signal", large_residual, {"vexp_sink": 0.4, "vexp_source": 0.4},
+    expansion, _ = bounded_fit("fast path large signal", large_residual, {"vexp_source": 0.4},
                                BOUNDS, BOUND_FAST_LARGE)
     return {**small, **expansion, **limits}

@@ -39,6 +39,7 @@ from sialdo_meas.measure import (
     TARGET_V,
     MeasureError,
     integrated_noise,
+    lowest_rejection,
     magnitude_at,
     read_columns,
     regulated_level,
@@ -50,6 +51,9 @@ from sialdo_meas.measure import (
 
 WRAPPER = ROOT / "model/sialdo.spice"
 LOADSTEP_DECK = ROOT / "benches/loadstep.sp"
+PSRR_DECK = ROOT / "benches/psrr.sp"
+REJECTION_BAND = (10.0, 100e6)
+OPERATING_POINT_MV = 24  # the transistors' VOUT at the rejection bench's operating point
 PARENTS = [ROOT / "cells/core.spice", ROOT / "cells/sialdo.spice"]
 
 BOUND_SLEW_MODEL = 0.01  # the model's slew against the transistors', after the tail current is fitted
@@ -66,9 +70,9 @@ def parents():
 # THE MODEL
 
 MODEL_PARAMETERS = (
-    "gm1", "r1", "c1", "s1_level", "fmirror", "cin", "itail", "vos", "vnoise", "fcorner", "cm",
+    "gm1", "r1", "c1", "s1_level", "fmirror", "cff", "gvss", "cin", "itail", "vos", "vnoise", "fcorner", "cm",
     "beta2", "vt2", "i2", "g2", "adapt",
-    "cc", "cn", "rhp", "gmf", "fpole", "vexp_sink", "vexp_source", "ilim_sink", "ilim_source",
+    "cc", "cn", "rhp", "gmf", "fpole", "vexp_source", "ilim_sink", "ilim_source",
     "beta", "vth", "nslope", "lambda", "cgs_light", "cgs_heavy", "cgd", "i_light", "i_heavy",
     "rtop", "rbottom", "cout", "trim_lsb", "trim_fraction",
 )
@@ -263,6 +267,34 @@ wrdata {tag}_psrr.txt v(vout)
 """
 
 
+def transistor_psrr_deck(corner):
+    """benches/psrr.sp with the corner's models and netlist in place of its include, and the
+    header's parameters and options in place of its own."""
+    lines = []
+    for line in PSRR_DECK.read_text().splitlines():
+        word = (line.split() or [""])[0].lower()
+        if word == ".include":
+            lines += [f".include {corner.header}", f".include {corner.netlist}", ".include parents.spice"]
+        elif word in (".param", ".option"):
+            continue
+        elif word == "wrdata":
+            lines.append(line.replace("psrr.txt", "transistor_psrr.txt"))
+        else:
+            lines.append(line)
+    deck = "\n".join(lines) + "\n"
+    if "transistor_psrr.txt" not in deck or ".include parents.spice" not in deck:
+        raise MeasureError(f"{PSRR_DECK} lacks its include or its wrdata psrr.txt")
+    return deck
+
+
+def transistor_rejection(corner):
+    values = simulate(corner, "transistor_psrr", transistor_psrr_deck(corner), ["transistor_psrr.txt"])
+    if printed(values, "vout_op_err_mv") > OPERATING_POINT_MV:
+        raise MeasureError("the transistors do not regulate at the rejection bench's operating point")
+    frequency, runs = complex_columns(corner.folder / "transistor_psrr.txt", ["vout"])
+    return lowest_rejection(frequency, runs["vout"], *REJECTION_BAND)
+
+
 def model_ac_deck(corner):
     return spectrum_deck(corner, "sialdo model: output noise and supply rejection at 5 mA", LOAD_HEAVY, "model",
                          "dec 20 10 100meg")
@@ -337,6 +369,7 @@ def bench_model(corner):
         raise MeasureError("the model does not regulate at 5 mA")
     noise = read_columns(corner.folder / "model_noise.txt", wrdata_names("frequency", ["density"]))
     rejection = complex_columns(corner.folder / "model_psrr.txt", ["vout"])
+    transistor_lowest = transistor_rejection(corner)
 
     figure("undershoot_error_pct", 100 * abs(model - transistors) / transistors)
     figure("undershoot_model_mv", 1e3 * model)
@@ -347,6 +380,8 @@ def bench_model(corner):
     figure("crossover_heavy_mhz", margins["heavy"][1] / 1e6)
     figure("noise_uvrms", 1e6 * integrated_noise(noise["frequency"], noise["density"], 10, 1e6))
     figure("psrr_100k_db", -20 * math.log10(magnitude_at(rejection[0], rejection[1]["vout"], 1e5)))
+    figure("model_lowest_rejection_db", lowest_rejection(rejection[0], rejection[1]["vout"], *REJECTION_BAND))
+    figure("transistor_lowest_rejection_db", transistor_lowest)
     figure("gate_slew_v_per_us", rate / 1e6)
     figure("vout_op_err_mv", 1e3 * abs(vout - TARGET_V))
     for name in MODEL_PARAMETERS:

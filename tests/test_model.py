@@ -148,6 +148,38 @@ def test_amplifier_gate_looks_like_one_over_gm2_in_mid_band():
     assert abs(impedance[0]) == pytest.approx(1 / (0.4e-3 + 80e-6), rel=0.02)
 
 
+SUPPLY_SHARED = [200e-6, 1e-6, 0.01e-12, 4e-12, 1.0, 1e12]
+
+
+def test_supply_gate_follows_vin_where_cff_matches_cm():
+    follow = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e5], (0.4e-3, 80e-6), 0.01e-12, "supply",
+                                              (4e-12, 0.0, 0.0))[1]
+    held = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e5], (0.4e-3, 80e-6), 0.01e-12, "supply",
+                                            (0.0, 0.0, 0.0))[1]
+    assert abs(follow[0]) == pytest.approx(1.0, abs=0.01)
+    assert abs(held[0]) < 0.2
+
+
+def test_supply_gate_at_dc_is_the_share_of_the_conductance_to_vin():
+    _, gate = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e-3], (0.4e-3, 80e-6), 1e-12, "supply",
+                                               (4e-12, 1e-12, 10e-6))
+    assert gate[0] == pytest.approx(70 / 80, rel=1e-6)
+
+
+def test_sink_conductance_at_the_light_load():
+    small = {"gg_light": 80e-6, "gg_heavy": 700e-6}
+    frequency = np.array([10.0, 1e3])
+    by_supply = {"gate_light": np.array([1 - 9e-6 / 80e-6, 0.9]), "gate_heavy": np.array([1.02, 0.99])}
+    assert fit_amplifier.sink_conductance(frequency, by_supply, small) == pytest.approx(9e-6)
+
+
+def test_sink_conductance_stops_where_gate_overtakes_vin():
+    small = {"gg_light": 80e-6, "gg_heavy": 700e-6}
+    by_supply = {"gate_light": np.array([1.01]), "gate_heavy": np.array([0.99])}
+    with pytest.raises(fitting.FitError):
+        fit_amplifier.sink_conductance(np.array([10.0]), by_supply, small)
+
+
 # SLEW AND FAST PATH
 
 
@@ -171,11 +203,17 @@ def test_slew_line_needs_the_whole_window(tmp_path):
 
 
 def test_fast_current_is_gmf_for_small_droops_and_bounded_for_large():
-    p = [1e-3, 0.5, 0.4, 2e-3, 1.5e-3]
-    assert fit_fastpath.fast_current(np.array([-1e-4]), p)[0] == pytest.approx(-1e-7, rel=1e-3)
+    p = [1e-3, 0.4, 40e-6, 1.5e-3]
+    assert fit_fastpath.fast_current(np.array([-1e-6]), p)[0] == pytest.approx(-1e-9, rel=1e-3)
     assert fit_fastpath.fast_current(np.array([1e-4]), p)[0] == pytest.approx(1e-7, rel=1e-3)
-    assert fit_fastpath.fast_current(np.array([-5.0]), p)[0] == pytest.approx(-2e-3, rel=1e-6)
+    assert fit_fastpath.fast_current(np.array([-5.0]), p)[0] == pytest.approx(-40e-6, rel=1e-6)
     assert fit_fastpath.fast_current(np.array([5.0]), p)[0] == pytest.approx(1.5e-3, rel=1e-6)
+
+
+def test_fast_sink_has_no_expansion():
+    p = [1e-3, 0.4, 40e-6, 1.5e-3]
+    droop = -0.02
+    assert fit_fastpath.fast_current(np.array([droop]), p)[0] == pytest.approx(40e-6 * math.tanh(droop * 1e-3 / 40e-6))
 
 
 # DECKS
@@ -205,6 +243,15 @@ def test_transistor_load_step_needs_every_control(tmp_path, monkeypatch):
     corner = fitting.Corner(tmp_path, tmp_path / "h", tmp_path / "n", "tt", 2.5, 27)
     with pytest.raises(MeasureError, match="VCAL"):
         model.transistor_loadstep_deck(corner, 1.88)
+
+
+def test_transistor_rejection_deck_runs_the_bench_on_the_corner():
+    corner = fitting.Corner(Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"), "tt", 2.5, 27)
+    deck = model.transistor_psrr_deck(corner)
+    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert "../cells/sialdo.spice" not in deck and ".param" not in deck and ".option" not in deck
+    assert "wrdata transistor_psrr.txt v(vout)" in deck
+    assert "ac dec 20 10 100meg" in deck
 
 
 # THE COMPILED MODEL
