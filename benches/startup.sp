@@ -51,7 +51,6 @@ save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.x
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
 tran 20n 30u
 wrdata startup.txt v(vout) v(en) v(xdut.cal) v(vddd)
-wrdata startup_s1b.txt v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 wrdata startup_codes.txt v(ready) v(xdut.strobe) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 let ds1b = v(xdut.xana.s1b) - v(xdut.xana.s1a)
 meas tran ds1b_1 find ds1b when v(xdut.strobe)=v(half) rise=1

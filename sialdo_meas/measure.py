@@ -151,18 +151,6 @@ def magnitude_at(frequency, values, at):
     return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(values)))
 
 
-def lowest_rejection(frequency, values, low, high):
-    """The least supply rejection (dB, -20 log10 |VOUT/VIN|) from low to high, both inside the sweep."""
-    frequency = np.asarray(frequency, dtype=float)
-    if not (frequency[0] <= low * (1 + 1e-9) and high <= frequency[-1] * (1 + 1e-9)):
-        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
-    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    magnitude = np.abs(np.asarray(values)[band])
-    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
-        raise MeasureError("the rejection holds a zero or a value that is not finite")
-    return float(-20 * np.log10(np.max(magnitude)))
-
-
 # NOISE
 
 
@@ -306,41 +294,6 @@ def final_error(time, vout):
     return mean_between(time, vout, time[-1] - 2e-6, time[-1]) - TARGET_V
 
 
-SETTLE_SPACING_S = 0.3e-6  # samples before a STROBE for the stage's settled value
-FLAT_V = 20e-6  # a stage that moves less than this over one spacing is settled
-
-
-def settled_value(samples):
-    """Final value of a first-order decay from three samples at equal spacing, the last one the
-    reading. A stage that rings or grows has no such value, and fails."""
-    x0, x1, x2 = (float(value) for value in samples)
-    first, second = x1 - x0, x2 - x1
-    if abs(second) <= FLAT_V:
-        return x2
-    ratio = second / first if first else math.inf
-    if not 0 < ratio < 1:
-        raise MeasureError(f"the stage does not settle toward a level (steps {1e3 * first:.3g} and {1e3 * second:.3g} mV)")
-    return x2 + second * ratio / (1 - ratio)
-
-
-def strobe_readings(time, difference, strobe, level):
-    """(reading, settled value) of S1B - S1A at each STROBE rise."""
-    readings = []
-    after = None
-    while True:
-        try:
-            edge = crossing_time(time, strobe, level, after=after)
-        except MeasureError:
-            break
-        points = [edge - 2 * SETTLE_SPACING_S, edge - SETTLE_SPACING_S, edge]
-        samples = np.interp(points, time, difference)
-        readings.append((samples[-1], settled_value(samples)))
-        after = edge + SETTLE_SPACING_S
-    if not readings:
-        raise MeasureError("STROBE never rises")
-    return readings
-
-
 def post_startup(folder):
     data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
     time, vout = data["time"], data["vout"]
@@ -354,14 +307,6 @@ def post_startup(folder):
     settle = settling_or_window("t_ready_us", time, vout, en_time, TARGET_V, 0.01 * TARGET_V, allowed=calibrated)
     figure("t_ready_us", 1e6 * settle)
     figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], TARGET_V)))
-
-    stage = read_columns(folder / "startup_s1b.txt", wrdata_names("time", ["strobe", "s1a", "s1b"]))
-    readings = strobe_readings(stage["time"], stage["s1b"] - stage["s1a"], stage["strobe"], logic_high)
-    reading, settled = readings[0]
-    figure("first_strobe_mv", 1e3 * reading)
-    figure("first_settled_mv", 1e3 * settled)
-    figure("first_strobe_error_pct", 100 * abs(reading / settled - 1) if settled else math.inf)
-    figure("strobe_unsettled_mv", 1e3 * max(abs(value - final) for value, final in readings))
 
 
 def post_en_toggle(folder):

@@ -106,35 +106,6 @@ def test_negative_noise_density_fails():
         measure.integrated_noise(frequency, density, 10, 1e6)
 
 
-def test_lowest_rejection_of_a_resonant_peak():
-    frequency = np.logspace(1, 8, 141)
-    s = 2j * np.pi * frequency
-    w0 = 2 * np.pi * 7e6
-    # a second-order band-pass peaking at 2 (6.02 dB above unity) at 7 MHz
-    values = 2 * (s * w0 / 2) / (s**2 + s * w0 / 2 + w0**2)
-    assert measure.lowest_rejection(frequency, values, 10, 100e6) == pytest.approx(-20 * math.log10(2), abs=0.05)
-
-
-def test_lowest_rejection_keeps_to_its_band():
-    frequency = np.logspace(1, 8, 8)
-    values = np.array([1e-4, 1e-3, 1e-2, 0.1, 0.5, 1.0, 0.2, 0.1])
-    assert measure.lowest_rejection(frequency, values, 10, 1e4) == pytest.approx(20.0)
-
-
-def test_lowest_rejection_outside_the_sweep_fails():
-    frequency = np.logspace(1, 7, 61)
-    with pytest.raises(MeasureError):
-        measure.lowest_rejection(frequency, np.full(61, 1e-3, dtype=complex), 10, 100e6)
-
-
-def test_lowest_rejection_that_is_not_finite_fails():
-    frequency = np.logspace(1, 8, 71)
-    values = np.full(71, 1e-3, dtype=complex)
-    values[5] = np.nan
-    with pytest.raises(MeasureError):
-        measure.lowest_rejection(frequency, values, 10, 100e6)
-
-
 # TRANSIENTS
 
 
@@ -229,22 +200,6 @@ def write_startup(folder, final):
     vddd = np.full_like(time, 1.2)
     rows = np.column_stack([time, vout, time, en, time, cal, time, vddd])
     np.savetxt(folder / "startup.txt", rows)
-    write_stage(folder, time, tau=0.25e-6)
-
-
-def write_stage(folder, time, tau, step=0.08):
-    # S1B - S1A steps by 'step' at each bit's start (1 us apart from 10 us) and settles with tau;
-    # STROBE rises 0.9 us into each bit
-    strobe = np.zeros_like(time)
-    difference = np.full_like(time, 0.3)
-    for bit in range(5):
-        start = 10e-6 + bit * 1e-6
-        strobe[(time > start + 0.9e-6) & (time < start + 0.95e-6)] = 1.2
-        target = 0.3 - step * (bit + 1)
-        late = time >= start
-        difference[late] = target + (difference[late] - target) * np.exp(-(time[late] - start) / tau)
-    s1a = np.full_like(time, 0.8)
-    np.savetxt(folder / "startup_s1b.txt", np.column_stack([time, strobe, time, s1a, time, s1a + difference]))
 
 
 def test_startup_post_gives_error_and_ready_time(tmp_path, monkeypatch, capsys):
@@ -255,46 +210,6 @@ def test_startup_post_gives_error_and_ready_time(tmp_path, monkeypatch, capsys):
     assert float(figures["vout_err_mv"]) == pytest.approx(3.0, abs=0.01)
     expected = 8.2e-6 + 1e-6 * math.log(1.203 / (1.203 - 1.188))
     assert float(figures["t_ready_us"]) == pytest.approx(1e6 * expected, abs=0.01)
-
-
-def test_settled_value_of_an_exponential():
-    times = np.array([0.0, 0.3e-6, 0.6e-6])
-    samples = 0.05 + 0.2 * np.exp(-times / 0.4e-6)
-    assert measure.settled_value(samples) == pytest.approx(0.05, abs=1e-9)
-    assert measure.settled_value(-samples) == pytest.approx(-0.05, abs=1e-9)
-
-
-def test_settled_value_of_a_flat_stage_is_its_reading():
-    assert measure.settled_value([0.04, 0.04001, 0.04002]) == 0.04002
-
-
-@pytest.mark.parametrize("samples", [[0.0, 0.1, 0.05], [0.0, 0.01, 0.03]])
-def test_a_stage_that_rings_or_grows_fails(samples):
-    with pytest.raises(MeasureError):
-        measure.settled_value(samples)
-
-
-def test_startup_post_reads_the_first_strobe_against_its_settled_value(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 30e-6, 30001)
-    write_startup(tmp_path, 1.2)
-    write_stage(tmp_path, time, tau=0.4e-6)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "startup"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    # 0.9 us into the bit, 0.08 V of step leaves 0.08 exp(-2.25) on top of the 0.22 V target
-    reading = 0.22 + 0.08 * math.exp(-0.9e-6 / 0.4e-6)
-    assert float(figures["first_strobe_mv"]) == pytest.approx(1e3 * reading, abs=0.05)
-    assert float(figures["first_settled_mv"]) == pytest.approx(220, abs=0.05)
-    assert float(figures["first_strobe_error_pct"]) == pytest.approx(100 * (reading / 0.22 - 1), abs=0.05)
-
-
-def test_startup_post_without_a_strobe_fails(tmp_path, monkeypatch):
-    write_startup(tmp_path, 1.2)
-    data = np.loadtxt(tmp_path / "startup_s1b.txt")
-    data[:, 1] = 0.0
-    np.savetxt(tmp_path / "startup_s1b.txt", data)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "startup"]) == 1
 
 
 def test_a_post_without_its_data_fails(tmp_path, monkeypatch):
