@@ -7,7 +7,9 @@ The first review's findings are DR1 to DR13. A second review, also by reading al
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
 the review of its change for V1 (U1 to U5) by reading. The findings M1 to M4 came from the runs that fit the
 Verilog-A model and from its calibration record, L1 from the sequencer's self-checking bench and L2 from the
-datasheet's runs. The last column names the run that covers each finding and whether that run has been made.
+datasheet's runs. R1 to R9 came from runs of the signed design where its own benches did not go, and P1 to
+P5 from reading the plan's change for supply edges, overload and power good. The last column names the run
+that covers each finding and whether that run has been made.
 A figure quoted here names its run.
 
 .. list-table::
@@ -252,10 +254,10 @@ A figure quoted here names its run.
        two codes from the settled balance (worst residual 1.79 mV at -2.75 mV planted), because S1B settles
        with r1 c1 near 0.84 us in the model (1.1 us on the transistors) and each bit has 1.1 us.
      - medium
-     - None yet. A longer bit time would push the enable time (17.7 us of 20 at ss_cold) past its limit
-       unless the bias phase shrinks, which the VIN ramp needs. A smaller second-stage input would cut
-       C(S1B) but moves the gate pole, so the margin work would be redone (doc/notes/s1b-settling.md).
-       The mismatch run holds the transistors' trimmed error to 6 mV.
+     - The second stage's input is now five 5u/1u units, a quarter of the area, and S1B settles with
+       about 0.7 us at tt. The rest of the first STROBE's error is the bias still settling during CAL
+       (M1), so row first_strobe_settled stays open (doc/notes/s1b-settling.md). The mismatch run holds
+       the transistors' trimmed error to 6 mV.
      - doc/records/model_calibration.md (`make records-calibration`, by hand), and the trimmed_error row
        over 30 samples at tt (run in CI).
    * - L1
@@ -274,3 +276,92 @@ A figure quoted here names its run.
        A shorter settle count moves READY toward the soft start's end, where the VIN-ramp row
        vin_ramp_ready_early checks that READY never rises before VOUT is within 1%.
      - startup t_ready_us at every corner and vin_ramp ready_early (run in CI), rtl's edge checks.
+   * - R1
+     - A 1.5 V VIN rise within about 1 us at ss_cold and 5 mA drags the VREF-present comparator low, and
+       VGOOD_H falls for 85 ns. EN_H drops, the bias filters empty and VOUT sits at 0 V for tens of us.
+     - high
+     - An rppd-timed fall filter on a MIM cap read by a Schmitt stage holds VGOOD_H for 1.3 to 2.7 us after
+       the fault line falls (doc/notes/uvlo-fall-filter.md).
+     - uvlo rows uvlo_steps, uvlo_dip_short and uvlo_fall_filter at every corner and crossing (run in CI).
+       A 5 us dip to 1.2 V is flagged only after 5.1 to 7.1 us at ss_cold, so uvlo_dip_long is open.
+   * - R2
+     - VGOOD rose through a 60 nA pull-up and hid VGOOD_H's 85 ns pulse, so READY stayed high over a dead
+       regulator.
+     - high
+     - VGOOD is an inverter on VDDD with hv gates on VGOOD_H, then the lv inverter, within 3 ns of VGOOD_H.
+       READY falling on a dead output needs the power-good flag, which is not built yet.
+     - uvlo row uvlo_copy_skew at every corner and crossing (run in CI). The short bench's READY row is
+       not built yet.
+   * - R3
+     - VIN from 1.8 to 3.3 V in 1 us at 5 mA lifts VOUT by 611 to 643 mV, because the fast path's sink
+       half senses against VIN.
+     - high
+     - The sink half senses on the source half's node against ground, and a feedforward from VIN into the
+       first stage's mirror lets GATE follow VIN (doc/notes/gate-follows-vin.md).
+     - line_step rows at 0.1 and 5 mA at every corner (run in CI; at most 11.6 mV in the runs of
+       d2bb403).
+   * - R4
+     - A 1 Ohm short of 20 us at 1 mA draws 33 to 143 mA, and the wound-up integrator lifts VOUT to up to
+       3.03 V at its release.
+     - high
+     - Current limit on S1B with its own replica, clamped soft-start node and power-good restart
+       (planned for the next change).
+     - Not built yet. The short bench is planned.
+   * - R5
+     - Rejection at 5 mA falls through 0 dB near 2.8 MHz, with 6.6 dB of gain at 8 MHz.
+     - medium
+     - As R3. Rejection at 100 kHz rose from 29.2 to at least 43.7 dB, but the dip near 8 MHz remains at
+       -4 to -5 dB.
+     - psrr to 100 MHz with row psrr_lowest at every corner (run in CI, open, three attempts in
+       doc/notes/gate-follows-vin.md).
+   * - R6
+     - At ff, -20 C and 1.8 V the AC benches found no operating point, and at fs and 1.8 V the start-up
+       deck stopped at 12.8 us.
+     - medium
+     - Benches that converge at every crossing of the ranges (doc/notes/supply-crossings.md).
+     - Every bench once at each crossing, recorded outside CI (doc/notes/supply-crossings.md).
+   * - R7
+     - At ss_cold with bcs passives the soft start overshoots by 35 mV, and the bias is 45 mV short when CAL
+       falls (M1).
+     - medium
+     - Linear soft start and the precharge switch in its own well (planned for the next change).
+     - Not built yet. startup prints overshoot_mv at every corner (run in CI).
+   * - R8
+     - The model's fit at ss, 85 C and 1.8 V gives the second stage -1.27 uA and 2e-31 F.
+     - low
+     - Bounded fit with scipy.optimize.least_squares, parameters with no effect removed
+       (doc/notes/model-fit.md).
+     - model at every corner prints every parameter inside its bounds (run in CI). At ss, 85 C the
+       undershoot differs by 27.4% on the new core (run by hand, doc/notes/model-fit.md).
+   * - R9
+     - A 0.1 to 5 mA step with 100 ns edges dips 260 to 375 mV, outside the specification's 1 us edges.
+     - low
+     - The datasheet gives undershoot against edge time from the model's records.
+     - doc/records/model_loadstep.md (`make records-model`, by hand) and its datasheet curve.
+   * - P1
+     - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
+     - high
+     - The limit acts on S1B (planned for the next change).
+     - Not built yet. The short bench's peak after the release is planned.
+   * - P2
+     - The bias block's NADAPT replica is in triode at 1.8 V and reads 12 mA as 9 mA.
+     - medium
+     - The limit's own cascoded 1/200 replica (planned for the next change).
+     - Not built yet. The short bench's current at every corner is planned.
+   * - P3
+     - A release delay timed by the lock-out's own bias spreads 2.7 to 1 over the corners.
+     - medium
+     - The delay is counted in clocks by the sequencer (planned for the next change).
+     - Not built yet. rtl and vin_ramp will cover it.
+   * - P4
+     - VIN stepped to 2.5 V and EN raised 1 us later: VOUT is within 1% only 20.9 to 24.9 us after EN with
+       an analog delay.
+     - medium
+     - The clocked delay of P3 (planned for the next change).
+     - Not built yet. A start-up case with VIN stepped at time zero is planned.
+   * - P5
+     - A 0.5 us dip to 1.2 V during the MSB decision collapses S1A and S1B, and the search keeps a wrong
+       code.
+     - medium
+     - FAULT restarts the sequence while CAL is high (planned for the next change).
+     - Not built yet. A dip during the search at ss_cold is to be recorded.

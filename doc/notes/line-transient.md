@@ -15,3 +15,7 @@ The error amplifier does what it should. Within 2 us S1B falls to near 0 V, so t
 What holds GATE down is the fast path's sink half. Its sense node XP is tied to VOUT through Cc and to a PMOS diode below VIN through 300 kOhm (1.2 us). On a VIN ramp XP lags VIN by about the ramp rate times that time constant, so the sensing PMOS sees 0.17 V more gate drive (0.86 V against 0.69 V at rest) and the sink half pulls GATE down at its full current. A droop sensed against VIN is the wrong reference for a node that is coupled to VOUT.
 
 This is not fixed. The fix is in the fast path's sink half: sense against ground as the source half does, or make XP follow VIN at high frequency without losing its coupling to VOUT. Either change moves the load step and the margin, so it needs the margin work again. The specification has no row on a VIN ramp while regulating, and none of the rows in CI ramps VIN while READY is high. The same path is a likely reason why GATE does not follow VIN at 100 kHz, which the supply-rejection stretch row misses.
+
+## Fix
+
+The sink half now senses on the source half's node against ground, and a feedforward from VIN into the first stage's mirror lets GATE follow VIN (doc/notes/gate-follows-vin.md). The line-step bench (benches/line_step.sp) steps VIN from 1.8 to 3.3 V and back with 5 us edges from the regulated operating point. VOUT then moves by at most 11.6 mV at 5 mA and 8.4 mV at 0.1 mA over the three corners, with loopcore extracted (`signoff sim signoff/sialdo.toml line_step --corner tt,ss_cold,ff_hot -j 3`, 2026-12-25, commit d2bb403).
