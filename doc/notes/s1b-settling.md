@@ -23,4 +23,4 @@ The second stage's input XM2 is now five 5u/1u units, the same W/L at a quarter 
 
 From `signoff sim signoff/sialdo.toml cal_hold --corner tt,ss_cold,ff_hot -j 3` on 2026-12-25 at commit d2bb403, loopcore extracted.
 
-At tt, S1B falls from 770 mV at CAL's rise with a time constant of about 0.7 us, once down to a few tens of millivolts, and then creeps back by 6.5 mV over the next 10 us. At ss_cold it falls with about 2 us and then follows PBIAS, which is still 40 mV from its final level at 10 us and moves on for over 50 us. That is the precharge switch of finding M1 (doc/notes/pbias-precharge.md). With the switch in its own well the ss_cold error fell to 28%, but the VIN-ramp bench then peaked 102 mV above 1.2 V at ss_cold (`signoff sim signoff/sialdo.toml startup vin_ramp --corner ss_cold --samples 0`), so the switch stays as it was until the soft start becomes a linear ramp. The row first_strobe_settled stays on the open list. The search still ends on the right code at every corner (trim code 16, residual within 0.31 LSB in the start-up runs of the same commit).
+At tt, S1B falls from 770 mV at CAL's rise with a time constant of about 0.7 us, once down to a few tens of millivolts, and then creeps back by 6.5 mV over the next 10 us. At ss_cold it falls with about 2 us and then follows PBIAS, which is still 40 mV from its final level at 10 us and moves on for over 50 us. That is the precharge switch of finding M1 (doc/notes/pbias-precharge.md). With the switch in its own well the ss_cold error fell to 28%, but the VIN-ramp bench then peaked 102 mV above 1.2 V at ss_cold (`signoff sim signoff/sialdo.toml startup vin_ramp --corner ss_cold --samples 0`), so the switch stays as it was until the soft start becomes a linear ramp. The row first_strobe_settled stays on the open list. The search still ends on the right code at every corner (trim code 16 and a residual within 0.28 LSB in the start-up runs of the same commit).
