@@ -151,6 +151,18 @@ def magnitude_at(frequency, values, at):
     return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(np.abs(values)))
 
 
+def lowest_rejection(frequency, values, low, high):
+    """The least supply rejection (dB, -20 log10 |VOUT/VIN|) from low to high, both inside the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not (frequency[0] <= low * (1 + 1e-9) and high <= frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    magnitude = np.abs(np.asarray(values)[band])
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasureError("the rejection holds a zero or a value that is not finite")
+    return float(-20 * np.log10(np.max(magnitude)))
+
+
 # NOISE
 
 

@@ -106,6 +106,35 @@ def test_negative_noise_density_fails():
         measure.integrated_noise(frequency, density, 10, 1e6)
 
 
+def test_lowest_rejection_of_a_resonant_peak():
+    frequency = np.logspace(1, 8, 141)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 7e6
+    # a second-order band-pass peaking at 2 (6.02 dB above unity) at 7 MHz
+    values = 2 * (s * w0 / 2) / (s**2 + s * w0 / 2 + w0**2)
+    assert measure.lowest_rejection(frequency, values, 10, 100e6) == pytest.approx(-20 * math.log10(2), abs=0.05)
+
+
+def test_lowest_rejection_keeps_to_its_band():
+    frequency = np.logspace(1, 8, 8)
+    values = np.array([1e-4, 1e-3, 1e-2, 0.1, 0.5, 1.0, 0.2, 0.1])
+    assert measure.lowest_rejection(frequency, values, 10, 1e4) == pytest.approx(20.0)
+
+
+def test_lowest_rejection_outside_the_sweep_fails():
+    frequency = np.logspace(1, 7, 61)
+    with pytest.raises(MeasureError):
+        measure.lowest_rejection(frequency, np.full(61, 1e-3, dtype=complex), 10, 100e6)
+
+
+def test_lowest_rejection_that_is_not_finite_fails():
+    frequency = np.logspace(1, 8, 71)
+    values = np.full(71, 1e-3, dtype=complex)
+    values[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lowest_rejection(frequency, values, 10, 100e6)
+
+
 # TRANSIENTS
 
 
