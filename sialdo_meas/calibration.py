@@ -173,7 +173,7 @@ def run_one(corner, card, planted):
     return calibration_result(folder / f"{name}.txt")
 
 
-def record(corner, fit_folder):
+def record(corner, fit_folder, run):
     text = (fit_folder / "sialdo_fit.spice").read_text()
     values = card_values(text)
     card = planted_card(text)
@@ -191,10 +191,10 @@ def record(corner, fit_folder):
             rows.append((planted, None))
             continue
         rows.append((planted, result))
-    return document(values, step, target, rows, failures), failures
+    return document(values, step, target, rows, failures, run), failures
 
 
-def document(values, step, target, rows, failures):
+def document(values, step, target, rows, failures, run):
     lines = [
         "# Model calibration over planted input offsets",
         "",
@@ -210,6 +210,8 @@ def document(values, step, target, rows, failures):
         f"Made by `{COMMAND}`, which fits the model at {CORNER} with "
         f"`signoff sim signoff/sialdo.toml model --corner {CORNER} --samples 0 -j 1` on the extracted loop core "
         f"and then runs {len(PLANTED_V)} decks, {JOBS} at a time.",
+        "",
+        run,
         "",
         "| Fitted at tt | Value |",
         "|---|---|",
@@ -239,6 +241,7 @@ def main():
         print(f"Error: calibration: {SEQUENCER} is missing; run make rtl", file=sys.stderr)
         return 1
     try:
+        run = records.run_line(COMMAND)
         fit_folder = records.fit_corner(CORNER)
         corner = records.record_corner(CORNER, fit_folder)
     except MeasureError as error:
@@ -247,7 +250,7 @@ def main():
     # signoff's start-up file of the fit run loads the model's OSDI file
     os.environ["SPICE_USERINIT_DIR"] = str(records.OUT / f"fit_{CORNER}" / "spice")
     with np.errstate(all="ignore"):
-        text, failures = record(corner, fit_folder)
+        text, failures = record(corner, fit_folder, run)
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text(text)
     print(f"wrote doc/records/{RECORD.name}, {len(failures)} failed runs", file=sys.stderr)

@@ -1,3 +1,4 @@
+import datetime
 import math
 import os
 import subprocess
@@ -20,6 +21,23 @@ STEP_EDGES = (100e-9, 300e-9, 1e-6, 3e-6, 10e-6)
 STEP_START_S = 2e-6
 SPECTRUM_LOADS = (0.1e-3, 1e-3, 5e-3)
 SPECTRUM_POINTS = (1.0, 10.0, 100.0, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
+
+
+# RUN
+
+
+def run_line(command):
+    """The sentence that names a record's run: its command, the commit simulated and the date.
+    The records themselves are left out of the dirty check, since the run rewrites them."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/records"],
+                                cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"git can't name the commit: {error}") from None
+    dirty = "+dirty" if status.strip() else ""
+    return f"Run: `{command}` at commit {commit}{dirty} on {datetime.date.today().isoformat()}."
 
 
 # FIT
@@ -91,7 +109,7 @@ def step_figures(path, up, back, end, edge):
     }
 
 
-def record_steps(corners):
+def record_steps(corners, run):
     rows, failures = [], []
     for name, corner in corners.items():
         for low, high in STEP_PAIRS:
@@ -115,6 +133,8 @@ def record_steps(corners):
         f"Made by `{COMMAND}`, which fits the model at each corner with "
         "`signoff sim signoff/sialdo.toml model --corner C --samples 0 -j 1` on the extracted loop core.",
         "",
+        run,
+        "",
         "| Corner | Load (mA) | Edge (us) | Undershoot (mV) | Overshoot (mV) | Settling (us) |",
         "|---|---|---|---|---|---|",
     ]
@@ -128,7 +148,7 @@ def record_steps(corners):
 # SPECTRA
 
 
-def record_spectra(corners):
+def record_spectra(corners, run):
     rows, failures = [], []
     for name, corner in corners.items():
         for load in SPECTRUM_LOADS:
@@ -158,6 +178,8 @@ def record_spectra(corners):
         "",
         f"Made by `{COMMAND}`, which fits the model at each corner with "
         "`signoff sim signoff/sialdo.toml model --corner C --samples 0 -j 1` on the extracted loop core.",
+        "",
+        run,
         "",
         "## Supply rejection (dB)",
         "",
@@ -189,6 +211,7 @@ def failure_lines(failures):
 def main():
     RECORDS.mkdir(parents=True, exist_ok=True)
     try:
+        run = run_line(COMMAND)
         corners = {name: record_corner(name, fit_corner(name)) for name in CORNERS}
     except MeasureError as error:
         print(f"Error: records: {error}", file=sys.stderr)
@@ -198,7 +221,7 @@ def main():
     failed = False
     for name, record in (("model_loadstep.md", record_steps), ("model_spectra.md", record_spectra)):
         with np.errstate(all="ignore"):
-            text, failures = record(corners)
+            text, failures = record(corners, run)
         (RECORDS / name).write_text(text)
         print(f"wrote doc/records/{name}, {len(failures)} failed runs", file=sys.stderr)
         failed |= bool(failures)

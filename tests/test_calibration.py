@@ -119,7 +119,9 @@ def test_calibration_result_refuses_a_bad_run(name, reason):
 def test_calibration_record_lists_a_failed_run():
     values = calibration.card_values(card())
     rows = [(0.0, {"code": 17, "vout": 1.2004, "ready_us": 21.3}), (1e-3, None)]
-    text = calibration.document(values, 0.8e-3, 1.2, rows, [("+1.00 mV", "timestep too small")])
+    run = "Run: `make records-calibration` at commit abc1234 on 2026-12-25."
+    text = calibration.document(values, 0.8e-3, 1.2, rows, [("+1.00 mV", "timestep too small")], run)
+    assert run in text
     assert "| +1.00 | failed |" in text
     assert "| +0.00 | 17 |" in text
     assert text.rstrip().endswith("| +1.00 mV | timestep too small |")
