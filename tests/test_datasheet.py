@@ -103,3 +103,90 @@ def test_trim_code_is_read_msb_first(tmp_path):
 def test_unknown_part_is_refused():
     with pytest.raises(SystemExit):
         datasheet.parse(["--only", "loopgain,psrr"])
+
+
+# MODEL LOAD-STEP RECORD
+
+RECORD = """# Model load steps
+
+Run: `make records-model` at commit abc1234 on 2026-12-25.
+
+| Corner | Load (mA) | Edge (us) | Undershoot (mV) | Overshoot (mV) | Settling (us) |
+|---|---|---|---|---|---|
+| tt | 0.1 to 5 | 1 | 55.6 | 65 | 1.02 |
+| tt | 0.1 to 5 | 0.1 | 226 | 267 | 0.257 |
+| tt | 1 to 5 | 1 | 28.6 | 29.3 | within 1% throughout |
+| ss_cold | 0.1 to 5 | 10 | 9.52 | 11 | not settled |
+
+Every run finished.
+"""
+
+
+def test_loadstep_record_is_parsed(tmp_path):
+    path = tmp_path / "model_loadstep.md"
+    path.write_text(RECORD)
+    table, run = datasheet.read_loadstep_record(path)
+    assert table["tt"]["0.1 to 5"] == [(0.1, 226.0), (1.0, 55.6)]
+    assert table["tt"]["1 to 5"] == [(1.0, 28.6)]
+    assert table["ss_cold"]["0.1 to 5"] == [(10.0, 9.52)]
+    assert run == {"command": "make records-model", "commit": "abc1234", "date": "2026-12-25"}
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("| tt | 0.1 to 5 | 1 | 55.6 |", "| tt | 0.1 to 5 | 1 | n/a |", "not an edge and an undershoot"),
+    ("| 65 | 1.02 |\n", "|\n", "cells where 6 were expected"),
+    ("| Undershoot (mV) |", "| Dip (mV) |", "0 load-step tables"),
+    ("|---|---|---|---|---|---|\n", "", "no rule under it"),
+    ("| tt | 0.1 to 5 | 0.1 | 226 |", "| tt | 0.1 to 5 | 0 | 226 |", "edge 0 us"),
+])
+def test_garbled_loadstep_record_fails(tmp_path, old, new, reason):
+    path = tmp_path / "model_loadstep.md"
+    assert old in RECORD
+    path.write_text(RECORD.replace(old, new, 1))
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.read_loadstep_record(path)
+
+
+def test_missing_loadstep_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.read_loadstep_record(tmp_path / "model_loadstep.md")
+
+
+def test_undershoot_needs_every_corner(tmp_path, runs, monkeypatch):
+    path = tmp_path / "model_loadstep.md"
+    path.write_text(RECORD)
+    monkeypatch.setattr(datasheet, "LOADSTEP_RECORD", str(path))
+    with pytest.raises(datasheet.DatasheetError, match="no 0.1 to 5 mA step at ff_hot"):
+        datasheet.part_undershoot(runs)
+
+
+def test_undershoot_is_drawn_from_a_record(tmp_path, runs, monkeypatch, capsys):
+    path = tmp_path / "model_loadstep.md"
+    rows = "".join(f"| {corner} | 0.1 to 5 | {edge} | {depth} | 1 | 1 |\n" for corner in datasheet.CORNERS
+                   for edge, depth in ((0.1, 200), (1, 60), (10, 10)))
+    path.write_text(RECORD.split("| tt |")[0] + rows)
+    monkeypatch.setattr(datasheet, "LOADSTEP_RECORD", str(path))
+    datasheet.part_undershoot(runs)
+    assert (tmp_path / "figures" / "undershoot.png").read_bytes()[:4] == b"\x89PNG"
+    assert "60 mV at 1 us" in capsys.readouterr().out
+
+
+# SUPPLY REJECTION
+
+
+def write_rejection(path, frequency):
+    ratio = 1e-3 * (1 + 1j * frequency / 1e5)
+    path.write_text("".join(f" {f:.6e} {r.real:.6e} {r.imag:.6e}\n" for f, r in zip(frequency, ratio)))
+
+
+def test_rejection_over_the_whole_band_is_read(tmp_path):
+    write_rejection(tmp_path / "psrr.txt", np.logspace(1, 8, 141))
+    frequency, rejection = datasheet.read_rejection(tmp_path / "psrr.txt")
+    assert frequency[-1] == pytest.approx(100e6)
+    assert rejection[0] == pytest.approx(60.0, abs=0.01)
+
+
+def test_rejection_short_of_100_mhz_fails(tmp_path):
+    write_rejection(tmp_path / "psrr.txt", np.logspace(1, 7, 121))
+    with pytest.raises(datasheet.DatasheetError, match="does not cover"):
+        datasheet.read_rejection(tmp_path / "psrr.txt")
