@@ -100,9 +100,25 @@ def simulate(runs, config, benches, out, corners, samples=0, at=None):
         except OSError as error:
             raise DatasheetError(f"can't start signoff: {error}") from None
     if done.returncode != 0:
-        tail = log.read_text().splitlines()[-15:]
-        raise DatasheetError(f"signoff sim {' '.join(benches)} ended with exit code {done.returncode} ({log}):\n" + "\n".join(tail))
+        missed = missed_rows(log.read_text())
+        if missed is None:
+            tail = log.read_text().splitlines()[-15:]
+            raise DatasheetError(f"signoff sim {' '.join(benches)} ended with exit code {done.returncode} ({log}):\n" + "\n".join(tail))
+        print(f"signoff sim {' '.join(benches)}: rows missed, drawn all the same: {', '.join(missed)}", flush=True)
     (out / "commit.txt").write_text(runs.commit + "\n")
+
+
+ROW_VERDICT = re.compile(r"^row (\S+), (.*)$", re.MULTILINE)
+
+
+def missed_rows(log):
+    """The rows that a failed signoff sim missed, when every row was measured and none failed
+    otherwise, since a missed limit still leaves a complete run to draw; None for anything else."""
+    verdicts = ROW_VERDICT.findall(log)
+    if not verdicts or any(not re.match(r"(met|missed)\b", verdict) for _, verdict in verdicts):
+        return None
+    missed = [name for name, verdict in verdicts if verdict.startswith("missed")]
+    return missed or None
 
 
 def runs_commit(out):

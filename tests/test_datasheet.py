@@ -190,3 +190,20 @@ def test_rejection_short_of_100_mhz_fails(tmp_path):
     write_rejection(tmp_path / "psrr.txt", np.logspace(1, 7, 121))
     with pytest.raises(datasheet.DatasheetError, match="does not cover"):
         datasheet.read_rejection(tmp_path / "psrr.txt")
+
+
+# SIGNOFF SIM VERDICTS
+
+
+def test_a_missed_row_leaves_the_run_drawable():
+    log = ("psrr tt vdd=1.8: lowest_db=-4.35\n"
+           "row psrr_100k, met on the schematic: 43.7 dB (at least 20) at ss_cold vdd=1.8\n"
+           "row psrr_lowest, missed on the schematic: -4.96 dB (at least 0) at ff_hot vdd=1.8\n")
+    assert datasheet.missed_rows(log) == ["psrr_lowest"]
+
+
+def test_a_row_not_measured_stops_the_part():
+    log = ("row psrr_lowest, missed on the schematic: -4.96 dB (at least 0) at ff_hot vdd=1.8\n"
+           "row model_agreement, not measured: 1 of 1 runs gave no value\n")
+    assert datasheet.missed_rows(log) is None
+    assert datasheet.missed_rows("model tt: the command of bench model exited with 1\n") is None
