@@ -33,7 +33,9 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood sialdo
 
 * OPERATING POINT
-* No hint is given: with VOUT and VFB alone the tt point fell back to a dead regulator.
+* Hints for the whole regulated state: with VOUT and VFB alone the tt point fell back to a
+* dead regulator, and with none ff at -20 C and 1.8 V finds no operating point.
+.include ../benches/regulated_hints.spice
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -24,7 +24,12 @@ RLOW low_src low 1k
 * the probe breaks GATE between the core, which drives it, and the pass device
 IBIAS bsup ibias 1u
 CIBIAS ibias 0 1p
-XCORE vin 0 vddd vref vfb vout gate ibias s1a s1b high low high high low low low low vgood core
+* The core sits in a wrapper instanced as XDUT, so that the regulated-state hints of
+* benches/regulated_hints.spice reach its nodes under the same names as in sialdo (xdut.xcore).
+.subckt coredut vin vss vddd vref vfb vout gate ibias s1a s1b high low vgood
+XCORE vin vss vddd vref vfb vout gate ibias s1a s1b high low high high low low low low vgood core
+.ends coredut
+XDUT vin 0 vddd vref vfb vout gate ibias s1a s1b high low vgood coredut
 VPROBE gpass gate dc 0 ac 1
 IPROBE 0 gpass dc 0 ac 0
 XPASS vin 0 gpass vout vfb passfb
@@ -37,8 +42,9 @@ CLOAD vout 0 2p
 
 * OPERATING POINT
 * Without a hint the 1 mA and heavier points at ss_cold fall back to a transient operating point
-* that ends with VOUT at 0 V.
-.nodeset v(vout)=1.2 v(vfb)=0.6
+* that ends with VOUT at 0 V, and ff at -20 C and 1.8 V finds none without the whole regulated state.
+.nodeset v(vfb)=0.6 v(gate)={vdd-0.95} v(gpass)={vdd-0.95} v(s1a)=0.73 v(s1b)=0.95
+.include ../benches/regulated_hints.spice
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

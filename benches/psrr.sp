@@ -29,6 +29,10 @@ CLOAD vout 0 2p
 
 XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood sialdo
 
+* OPERATING POINT
+* hints for the regulated state, without which ff at -20 C and 1.8 V finds none
+.include ../benches/regulated_hints.spice
+
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 * OPERATING POINT

@@ -9,7 +9,7 @@
 module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp);
     inout vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp;
     electrical vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4, t3, t2, t1, t0, cmp;
-    electrical s1, plate, vnoise_node, mirror, hp, lag, soft;
+    electrical s1, plate, vnoise_node, mirror, hp, lag, soft, ff;
 
     // ERROR AMPLIFIER, FIRST STAGE
     parameter real gm1 = 190e-6 from (0:inf);          // input pair transconductance
@@ -18,6 +18,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     parameter real s1_level = 0.76;                    // mirror level (S1A)
     parameter real fmirror = 50e6 from (0:inf);        // pole of the mirror's half of the signal
     parameter real cff = 0 from [0:inf);               // VIN to S1A, drawn out of S1B through the mirror
+    parameter real rff = 20e3 from (0:inf);            // in series with cff
     parameter real cin = 0.3e-12 from [0:inf);         // INN to INP
     parameter real itail = 30e-6 from (0:inf);         // tail, the most that the pair puts into S1B
     parameter real vos = 0;                            // input offset, INN above INP
@@ -141,9 +142,12 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         // the node mirror (1 V per mA). While CAL both inputs sit at VREF.
         vd = (1 - cal_on) * (vref_seen - V(inn, vss)) + vos + V(vnoise_node);
         i1 = itail * tanh(gm1 * vd / itail);
-        // cff's current into S1A is mirrored out of S1B, which cancels Cm's displacement current
-        // when GATE follows VIN. It enters twice, since S1B takes half of the node's current.
-        I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1 + 2 * cff * ddt(V(vin, vss));
+        // The current of cff and rff into S1A (held at VSS here, a small-signal current alone) is
+        // mirrored out of S1B, which cancels Cm's displacement current when GATE follows VIN
+        // below rff's corner. It enters twice, since S1B takes half of the node's current.
+        I(vin, ff) <+ ddt(cff * V(vin, ff));
+        I(ff, vss) <+ V(ff, vss) / rff;
+        I(mirror, vss) <+ 1e-3 * V(mirror, vss) - i1 + 2 * V(ff, vss) / rff;
         I(mirror, vss) <+ ddt(1e-3 / (2 * `M_PI * fmirror) * V(mirror, vss));
         I(s1, vss) <+ (V(s1, vss) - s1_level) / r1 - 0.5 * i1 - 0.5e-3 * V(mirror, vss);
         I(s1, vss) <+ ddt(c1 * V(s1, vss));

@@ -42,6 +42,7 @@ BOUNDS = {
     "fcorner": (100.0, 10e6),
     "cm": (1e-12, 20e-12),
     "cff": (0.1e-12, 20e-12),  # VIN to S1A
+    "rff": (1e3, 500e3),  # in series with cff, 20 kOhm drawn
     "gvss": (0.1e-6, 100e-6),  # GATE to VSS
     "beta2": (1e-4, 0.1),  # A/V2
     "vt2": (0.2, 1.2),
@@ -142,15 +143,15 @@ wrdata ea_ac_supply.txt {nodes}
 # RESPONSES
 
 
-def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=(0.0, 0.0, 0.0)):
+def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=(0.0, 0.0, 0.0, 0.0)):
     """S1B and GATE of the model's amplifier with VOUT held, for a unit input at INN, a unit
-    current into GATE, or a unit step of VIN. supply is cff, the pass device's Cgs and GATE's
-    conductance to VSS. cff couples VIN into S1B through the mirror, and Cgs and the rest of GATE's
-    conductance couple it into GATE."""
+    current into GATE, or a unit step of VIN. supply is cff, the pass device's Cgs, GATE's
+    conductance to VSS and rff. cff in series with rff couples VIN into S1B through the mirror,
+    and Cgs and the rest of GATE's conductance couple it into GATE."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     gm1, g1, c1, cm, rz, fmirror = p
     gm2, gg = load_parameters
-    cff, cgs, gvss = supply
+    cff, cgs, gvss, rff = supply
     gz = 1 / rz
     mirror = 1 / (1 + s / (2 * np.pi * fmirror))
     matrix = np.zeros((len(s), 3, 3), dtype=complex)
@@ -168,7 +169,7 @@ def amplifier_response(p, frequency, load_parameters, cgate, excitation, supply=
     elif excitation == "gate":
         source[:, 2, 0] = 1.0
     elif excitation == "supply":
-        source[:, 0, 0] = -s * cff * mirror
+        source[:, 0, 0] = -s * cff * mirror / (1 + s * cff * rff)
         source[:, 2, 0] = gg - gvss + s * cgs
     else:
         raise ValueError(f"unknown excitation {excitation}")
@@ -226,7 +227,7 @@ def sink_conductance(frequency, by_supply, small):
 
 
 def fit_supply(frequency, by_supply, small, cgate, cgs, gvss):
-    """cff from GATE's response to VIN, with the rest of the amplifier as fitted."""
+    """cff and rff from GATE's response to VIN, with the rest of the amplifier as fitted."""
     band = (frequency >= SUPPLY_BAND[0]) & (frequency <= SUPPLY_BAND[1])
     f = frequency[band]
     shared = shared_parameters(small)
@@ -235,12 +236,13 @@ def fit_supply(frequency, by_supply, small, cgate, cgs, gvss):
         parts = []
         for tag in LOADS:
             stage = (small[f"gm2_{tag}"], small[f"gg_{tag}"])
-            _, gate = amplifier_response(shared, f, stage, cgate[tag], "supply", (values["cff"], cgs[tag], gvss))
+            supply = (values["cff"], cgs[tag], gvss, values["rff"])
+            _, gate = amplifier_response(shared, f, stage, cgate[tag], "supply", supply)
             parts.append(log_error(gate, by_supply[f"gate_{tag}"][band]))
         return np.concatenate(parts)
 
-    values, _ = bounded_fit("GATE against VIN", residual, {"cff": small["cm"]}, BOUNDS, BOUND_SUPPLY)
-    return values["cff"]
+    values, _ = bounded_fit("GATE against VIN", residual, {"cff": small["cm"], "rff": 20e3}, BOUNDS, BOUND_SUPPLY)
+    return values
 
 
 # SECOND STAGE
@@ -286,7 +288,8 @@ def fit_ea(corner, fit):
 
     # SUPPLY COUPLING
     gvss = sink_conductance(frequency, by_supply, small)
-    result.update({"gvss": gvss, "cff": fit_supply(frequency, by_supply, small, cgate, cgs, gvss)})
+    result["gvss"] = gvss
+    result.update(fit_supply(frequency, by_supply, small, cgate, cgs, gvss))
 
     # INPUT CAPACITANCE
     # The current into INN over 1 to 10 MHz, where the amplifier's loop gain no longer counts.

@@ -52,6 +52,7 @@ from sialdo_meas.measure import (
 WRAPPER = ROOT / "model/sialdo.spice"
 LOADSTEP_DECK = ROOT / "benches/loadstep.sp"
 PSRR_DECK = ROOT / "benches/psrr.sp"
+HINTS = ROOT / "benches/regulated_hints.spice"
 REJECTION_BAND = (10.0, 100e6)
 OPERATING_POINT_MV = 24  # the transistors' VOUT at the rejection bench's operating point
 PARENTS = [ROOT / "cells/core.spice", ROOT / "cells/sialdo.spice"]
@@ -70,7 +71,7 @@ def parents():
 # THE MODEL
 
 MODEL_PARAMETERS = (
-    "gm1", "r1", "c1", "s1_level", "fmirror", "cff", "gvss", "cin", "itail", "vos", "vnoise", "fcorner", "cm",
+    "gm1", "r1", "c1", "s1_level", "fmirror", "cff", "rff", "gvss", "cin", "itail", "vos", "vnoise", "fcorner", "cm",
     "beta2", "vt2", "i2", "g2", "adapt",
     "cc", "cn", "rhp", "gmf", "fpole", "vexp_source", "ilim_sink", "ilim_source",
     "beta", "vth", "nslope", "lambda", "cgs_light", "cgs_heavy", "cgd", "i_light", "i_heavy",
@@ -172,11 +173,20 @@ def loadstep_run():
     return runs[0]
 
 
+def include_lines(deck, line, corner):
+    """A deck's .include of the sialdo cells becomes the corner's models, netlist and parent cells;
+    any other .include (the regulated-state hints) keeps its file, by its absolute path."""
+    target = line.split()[1]
+    if target.endswith("cells/sialdo.spice"):
+        return [f".include {corner.header}", f".include {corner.netlist}", ".include parents.spice"]
+    return [f".include {(deck.parent / target).resolve()}"]
+
+
 def transistor_loadstep_deck(corner, gate):
     """benches/loadstep.sp with the corner's models and netlist in place of its include, the
     header's parameters and options in place of its own, and the controls at their final levels.
-    The operating point is hinted at VOUT, VFB and GATE. S1B is written too, to show that the
-    regulator is settled."""
+    The operating point is hinted at the regulated state of benches/regulated_hints.spice, at VFB
+    and at GATE. S1B is written too, to show that the regulator is settled."""
     lines = []
     replaced = set()
     for line in loadstep_lines():
@@ -185,14 +195,14 @@ def transistor_loadstep_deck(corner, gate):
         if word.startswith("*") and lines:
             continue
         if word.lower() == ".include":
-            lines += [f".include {corner.header}", f".include {corner.netlist}", ".include parents.spice"]
+            lines += include_lines(LOADSTEP_DECK, line, corner)
         elif word.lower() in (".param", ".option"):
             continue
         elif word in CONTROLS:
             lines.append(CONTROLS[word])
             replaced.add(word)
         elif word.lower() == ".control":
-            lines += [f".nodeset v(vout)=1.2 v(xdut.vfb)=0.6 v(xdut.gate)={gate:.4f}", line]
+            lines += [f".include {HINTS}", f".nodeset v(xdut.vfb)=0.6 v(xdut.gate)={gate:.4f}", line]
         elif word.lower() == "save":
             lines.append(line + " v(xdut.s1b)")
         elif word.lower() == "wrdata":
@@ -274,7 +284,7 @@ def transistor_psrr_deck(corner):
     for line in PSRR_DECK.read_text().splitlines():
         word = (line.split() or [""])[0].lower()
         if word == ".include":
-            lines += [f".include {corner.header}", f".include {corner.netlist}", ".include parents.spice"]
+            lines += include_lines(PSRR_DECK, line, corner)
         elif word in (".param", ".option"):
             continue
         elif word == "wrdata":

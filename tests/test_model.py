@@ -153,16 +153,27 @@ SUPPLY_SHARED = [200e-6, 1e-6, 0.01e-12, 4e-12, 1.0, 1e12]
 
 def test_supply_gate_follows_vin_where_cff_matches_cm():
     follow = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e5], (0.4e-3, 80e-6), 0.01e-12, "supply",
-                                              (4e-12, 0.0, 0.0))[1]
+                                              (4e-12, 0.0, 0.0, 0.0))[1]
     held = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e5], (0.4e-3, 80e-6), 0.01e-12, "supply",
-                                            (0.0, 0.0, 0.0))[1]
+                                            (0.0, 0.0, 0.0, 0.0))[1]
     assert abs(follow[0]) == pytest.approx(1.0, abs=0.01)
     assert abs(held[0]) < 0.2
 
 
+def test_supply_feedforward_fades_above_the_corner_of_rff():
+    # cff and rff of 4 pF and 20 kOhm have their corner near 2 MHz, so GATE no longer follows VIN
+    # at 100 MHz
+    below = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e5], (0.4e-3, 80e-6), 0.01e-12, "supply",
+                                             (4e-12, 0.0, 0.0, 20e3))[1]
+    above = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e8], (0.4e-3, 80e-6), 0.01e-12, "supply",
+                                             (4e-12, 0.0, 0.0, 20e3))[1]
+    assert abs(below[0]) == pytest.approx(1.0, abs=0.02)
+    assert abs(above[0]) < 0.2
+
+
 def test_supply_gate_at_dc_is_the_share_of_the_conductance_to_vin():
     _, gate = fit_amplifier.amplifier_response(SUPPLY_SHARED, [1e-3], (0.4e-3, 80e-6), 1e-12, "supply",
-                                               (4e-12, 1e-12, 10e-6))
+                                               (4e-12, 1e-12, 10e-6, 20e3))
     assert gate[0] == pytest.approx(70 / 80, rel=1e-6)
 
 
