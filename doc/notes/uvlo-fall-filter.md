@@ -70,3 +70,81 @@ The figures of the first two items are from ngspice runs outside signoff (the di
 - A recharge PMOS of w=2u l=0.45u stopped four of 18 cases with 'timestep too small' at the release, when it charged DELAY in nanoseconds inside the hysteresis loop. w=1u l=1u recharges in about 0.2 us and every case runs.
 - One-unit loads on LOWVIN and LOWREF cut the comparators' delay by 0.5 to 1.3 us and met dip_long_trip in all but ss_cold, -20 C, 3.3 V. One case then stopped with 'timestep too small', and the quarter units are what lets the regulator's operating point converge (see the note on the operating point with the lock-out), so we kept them.
 - Widening the VIN comparator's pair from w=4u l=2u to w=8u l=1u, for about 40 mV less Vsg at VIN 1.2 V, shortened the comparators' delay at ss_cold and -20 C only from 5.1 to 4.6 us at 1.8 V and from 7.1 to 6.4 us at 3.3 V, and lengthened it slightly at tt and ff_hot, so the pair was kept.
+
+## Long dips
+
+The row uvlo_dip_long asks VGOOD_H to fall on a 5 us dip of VIN to 1.2 V at every corner. With the design above it does not at ss_cold, -20 C (1.8 and 3.3 V) and 27 C, 3.3 V. We made three attempts on the cell, and none met every row, so the cell stays as described above and the row stays on the pending list.
+
+Every attempt was run with `signoff sim signoff/sialdo.toml uvlo --corner ss_cold -j 2`, the last two also at tt and ff_hot, all on 2026-12-25 on the schematic with the attempt's cell over commit 81f0250. The node waveforms and the bias-branch figures below are from ngspice runs outside signoff of the same bench and corner decks, and of the bias branch alone (its diode, resistor, one unit copy and a four-unit load).
+
+### Where the time goes
+
+The VIN step to 1.2 V at ss_cold, -20 C, 3.3 V shows the order of events. Times are from the start of the VIN edge.
+
+| Event | Today | Second attempt |
+|---|---|---|
+| PB within 50 mV of its level at 1.2 V | 2.7 us | 0.2 us |
+| FAST below VREF | 0.9 us | 0.9 us |
+| HIGHVIN below 0.5 V | 5.6 us | 1.7 us |
+| GOOD low | 7.2 us | 1.9 us |
+| VGOOD_H below half VIN | 9.9 us | 4.6 us |
+
+- PB is held up for almost 3 us, not 1 us. The three bias resistor sections carry about 48 fF at each end to ground, and the bias-branch run gives no unit current at all for 2 us after a fall from 3.3 V (table below).
+- At 1.2 V FAST settles only 40 mV below VREF, so it crosses VREF after more than three time constants of its divider (0.29 us at ss_cold).
+- The tail keeps 12 mV and the pair carries about 4 nA, so HIGHVIN falls at about 0.3 V/us.
+- LOWVIN rises at about 0.4 V/us through the quarter-unit load, and the NOR turns over near 0.7 V.
+
+We also found that the VIN comparator draws its tail current in the good state. HIGHVIN has no sink but the mirror, so XMREF1 runs in triode at the level of the tail and the tail current is split evenly between the two sides, with TAIL1 near 2.4 V at VIN 3.3 V. Every unit added to the tail, and every copy of the tap side's current, therefore costs its full current in the uvlo_current row.
+
+### Bias branch after a fall and on the power-up ramp
+
+Unit current at ss_cold (nA), after VIN falls from 3.3 to 1.2 V in 100 ns and while VIN ramps from 0 at 0.13 V/us. The settled value at 1.2 V is 9.8 nA, and 6.0 nA at 1.0 V.
+
+| Resistor | Diode (units) | 0.5 us after the fall | 1 us after the fall | At VIN 1.0 V on the ramp |
+|---|---|---|---|---|
+| 3 x l=1000u, bulk VSS (today) | 4 | 0 | 0 | 8.6 |
+| 3 x l=1000u, bulk VIN | 4 | 30 | 17 | 0.8 |
+| 6 x l=500u, top two at VIN | 4 | 2.1 | 5.3 | 4.5 |
+| 3 x l=670u, top one at VIN | 6 | 6.3 | 9.4 | 5.9 |
+| 3 x l=500u, bulk VSS | 8 | 0 | 9.1 | 6.6 |
+
+A resistor bulk at VIN lets PB follow a fall, but on a rising ramp the same capacitance lifts PB and starves the bias. Today's design gets a boost from the ramp instead, which helps to hold GOOD low at power-up. The l=670u string with its top section over an n-well at VIN keeps the bias near its DC value on the ramp and alive within 0.5 us of a fall, for two more units of current at 3.3 V. The cell as it stands holds VGOOD_H under 0.025 V (ff_hot, 85 C) on a 1 mV/us ramp from 0 to 1.45 V, so a bias at its DC value is enough at power-up.
+
+### Attempts
+
+- First attempt. All three bias resistor sections had their bulk at VIN, the tail was two units and XMTAP, XMFAST and XMREF1 were w=16u l=1u. At ss_cold dip_long_trip was 1 in all six cases, but on the power-up ramp VGOOD rose to 1.08 V and VGOOD_H to as much as 1.32 V in all six (row uvlo_low_vin, at most 0.2 V). The bias fell to a seventh of its DC value on the ramp, NB was still at 0.28 V when VIN passed 1.04 V, the NB guard opened while the loads were weak, and GOOD rose. At -20 C and 3.3 V, GOOD fell only 0.25 us before VIN returned, and the trip came from the hazard described below.
+- Second attempt. The bias string was 3 x l=670u with its top section at VIN and a six-unit diode, the tail four units, and XMTAP, XMFAST and XMREF1 w=8u l=0.5u, which carry about 30 nA at Vsg 0.6 V at ss_cold against 1.3 nA for w=4u l=2u. An NMOS copy of MIR1, a PMOS diode and a PMOS copy pushed the tap side's current into LOWVIN. Every row was met at ss_cold, and VGOOD_H fell within the dip in every case that ran. At ff_hot, 85 C, 3.3 V the cell drew 3.23 uA (row uvlo_current, at most 3 uA), because the larger tail and the push mirror draw what we estimate at nine units in the good state. One case (ff_hot, 27 C, 3.3 V) stopped with 'timestep too small' at node VREF at the release after the long dip.
+- Third attempt. As the second, with a three-unit tail and the push mirror replaced by one PMOS (w=0.5u l=1u) from TAIL1 to LOWVIN with its gate on HIGHVIN. It is off while HIGHVIN sits at the tail in the good state, so it costs nothing there, and it hands the tail current to LOWVIN once HIGHVIN falls. TAIL1, MIR1 and HIGHVIN got 2 fF wire loads. Every figure that was measured met its row, and the current at ff_hot, 85 C, 3.3 V came down to 2.70 uA. Three of the 18 cases stopped with 'timestep too small', so every row reads as not measured and the attempt fails.
+
+The three failed cases of the third attempt are:
+
+| Case | Time (us) | Node | Event |
+|---|---|---|---|
+| ss_cold, 27 C, 3.3 V | 1001.7 | HYS1 | Schmitt stage flipping after the VREF check trips |
+| ff_hot, -20 C, 3.3 V | 1252.4 | VREF | VGOOD_H falling on the step to 1.2 V |
+| ff_hot, 85 C, 1.8 V | 862.0 | VREF | release on the 10 us rise of VIN |
+
+All three sit at an edge of VGOOD_H, and two name VREF, which now drives a w=8u l=0.5u gate. A run of the first case outside signoff with a shorter stop time passed the same instant, so the failure depends on the step history. We have not found its cause.
+
+Third attempt, ranges over the cases that ran (tt 6 of 6, ss_cold 5 of 6, ff_hot 4 of 6):
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| rise_v (V) | 1.728 to 1.729 | 1.730 | 1.727 to 1.728 | 1.70 to 1.75 |
+| fall_v (V) | 1.428 to 1.443 | 1.425 to 1.442 | 1.430 to 1.445 | 1.35 to 1.50 |
+| vref_fall_v (V) | 0.338 to 0.411 | 0.344 to 0.404 | 0.352 to 0.409 | 0.3 to 0.5 |
+| filter_us | 1.90 to 2.42 | 2.58 to 3.30 | 1.30 to 1.64 | at least 1 |
+| ivin_ua at 3.3 V | 1.58 to 2.02 | 1.25 to 1.61 | 2.35 to 2.70 | at most 3 |
+| vgood_low_max_v (V) | under 1e-6 | under 1e-6 | 6.2e-6 | at most 0.2 |
+| step_low_frac | 0.998 | 0.997 to 0.998 | 0.998 to 0.999 | at least 0.5 |
+| dip_short_trip | 0 | 0 | 0 | 0 |
+| dip_long_trip | 1 | 1 | 1 | 1 |
+| fall_filter_us | 2.51 to 3.39 | 3.24 to 4.83 | 2.06 to 2.28 | |
+| filter_own_us | 1.68 to 2.02 | 2.14 to 2.68 | 1.32 to 1.51 | 1 to 3 |
+| copy_skew_ns | 1.4 to 1.6 | 2.6 to 3.0 | 0.8 to 0.9 | at most 100 |
+
+The best figure reached is dip_long_trip = 1 in every case that ran, with the comparators lowering GOOD at most 2.15 us after VIN crosses 1.42 V (ss_cold, -20 C, 3.3 V) against 7.1 us today. On the step, which matches the dip up to its end, VGOOD_H then falls 4.83 us after that crossing, about 0.1 us before VIN starts to return. `signoff sim signoff/sialdo.toml vin_ramp --corner ss_cold --samples 0 -j 2` with the third attempt's cell met its three rows (peak 16.1 to 16.4 mV, error 0.29 to 0.31 mV, ready_early 0, for VREF present from the start and late by 25 us).
+
+### Hazard at the return of VIN
+
+When VIN steps up while GOOD is low, DELAY stays where the discharge left it and the Schmitt stage's level rises with VIN, so VGOOD_H falls at once, whatever part of the filter time has passed. In the first attempt at ss_cold, -20 C, 3.3 V, GOOD fell 0.25 us before the end of the long dip, DELAY was still at 1.1 V, and VGOOD_H dropped to 3 mV for about 50 ns as VIN rose to 3.3 V. A fault that is pending when VIN steps up therefore bypasses the fall filter. The short dip is safe today only because the comparators have not lowered GOOD by the time VIN returns. In the second attempt at ff_hot, 85 C, 3.3 V, HIGHVIN had fallen from 1.2 to 0.63 V by the time VIN returned, with LOWVIN still low. A faster fault path needs this fixed in the filter first, for example by recharging DELAY or holding the Schmitt stage's level while VIN rises.
