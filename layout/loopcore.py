@@ -716,13 +716,20 @@ def build():
     out.rect(TGO, rx0 - 0.4, ry0 - 0.4, rx1 + 0.4, ry1 + 0.4)
 
     # Port labels
+    # A port that no device reaches still gets its pin, on a pad above the ring, so that a
+    # drawing with that port left open (a planted wiring fault) extracts with the port open.
+    open_x = rx0 + 2.0
     for port in PORTS:
+        holders = [b for b in blocks if port in b.columns]
         if port in band:
-            out.label(port, M4, min(b.columns[port] for b in blocks if port in b.columns), band_y[port])
+            out.label(port, M4, min(b.columns[port] for b in holders), band_y[port])
+        elif holders:
+            lo, hi = holders[0].spans[port]
+            out.label(port, M3, holders[0].columns[port], (lo + hi) / 2)
         else:
-            block = next(b for b in blocks if port in b.columns)
-            lo, hi = block.spans[port]
-            out.label(port, M3, block.columns[port], (lo + hi) / 2)
+            out.rect(M3, open_x - 0.5, ry1 + 1.0, open_x + 0.5, ry1 + 2.0)
+            out.label(port, M3, open_x, ry1 + 1.5)
+            open_x += 2.0
 
     library = gdstk.Library("loopcore", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("loopcore")

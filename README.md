@@ -1,6 +1,6 @@
 # sialdo
 
-sialdo is a low-dropout regulator for the receive front end of an optical link on IHP SG13G2. It turns a 1.8 to 3.3 V rail into 1.2 V at 0.1 to 5 mA for a transimpedance amplifier, with 100 pF of on-chip cap_cmim as its only output capacitor. Two paths share the pass gate and form one PI loop. The error amplifier integrates and sets the output, and a fast path senses droop through a coupling capacitor and drives the gate both ways. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator. An undervoltage lock-out holds the regulator off and the sequencer in reset until VIN and VREF are valid.
+sialdo is a low-dropout regulator for the receive front end of an optical link on IHP SG13G2. It turns a 1.8 to 3.3 V rail into 1.2 V at 0.1 to 5 mA for a transimpedance amplifier, with 100 pF of on-chip cap_cmim as its only output capacitor. Two paths share the pass gate and form one PI loop. The error amplifier integrates and sets the output, and a fast path senses droop through a coupling capacitor and drives the gate both ways. A feedforward from VIN into the first stage's mirror makes the pass gate follow VIN above the loop's bandwidth, so a supply step reaches the output only weakly. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator. An undervoltage lock-out holds the regulator off and the sequencer in reset until VIN and VREF are valid, and lets a fault through only once it has lasted 1 to 3 us, so supply edges do not trip it.
 
 The control core (loopcore: the error amplifier, the fast path and the trim DAC) is drawn by a gdstk script and simulated from its extraction. The other blocks are simulated from their schematics.
 
