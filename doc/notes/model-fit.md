@@ -113,6 +113,18 @@ model_agreement and model_gate_slew are met at the three corners of the specific
 
 At tt and 1.8 V the least rejection of both lies at 7.1 MHz, near the loop's crossover.
 
+## Feedforward resistor
+
+Once XRFF (20 kOhm) sat between the feedforward capacitor and S1A, the fit of GATE against VIN stopped at a residual of 0.51 at tt (bound 0.2), since the transistors' feedforward rolls off near 2.3 MHz. The model now has rff in series with cff, and the supply fit fits both. In the CI run of 81f0250 it gave 22.1, 39.5 and 14.6 kOhm with residuals of 0.11 or less.
+
+The same run missed model_agreement at ss_cold (23.3%, the model dipping 55.5 mV against the transistors' 72.4 mV), with 19.1% at tt and 15.8% at ff_hot. VIN is held in the load step, so rff plays no part there. The transistors' undershoot fell from 79.9 to 72.4 mV at ss_cold with the resistor, and the amplifier's fits moved with it. We looked at the load step at ss_cold by hand (the run folder's decks with GATE written, 2026-12-25):
+
+- VOUT and GATE follow the same path in both for the first 20 ns. From there to the dip at 12.13 us the transistors' GATE lags the model's by up to 7 mV, and the dips part.
+- ilim_sink decides the dip. With 30 uA in place of the fitted 40.5 uA the model dips 74.1 mV, and with 20 uA 116.6 mV. fpole from 30 to 100 MHz moves it by under 2 mV.
+- The fast-path fixture gives 40.5, 40.2 and 39.6 uA with GATE held at its light-load level and 0.1 and 0.3 V above it, and a sink limit fitted to the 0.3 V steps gives 41.4 uA. So the fast path alone does sink about 40 uA, and the difference lies in how the rest of GATE's node pulls up during the step (the second stage's load and the bias replica), which the fixtures hold still.
+
+The row stays open until that element is in the model.
+
 ## Failures on the way
 
 - With cff alone the fit of GATE against VIN stopped at a residual of 0.175 at tt (bound 0.15). GATE follows VIN by 0.897 at 10 Hz and 0.1 mA, and the model by 1. We added gvss.
