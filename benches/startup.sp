@@ -46,8 +46,8 @@ IOFFB 0 xdut.xana.s1b {ioff_s1b}
 .option method=gear reltol=1e-4 rshunt=1e12
 * The run must stay under 90 s. reltol=1e-3 takes a third off and moved VOUT's mean by under 1 uV at tt.
 .option reltol=1e-3
-* Sparse 1.3 meets a singular pivot in the operating point of some mismatch samples (every node
-* NaN, 3 of 30 at tt with the filtered lock-out), where KLU converges by dynamic gmin stepping.
+* Sparse 1.3 met a singular pivot in the operating point of some mismatch samples (every node
+* NaN), where KLU converges by dynamic gmin stepping.
 .option klu
 .control
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)

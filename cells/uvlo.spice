@@ -118,13 +118,13 @@ XRD4 DRAIN3 DRAIN VSS rppd w=0.5u l=550u
 XMDRAIN DRAIN TRIP VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ at the ground end, so it keeps its full Vgs at 1.2 V
 XCDELAY DELAY VSS cap_cmim w=37u l=37u $ 2 pF
 
-* SCHMITT STAGE
+* DELAY READ
+* A stacked inverter without the Schmitt feedback pair: that pair's loop left the operating point
+* of the start-up deck failing in about one mismatch sample in ten, and three inverters follow.
 XMSN1 LATE DELAY SN VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSN2 SN DELAY VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSNF SN LATE VIN VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSP1 LATE DELAY SP VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong, so the falling level stays near half VIN at 1.2 V
 XMSP2 SP DELAY VIN VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSPF SP LATE VSS VIN sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak feedback, a little hysteresis
 
 * OUTPUT BUFFERS
 XMINV1N HELD LATE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
