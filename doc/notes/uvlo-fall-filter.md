@@ -4,9 +4,9 @@ The lock-out now lets a fault pass to VGOOD_H only once it has lasted for a set 
 
 ## Design
 
-GOOD, the NOR of the two comparators' fault lines, is inverted to TRIP. While GOOD is high, a PMOS (w=1u l=1u) holds DELAY, a 2 pF MIM cap, at VIN. When GOOD falls, an NMOS at the ground end of a 1.2 MOhm rppd string lets DELAY decay, and a CMOS Schmitt stage of hv devices reads it. Three inverters follow, giving VGOOD_H and VGOODB_H, which still drives the hysteresis switch of the divider. Once GOOD rises again, DELAY is recharged in about 0.2 us, so the release stays prompt and the delay after a rising VIN is left to the sequencer.
+GOOD, the NOR of the two comparators' fault lines, is inverted to TRIP. While GOOD is high, a PMOS (w=1u l=1u) holds DELAY, a 2 pF MIM cap, at VIN. When GOOD falls, an NMOS at the ground end of a 1.2 MOhm rppd string lets DELAY decay, and a stacked CMOS inverter of hv devices reads it (first a Schmitt stage, see Operating point below). Three inverters follow, giving VGOOD_H and VGOODB_H, which still drives the hysteresis switch of the divider. Once GOOD rises again, DELAY is recharged in about 0.2 us, so the release stays prompt and the delay after a rising VIN is left to the sequencer.
 
-The architecture (section Supply edges, overload and power good) plans a cap discharged by a current from the lock-out's own bias. We used a resistor instead. The bias is set by rhigh from VIN, and at VIN 1.2 V its current spreads by a further factor of 1.4 over the corners on top of rhigh's own spread, because PB sits 0.45 V above ground at ss_cold and 0.63 V at ff_hot. rppd has under a tenth of rhigh's temperature coefficient and a narrower corner spread. The decay starts from VIN and the Schmitt levels scale roughly with VIN, so the delay is set mainly by R and C.
+The architecture (section Supply edges, overload and power good) plans a cap discharged by a current from the lock-out's own bias. We used a resistor instead. The bias is set by rhigh from VIN, and at VIN 1.2 V its current spreads by a further factor of 1.4 over the corners on top of rhigh's own spread, because PB sits 0.45 V above ground at ss_cold and 0.63 V at ff_hot. rppd has under a tenth of rhigh's temperature coefficient and a narrower corner spread. The decay starts from VIN and the inverter's level scales roughly with VIN, so the delay is set mainly by R and C.
 
 A second divider (15 rhigh units of l=150u, 7 below the tap, no cap) drives a third PMOS in the VIN comparator's pair, on the tap side. Below about 1.29 V it takes the tail current, so a deep dip reaches the comparator without waiting for the tap filter. Its own RC is an estimated 0.2 us.
 
@@ -148,3 +148,18 @@ The best figure reached is dip_long_trip = 1 in every case that ran, with the co
 ### Hazard at the return of VIN
 
 When VIN steps up while GOOD is low, DELAY stays where the discharge left it and the Schmitt stage's level rises with VIN, so VGOOD_H falls at once, whatever part of the filter time has passed. In the first attempt at ss_cold, -20 C, 3.3 V, GOOD fell 0.25 us before the end of the long dip, DELAY was still at 1.1 V, and VGOOD_H dropped to 3 mV for about 50 ns as VIN rose to 3.3 V. A fault that is pending when VIN steps up therefore bypasses the fall filter. The short dip is safe today only because the comparators have not lowered GOOD by the time VIN returns. In the second attempt at ff_hot, 85 C, 3.3 V, HIGHVIN had fallen from 1.2 to 0.63 V by the time VIN returned, with LOWVIN still low. A faster fault path needs this fixed in the filter first, for example by recharging DELAY or holding the Schmitt stage's level while VIN rises.
+
+## Operating point
+
+With the Schmitt stage in place, the start-up deck (EN low, VIN at its level from the outset) found no operating point in 3 of the 30 tt mismatch samples of the CI run of 81f0250 (6, 18 and 24), and in 3 others once the deck used KLU (11, 12 and 16, CI run of 03416f1). Sparse 1.3 ended with every node NaN. Hand runs of the six decks' operating points (2026-12-25) gave:
+
+| Change | Samples that converge |
+|---|---|
+| none | 0 of 6 under the solver of their CI run |
+| KLU | 6, 18 and 24, not 11, 12 or 16 |
+| old lock-out (before the fall filter) | 18 (the one tried) |
+| lock-out hints on the nodes of the filter and logic | 6, not 18 or 24 |
+| 10 GOhm shunts in place of 1 TOhm, KLU | 6, 11, 12, 16 and 24, not 18 |
+| the Schmitt stage's feedback pair (XMSNF, XMSPF) removed | 6 of 6 under Sparse and under KLU |
+
+The feedback pair closed a second positive loop beside the divider's hysteresis, and with DELAY at VIN its PMOS node SP is left on leakage alone. The stage is now a stacked inverter, and three inverters follow it, so VGOOD_H's edges stay sharp. The uvlo bench (`signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot -j 6`, 2026-12-25) met every row as before except uvlo_dip_long, with filter_own_us from 1.27 to 2.29 us (1.33 to 2.72 us with the Schmitt stage).
