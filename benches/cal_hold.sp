@@ -36,7 +36,10 @@ CLOAD vout 0 2p
 XDUT vin 0 vddd vref vout ibias en cal low low high low low low low cmp vgood sialdo
 
 .option method=gear reltol=1e-4 rshunt=1e12
+* With EN low, gmin and source stepping can leave every node NaN, and the transient operating point
+* cannot start with its default 100 ns step; a 10 ns step over 10 us finds it.
 .control
+optran 1 1 1 10n 10u 0
 save v(xdut.s1a) v(xdut.s1b)
 tran 20n 60u
 let ds1b = v(xdut.s1b) - v(xdut.s1a)

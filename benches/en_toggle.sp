@@ -40,7 +40,12 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 * The second EN edge stops the run with 'timestep too small' at reltol=1e-3 and, at ss_cold, at
 * 1e-4 too. Looser absolute tolerances let it through at reltol=1e-4.
 .option abstol=1e-10 vntol=1e-5
+* With EN low, gmin and source stepping can leave every node NaN, and the transient operating point
+* cannot start with its default 100 ns step; a 10 ns step over 10 us finds it.
+* KLU as in the start-up deck, which it carried past 14 us at sf and 1.8 V.
+.option klu
 .control
+optran 1 1 1 10n 10u 0
 save v(vout) v(en) v(xdut.cal)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
 tran 20n 42u

@@ -35,7 +35,10 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option method=gear reltol=1e-4 rshunt=1e12
 * as in the start-up bench, to keep the run short
 .option reltol=1e-3
+* With EN low, gmin and source stepping can leave every node NaN, and the transient operating point
+* cannot start with its default 100 ns step; a 10 ns step over 10 us finds it.
 .control
+optran 1 1 1 10n 10u 0
 save i(vin) i(vddd) v(ready) v(vout)
 * The window follows READY (near 21.2 us), so a longer sequence cannot put it inside the
 * search; if READY rises too late for the window, the measure fails and so does the run.

@@ -46,10 +46,12 @@ IOFFB 0 xdut.xana.s1b {ioff_s1b}
 .option method=gear reltol=1e-4 rshunt=1e12
 * The run must stay under 90 s. reltol=1e-3 takes a third off and moved VOUT's mean by under 1 uV at tt.
 .option reltol=1e-3
-* Sparse 1.3 met a singular pivot in the operating point of some mismatch samples (every node
-* NaN), where KLU converges by dynamic gmin stepping.
+* With EN low, gmin and source stepping left every node NaN in some mismatch samples under Sparse
+* 1.3 and under KLU, and the transient operating point could not start with its default 100 ns
+* step. KLU with a 10 ns step over 10 us finds it in each of them.
 .option klu
 .control
+optran 1 1 1 10n 10u 0
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
 tran 20n 30u

@@ -185,8 +185,8 @@ def include_lines(deck, line, corner):
 def transistor_loadstep_deck(corner, gate):
     """benches/loadstep.sp with the corner's models and netlist in place of its include, the
     header's parameters and options in place of its own, and the controls at their final levels.
-    The operating point is hinted at the regulated state of benches/regulated_hints.spice, at VFB
-    and at GATE. S1B is written too, to show that the regulator is settled."""
+    The operating point is hinted at the regulated state of benches/regulated_hints.spice, at VFB,
+    GATE, S1A and S1B, as in the loop-gain bench. S1B is written too, to show that the regulator is settled."""
     lines = []
     replaced = set()
     for line in loadstep_lines():
@@ -202,7 +202,8 @@ def transistor_loadstep_deck(corner, gate):
             lines.append(CONTROLS[word])
             replaced.add(word)
         elif word.lower() == ".control":
-            lines += [f".include {HINTS}", f".nodeset v(xdut.vfb)=0.6 v(xdut.gate)={gate:.4f}", line]
+            lines += [f".include {HINTS}", f".nodeset v(xdut.vfb)=0.6 v(xdut.gate)={gate:.4f}",
+                      ".nodeset v(xdut.s1a)=0.73 v(xdut.s1b)=0.9", line]
         elif word.lower() == "save":
             lines.append(line + " v(xdut.s1b)")
         elif word.lower() == "wrdata":
