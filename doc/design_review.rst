@@ -318,8 +318,14 @@ A figure quoted here names its run.
      - At ff, -20 C and 1.8 V the AC benches found no operating point, and at fs and 1.8 V the start-up
        deck stopped at 12.8 us.
      - medium
-     - Benches that converge at every crossing of the ranges (doc/notes/supply-crossings.md).
-     - Every bench once at each crossing, recorded outside CI (doc/notes/supply-crossings.md).
+     - The AC and line-step benches take hints of the whole regulated state, the decks that start with
+       EN low find their operating point by a transient with 10 ns steps where gmin and source stepping
+       fail, and the start-up and EN-toggle decks use KLU (doc/notes/supply-crossings.md).
+     - Every bench once at each crossing (ss at 85 C and ff at -20 C at 1.8 V, ss_cold with bcs and
+       ff_hot with wcs passives, sf and fs at 1.8 V), run outside CI on 2026-12-25 and recorded in
+       doc/notes/supply-crossings.md. Misses there: uvlo_vref_check at ff_hot with wcs passives (0.2986
+       V, listed open), and the rows already open (psrr_lowest, first_strobe_settled, model_agreement,
+       uvlo_dip_long).
    * - R7
      - At ss_cold with bcs passives the soft start overshoots by 35 mV, and the bias is 45 mV short when CAL
        falls (M1).
