@@ -42,8 +42,6 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option abstol=1e-10 vntol=1e-5
 * With EN low, gmin and source stepping can leave every node NaN, and the transient operating point
 * cannot start with its default 100 ns step; a 10 ns step over 10 us finds it.
-* KLU as in the start-up deck, which it carried past 14 us at sf and 1.8 V.
-.option klu
 .control
 optran 1 1 1 10n 10u 0
 save v(vout) v(en) v(xdut.cal)

@@ -41,7 +41,7 @@ The bias block's precharge helpers are off with CAL low, which leaves their node
 
 ## Start-up at fs and sf, 1.8 V
 
-Before this change the start-up deck stopped with "timestep too small" at 12.8 us at fs, 27 C and 1.8 V. On the new core it runs through at fs. At sf it stopped the same way at 14.0 us until the deck took KLU, and then met every row (`signoff sim sim/records.toml startup --corner sf_low --samples 0 -j 3` at commit 03416f1, 2026-12-25): trim code 16, 0.39 mV of output error, VOUT within 1% 17.5 us after EN, 5.5 mV of soft-start overshoot, and residuals of -0.45, 0.03 and 0.08 LSB without and with the planted offsets on S1A and S1B. en_toggle, which stopped at 14.0 us at sf too, now also takes KLU.
+Before this change the start-up deck stopped with "timestep too small" at 12.8 us at fs, 27 C and 1.8 V. On the new core it runs through at fs. At sf it stopped the same way at 14.0 us until the deck took KLU, and then met every row (`signoff sim sim/records.toml startup --corner sf_low --samples 0 -j 3` at commit 03416f1, 2026-12-25): trim code 16, 0.39 mV of output error, VOUT within 1% 17.5 us after EN, 5.5 mV of soft-start overshoot, and residuals of -0.45, 0.03 and 0.08 LSB without and with the planted offsets on S1A and S1B. en_toggle stopped at 14.0 us at sf too, and with KLU at 10.5 us (`signoff sim sim/records.toml en_toggle --corner sf_low --samples 0` at commit 9aa03b9). KLU also cost en_toggle its operating point at ff_hot in the CI run of 9aa03b9, so the deck keeps Sparse and that crossing stays open.
 
 ## Crossings of this change
 
@@ -78,5 +78,5 @@ Notes on single cases:
 - The ground current at ss, 85 C timed out after 30 minutes on a loaded machine and was not rerun. ff_hot with wcs passives draws 149.7 uA, 0.3 uA under the tt limit, which the specification states at tt only.
 - The undershoot at ss_cold with bcs passives is 147.8 mV, 2.2 mV inside its limit, and the soft start overshoots by 50.7 mV there (no row yet; the linear soft start of the next change is planned against it).
 - cal_hold at ff, -20 C, 1.8 V and at sf found no operating point on the tree of 07b96b3. Rerun at commit be774b2 (the stacked inverter), both ran, with 5.3% and 13.2%.
-- en_toggle at sf stopped with "timestep too small" at 14.0 us, on the tree of 07b96b3 and again with the stacked inverter. It now takes KLU, as the start-up deck does.
+- en_toggle at sf stopped with "timestep too small" at 14.0 us, on the tree of 07b96b3 and again with the stacked inverter, and at 10.5 us with KLU (trouble at VDDD's source). It stands in signoff/pending.
 - The model bench at ff, -20 C, 1.8 V stopped in the transistors' rejection deck (source stepping failed, which the bench refuses), after its load-step deck had done the same until S1A and S1B were hinted. The model's error is 24 to 33% at four of the crossings (open with model_agreement).
