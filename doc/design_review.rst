@@ -298,8 +298,8 @@ A figure quoted here names its run.
      - high
      - The sink half senses on the source half's node against ground, and a feedforward from VIN into the
        first stage's mirror lets GATE follow VIN (doc/notes/gate-follows-vin.md).
-     - line_step rows at 0.1 and 5 mA at every corner (run in CI; at most 11.6 mV in the runs of
-       d2bb403).
+     - line_step rows at 0.1 and 5 mA at every corner (run in CI; at most 11.6 mV in the CI run of
+       9aa03b9, and at most 13.6 mV at the crossings, doc/notes/supply-crossings.md).
    * - R4
      - A 1 Ohm short of 20 us at 1 mA draws 33 to 143 mA, and the wound-up integrator lifts VOUT to up to
        3.03 V at its release.
@@ -337,8 +337,9 @@ A figure quoted here names its run.
      - low
      - Bounded fit with scipy.optimize.least_squares, parameters with no effect removed
        (doc/notes/model-fit.md).
-     - model at every corner prints every parameter inside its bounds (run in CI). At ss, 85 C the
-       undershoot differs by 27.4% on the new core (run by hand, doc/notes/model-fit.md).
+     - model at every corner prints every parameter inside its bounds (run in CI). The undershoot differs
+       by 23.3% at ss_cold in the CI run of 9aa03b9 and by 33.0% at ss, 85 C (crossing run), so
+       model_agreement stands open (doc/notes/model-fit.md).
    * - R9
      - A 0.1 to 5 mA step with 100 ns edges dips 260 to 375 mV, outside the specification's 1 us edges.
      - low

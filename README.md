@@ -85,7 +85,7 @@ Run: CI run of cfbc1fa on 2026-12-25 (.ci/run on a clean clone, 1358 s).
 
 <!-- end of results table -->
 
-The verdict of that run for sialdo is SIGNOFF PASS: every row of the specification and of the project is met, and the two stretch rows (rejection at 100 kHz and output noise) are printed as missed and stand in signoff/pending with their best figures. The four planted faults of sialdo.toml were caught: the bias block with its enable cut, by the operating-point row of the supply-rejection bench; the sink half's coupling capacitor drawn on VIN, by the undershoot row; the amplifier's tail mirror with 3 units where 30 were meant, by the fitted GATE slew row of model_blocks; and the SAR clearing the bit below the one just decided, by the sequencer's bench. signoff/loopcore.toml ended in SIGNOFF PASS: DRC clean, LVS matched, the amplifier's DC gain row met at the three corners, and its planted layout fault (the Miller capacitor's plate on S1A) caught by LVS. The drawn core is 46,540 um2 (doc/loopcore.png). The sequencer routes to 239 cells in 10,001 um2 of core.
+The verdict of that run for sialdo is SIGNOFF OPEN, as every row that it missed stands in signoff/pending with its best figure and reason: the lowest supply rejection from 10 Hz to 100 MHz (-4.96 dB near 8 MHz against 0 dB), the first STROBE's settled value (201.5% at ss_cold against 10%), the 5 us dip to 1.2 V that the lock-out flags too late at ss_cold, and the model's undershoot at ss_cold (23.3% against 20%). The output-noise stretch row is also missed, and the rejection stretch at 100 kHz is now met. The four planted faults of sialdo.toml were caught: the bias block with its enable cut, by the operating-point row of the supply-rejection bench; the fast path's coupling capacitor drawn on VIN in place of VOUT, by the undershoot row; the amplifier's tail mirror with 3 units where 30 were meant, by the fitted GATE slew row of model_blocks; and the SAR clearing the bit below the one just decided, by the sequencer's bench. signoff/loopcore.toml ended in SIGNOFF PASS: DRC clean, LVS matched, the amplifier's DC gain row met at the three corners, and its planted layout fault (the Miller capacitor's plate on S1A) caught by LVS. The drawn core is 53,465 um2 (doc/loopcore.png). The sequencer routes to 239 cells in 10,001 um2 of core.
 
 ## Use
 
@@ -101,9 +101,9 @@ The verdict of that run for sialdo is SIGNOFF PASS: every row of the specificati
 | EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid |
 | READY | VDDD | high once calibration and soft start are done |
 
-The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 8 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY 2 us after it, at the 203rd clock edge, 20.3 us after EN (the sequencer's bench checks each edge). VOUT is within 1% of 1.2 V 16.3 to 17.4 us after EN over the corners of the CI run above. The 8 us also let a VIN ramp of up to 20 us from 0 V end before the search starts. doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
+The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 8 us of bias settling and a 6 us search, releases the pass gate into a 4 us soft start, and raises READY 2 us after it, at the 203rd clock edge, 20.3 us after EN (the sequencer's bench checks each edge). VOUT is within 1% of 1.2 V 15.4 to 17.3 us after EN over the corners of the CI run above. The 8 us also let a VIN ramp of up to 20 us from 0 V end before the search starts. doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
 
-VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 10 us at 1 mA lifted VOUT to 1.67 V at tt (doc/notes/line-transient.md), and no row of the specification covers it yet.
+VIN may step while the regulator runs. A step from 1.8 to 3.3 V and back with 5 us edges moves VOUT by at most 9.9 mV on the way up and 11.6 mV on the way down at 0.1 and 5 mA over the three corners of the CI run above, and by at most 13.6 mV at the crossings of doc/notes/supply-crossings.md. Ripple on VIN is rejected by at least 43.7 dB at 100 kHz, but near 8 MHz, where the loop's gain falls through one, it reaches VOUT amplified by up to 5 dB (row psrr_lowest, open). The lock-out ignores VIN steps between 1.8 and 3.3 V with 100 ns edges and a 0.5 us dip to 1.2 V, and VGOOD follows VGOOD_H within 4 ns.
 
 ## Model
 

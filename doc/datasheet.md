@@ -191,7 +191,15 @@ The benches load VOUT with a model of the TIA: a current sink set to the load cu
 
 ### Supply
 
-VIN should not rise fast while the regulator runs. A ramp from 1.8 to 3.3 V in 10 us at 1 mA lifted VOUT to 1.67 V at tt (doc/notes/line-transient.md), because the fast path's sink half senses droop against VIN. No row of the specification covers a VIN ramp while regulating.
+The pass gate follows VIN above the loop's bandwidth, through a feedforward from VIN into the first stage's mirror, so VIN may step while the regulator runs. A step from 1.8 to 3.3 V and back with 5 us edges moved VOUT by at most 9.9 mV on the way up and 11.6 mV on the way down, at 0.1 and 5 mA over the three corners of the CI run named above (curve below), and by at most 13.6 mV at the supply and passive crossings (doc/notes/supply-crossings.md). Faster edges were not run on the transistors since this change.
+
+![Line step at 0.1 and 5 mA](datasheet/line_step.png)
+
+Ripple on VIN is rejected by at least 43.7 dB at 100 kHz. Near 8 MHz, where the loop's gain falls through one and the feedforward has rolled off, VIN ripple reaches VOUT amplified by up to 4.96 dB (ff_hot at 1.8 V), against the project's row of 0 dB or more over 10 Hz to 100 MHz, which stands open. A supply filter that keeps VIN ripple near 8 MHz small is needed where that matters.
+
+![Supply rejection to 100 MHz](datasheet/rejection.png)
+
+The lock-out ignores VIN steps between 1.8 and 3.3 V with 100 ns edges and a 0.5 us dip to 1.2 V, and lets a fault through once it has lasted 1.27 to 2.29 us after its comparators have seen it. A 5 us dip to 1.2 V trips it at tt and ff_hot, but at ss_cold the comparators flag it only after 5.1 to 7.1 us, so the dip can pass unflagged there (open).
 
 ## Curves
 
@@ -205,6 +213,9 @@ Each PNG in doc/datasheet/ is written by `make datasheet` (scripts/datasheet.py)
 | datasheet/mismatch.png | untrimmed and startup benches, tt samples 1 to 30 | loopcore extracted |
 | datasheet/loopcore.png | layout/plot.py on build/gds/loopcore.gds | drawn layout |
 | datasheet/loadstep.png | model bench at tt, transistors and model from their operating points | loopcore extracted, and the model fitted from it |
+| datasheet/line_step.png | line_step bench at the three corners, 0.1 and 5 mA | loopcore extracted |
+| datasheet/rejection.png | psrr bench at the three corners at VIN 1.8 V, 10 Hz to 100 MHz | loopcore extracted |
+| datasheet/undershoot.png | doc/records/model_loadstep.md, 0.1 to 5 mA steps with edges from 100 ns to 10 us | the model fitted from the extracted core |
 
 ![Loop gain at 0.1 and 5 mA](datasheet/loopgain.png)
 
@@ -217,6 +228,10 @@ The two sets of samples in the mismatch curve are sorted separately. Over the 30
 ![Load step of the transistors and the model](datasheet/loadstep.png)
 
 The model bench starts both runs from their operating point (doc/notes/model-loadstep-settling.md), so this step is shallower than the load-step bench's at ss_cold, where that bench's step comes before the bias has settled. At tt the transistors dip 57.3 mV and the model 55.6 mV in that run.
+
+The model's records (below) give the undershoot of the 0.1 to 5 mA step against the load's edge time, since the specification's 1 us edge is slower than some TIA loads. The curve is the model's, fitted to the extracted core, and the model undershoots by up to 23% less than the transistors at ss_cold (row model_agreement, open).
+
+![Undershoot against load-edge time, model](datasheet/undershoot.png)
 
 ## Records from the model
 
