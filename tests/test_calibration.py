@@ -154,3 +154,20 @@ def test_compiled_comparator_flips_at_the_calibrated_balance(tmp_path):
     """The balance with CAL high lies at 16 + trim_fraction less gm1 vos over two units."""
     assert comparator_levels(tmp_path, 0.0, [16, 17]) == pytest.approx([1.2, 0.0], abs=1e-3)
     assert comparator_levels(tmp_path, 1e-3, [13, 14]) == pytest.approx([1.2, 0.0], abs=1e-3)
+
+
+# RECORD RUNS
+
+
+def test_a_missed_model_row_leaves_the_fit_recordable():
+    from sialdo_meas import records
+    log = ("model ss_cold: undershoot_error_pct=23.343\n"
+           "row model_agreement, missed on the schematic: 23.3432 % (at most 20) at ss_cold\n")
+    assert records.missed_only(log)
+
+
+def test_a_model_row_not_measured_stops_the_record():
+    from sialdo_meas import records
+    assert not records.missed_only("row model_agreement, not measured: 1 of 1 runs gave no value\n")
+    assert not records.missed_only("row model_agreement, met on the schematic: 16 % (at most 20) at tt\n")
+    assert not records.missed_only("model tt: the command of bench model exited with 1\n")
