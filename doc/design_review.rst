@@ -258,8 +258,9 @@ A figure quoted here names its run.
        about 0.7 us at tt. The rest of the first STROBE's error is the bias still settling during CAL
        (M1), so row first_strobe_settled stays open (doc/notes/s1b-settling.md). The mismatch run holds
        the transistors' trimmed error to 6 mV.
-     - doc/records/model_calibration.md (`make records-calibration`, by hand), and the trimmed_error row
-       over 30 samples at tt (run in CI).
+     - doc/records/model_calibration.md (`make records-calibration`, by hand, rerun at commit 76b5cd6: 42
+       of 59 in-range searches on the expected code, 15 one code and 2 two codes away, worst residual
+       1.78 mV), and the trimmed_error row over 30 samples at tt (run in CI).
    * - L1
      - The plan's start-up table gives a 30-clock bias phase and READY near 16 us. The RTL has 80 bias
        clocks since the VIN-ramp fix, CAL rises at the third clock edge after EN and VGOOD, and READY at

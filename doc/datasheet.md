@@ -243,7 +243,7 @@ Runs too long for CI use the Verilog-A model, fitted at each corner from the blo
 | doc/records/model_spectra.md | rejection and output noise from 1 Hz to 100 MHz at 0.1, 1 and 5 mA, three corners | `make records-model` |
 | doc/records/model_calibration.md | one enable through the sequencer in d_cosim for each planted offset from -8 to +8 mV in 0.25 mV steps, with the final code and residual, tt | `make records-calibration` |
 
-In the calibration record 28 of the 51 searches inside the trim range end on the code that the model's settled balance asks for, and 23 end one or two codes away, with residuals up to 1.79 mV. S1B settles with a time constant near the bit time (doc/notes/model-calibration.md). The trimmed error of the transistors over the mismatch run is in the characteristics above.
+In the calibration record (commit 76b5cd6), 42 of the 59 searches whose expected code lies inside the trim range end on the code that the model's settled balance asks for, 15 end one code away and 2 two codes away, with residuals up to 1.78 mV. S1B settles with a time constant near the bit time (doc/notes/model-calibration.md). The trimmed error of the transistors over the mismatch run is in the characteristics above.
 
 ## Running
 
