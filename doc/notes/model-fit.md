@@ -132,7 +132,7 @@ The row stays open until that element is in the model.
 - vexp_sink ran to its 5 V bound with no effect on the fit at tt, because the sink half is now bounded. It was removed.
 - ilim_sink was first the peak sink current of the step to VSS (49.5 uA at tt). The undershoot error at ss_cold was then 20.5%. Taking the level held through the step (46.9 uA at tt) brought it to 16.8%.
 
-The model's records in doc/records/ (`make records-model`) were not regenerated with this model and still show the model fitted to the old core.
+The model's records in doc/records/ were regenerated with this model, the load-step and spectra records at commit 682090d and the calibration record at commit 76b5cd6.
 
 ## Attempts
 
