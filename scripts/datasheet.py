@@ -19,6 +19,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sialdo_meas import provenance  # noqa: E402
 from sialdo_meas.measure import (  # noqa: E402
     LSB_OUT_V,
     MeasureError,
@@ -73,16 +74,12 @@ def shown(path):
 
 
 def tree_commit():
-    """Short commit of HEAD, with +dirty when a tracked or new source differs from it. The
-    datasheet's own PNGs are left out, so that a rerun on a clean tree stays clean."""
+    """Short commit of HEAD, +dirty when a source differs from it. The datasheet's own PNGs are
+    left out, so that a rerun on a clean tree stays clean."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/datasheet/*.png"],
-                                cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"git can't name the commit: {error}") from None
-    return commit + ("+dirty" if status.strip() else "")
+        return provenance.tree_commit("doc/datasheet/*.png")
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def simulate(runs, config, benches, out, corners, samples=0, at=None):

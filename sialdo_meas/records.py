@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sialdo_meas import fitting, model
+from sialdo_meas.provenance import tree_commit
 from sialdo_meas.measure import MeasureError, NotSettled, read_columns, settling_time, wrdata_names
 
 ROOT = fitting.ROOT
@@ -30,15 +31,8 @@ SPECTRUM_POINTS = (1.0, 10.0, 100.0, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
 def run_line(command):
     """The sentence that names a record's run: its command, the commit simulated and the date.
     The records themselves are left out of the dirty check, since the run rewrites them."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/records"],
-                                cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"git can't name the commit: {error}") from None
-    dirty = "+dirty" if status.strip() else ""
-    return f"Run: `{command}` at commit {commit}{dirty} on {datetime.date.today().isoformat()}."
+    commit = tree_commit("doc/records")
+    return f"Run: `{command}` at commit {commit} on {datetime.date.today().isoformat()}."
 
 
 # FIT
