@@ -163,3 +163,5 @@ With the Schmitt stage in place, the start-up deck (EN low, VIN at its level fro
 | the Schmitt stage's feedback pair (XMSNF, XMSPF) removed | 6 of 6 under Sparse and under KLU |
 
 The feedback pair closed a second positive loop beside the divider's hysteresis, and with DELAY at VIN its PMOS node SP is left on leakage alone. The stage is now a stacked inverter, and three inverters follow it, so VGOOD_H's edges stay sharp. The uvlo bench (`signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot -j 6`, 2026-12-25) met every row as before except uvlo_dip_long, with filter_own_us from 1.27 to 2.29 us (1.33 to 2.72 us with the Schmitt stage).
+
+The stacked inverter did not end the failures: the next CI run lost 7 samples. The fix that held is a finer transient operating point in every deck that starts with EN low (doc/notes/enable-low-operating-point.md).
