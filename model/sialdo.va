@@ -199,9 +199,11 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         I(hp, vss) <+ ddt(cn * V(hp, vss));
         I(lag, vss) <+ 1e-3 * (V(lag, vss) - V(hp, vss));
         I(lag, vss) <+ ddt(1e-3 / (2 * `M_PI * fpole) * V(lag, vss));
+        // A droop turns the sense arrays' subthreshold current down as exp(x / n Ut), and both
+        // halves move GATE by that current's fall, so the sink nears its bound exponentially.
         x = V(lag, vss);
         if (x < 0) begin
-            ifast = ilim_sink * tanh(gmf * x / ilim_sink);
+            ifast = -ilim_sink * (1 - exp(gmf * x / ilim_sink));
         end else begin
             drive = gmf * x * (1 + (x / vexp_source) * (x / vexp_source));
             ifast = ilim_source * tanh(drive / ilim_source);

@@ -77,12 +77,14 @@ def first_order_steps(time, values, tau, kind):
 
 
 def fast_current(x, p):
-    """The model's fast-path current for a lagged, high-passed droop x (positive pushes GATE up)."""
+    """The model's fast-path current for a lagged, high-passed droop x (positive pushes GATE up).
+    A droop (x below 0) cuts the sense arrays' subthreshold current as exp(x / n Ut), so the sink
+    approaches its bound as 1 - exp; a rise drives the class AB source under a tanh limit."""
     gmf, vexp_source, ilim_sink, ilim_source = p
-    sink = x < 0
-    drive = gmf * x * np.where(sink, 1.0, 1 + (x / vexp_source) ** 2)
-    limit = np.where(sink, ilim_sink, ilim_source)
-    return limit * np.tanh(drive / limit)
+    sink = -ilim_sink * -np.expm1(gmf * np.minimum(x, 0.0) / ilim_sink)
+    drive = gmf * np.maximum(x, 0.0) * (1 + (x / vexp_source) ** 2)
+    source = ilim_source * np.tanh(drive / ilim_source)
+    return np.where(x < 0, sink, source)
 
 
 def fast_responses(p, s):

@@ -221,10 +221,10 @@ def test_fast_current_is_gmf_for_small_droops_and_bounded_for_large():
     assert fit_fastpath.fast_current(np.array([5.0]), p)[0] == pytest.approx(1.5e-3, rel=1e-6)
 
 
-def test_fast_sink_has_no_expansion():
+def test_fast_sink_nears_its_bound_as_the_sense_current_falls():
     p = [1e-3, 0.4, 40e-6, 1.5e-3]
     droop = -0.02
-    assert fit_fastpath.fast_current(np.array([droop]), p)[0] == pytest.approx(40e-6 * math.tanh(droop * 1e-3 / 40e-6))
+    assert fit_fastpath.fast_current(np.array([droop]), p)[0] == pytest.approx(-40e-6 * (1 - math.exp(droop * 1e-3 / 40e-6)))
 
 
 # DECKS
