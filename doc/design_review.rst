@@ -338,9 +338,11 @@ A figure quoted here names its run.
      - low
      - Bounded fit with scipy.optimize.least_squares, parameters with no effect removed
        (doc/notes/model-fit.md).
-     - model at every corner prints every parameter inside its bounds (run in CI). The undershoot differs
-       by 23.3% at ss_cold in the CI run of 9aa03b9 and by 33.0% at ss, 85 C (crossing run), so
-       model_agreement stands open (doc/notes/model-fit.md).
+     - model at every corner prints every parameter inside its bounds (run in CI). The undershoot differed
+       by 23.3% at ss_cold in the CI run of 9aa03b9 and by 33.0% at ss, 85 C (crossing run). With the
+       fast-path sink written as the sense arrays' exponential (commit 45166eb) it differs by 1.0, 5.1
+       and 0.4% at tt, ss_cold and ff_hot and by 0.4 to 15.2% at the crossings, by hand with signoff sim
+       (doc/notes/model-fit.md, section Sink shape); CI runs the row at the three corners.
    * - R9
      - A 0.1 to 5 mA step with 100 ns edges dips 260 to 375 mV, outside the specification's 1 us edges.
      - low

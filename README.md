@@ -120,7 +120,7 @@ VIN may step while the regulator runs. A step from 1.8 to 3.3 V and back with 5 
 
 ## Model
 
-model/sialdo.va writes the regulator as its equations: the error amplifier as two gm-C stages with Miller compensation, its offset, input noise and tail-limited slew, and the coupling through which GATE follows VIN, the fast path as a high-passed transconductance into GATE with its bounded sink and class AB source, the pass device as a square-law PMOS that runs smoothly into weak inversion, with its gate capacitance at 0.1 and 5 mA, the divider with its thermal noise, the output capacitor and the TIA load. It also takes the sequencer's lines, so that the sequencer can calibrate it in d_cosim. `make model` compiles it with OpenVAF into build/model/sialdo.osdi, which signoff loads in every run.
+model/sialdo.va writes the regulator as its equations: the error amplifier as two gm-C stages with Miller compensation, its offset, input noise and tail-limited slew, and the coupling through which GATE follows VIN, the fast path as a high-passed transconductance into GATE with a sink that nears its bound as its sense arrays' subthreshold current falls, and a class AB source, the pass device as a square-law PMOS that runs smoothly into weak inversion, with its gate capacitance at 0.1 and 5 mA, the divider with its thermal noise, the output capacitor and the TIA load. It also takes the sequencer's lines, so that the sequencer can calibrate it in d_cosim. `make model` compiles it with OpenVAF into build/model/sialdo.osdi, which signoff loads in every run.
 
 The bench model fits the model at each corner from block benches of the leaves (sialdo_meas/fit_pass.py, fit_amplifier.py, fit_fastpath.py and fit_trim.py, each bounded by scipy.optimize.least_squares), then runs the model and the transistors on the load step of benches/loadstep.sp, both from their operating point (doc/notes/model-loadstep-settling.md). It prints the undershoot error that row model_agreement holds, the model's phase margins, noise and rejection, the least rejection from 10 Hz to 100 MHz of the model and of the transistors' benches/psrr.sp at the same corner, and every fitted parameter. The datasheet sets the model's loop, noise and rejection beside the transistors'. The short bench model_blocks runs the slew bench alone for row model_gate_slew, on which the planted fault tests/faults/tail_mirror_three_units.patch lands. doc/notes/model-fit.md records the fit and its attempts.
 

@@ -123,7 +123,39 @@ The same run missed model_agreement at ss_cold (23.3%, the model dipping 55.5 mV
 - ilim_sink decides the dip. With 30 uA in place of the fitted 40.5 uA the model dips 74.1 mV, and with 20 uA 116.6 mV. fpole from 30 to 100 MHz moves it by under 2 mV.
 - The fast-path fixture gives 40.5, 40.2 and 39.6 uA with GATE held at its light-load level and 0.1 and 0.3 V above it, and a sink limit fitted to the 0.3 V steps gives 41.4 uA. So the fast path alone does sink about 40 uA, and the difference lies in how the rest of GATE's node pulls up during the step (the second stage's load and the bias replica), which the fixtures hold still.
 
-The row stays open until that element is in the model.
+The element was the shape of the sink, not its bound (next section).
+
+## Sink shape
+
+To find the element we split the transistors' GATE node by hand: a copy of the run folder's extracted loop core at ss_cold (commit f3ed118, 2026-12-25) had each group of devices on GATE behind its own 0 V source (the 40 PBIAS pull-up units, the adaptive pull-up, the second stage's cascode, the fast path's sink and source outputs, the Miller capacitor), and the load step was rerun with their currents written. The model's terms were then evaluated on the transistors' own VOUT, GATE and S1B.
+
+- The dip comes 125 ns into the 1 us edge, while the load has risen by 0.6 mA only. Until then VOUT is held by GATE's fall alone, so a GATE lag of 3 mV at 100 ns (about 17 uA of pass current at 0.6 mA) is worth the 15 mV by which the dips part.
+- The pull-up (PBIAS units and adaptive mirror) and the second stage moved by the same amounts in the model and the transistors over those 125 ns, within 2 uA. Over the whole step the adaptive pull-up rises by 0.029 of the pass current against the fitted adapt of 0.025, but with adapt at 0.0275 the model still dips only 58.7 mV.
+- The fast path's net sink, source half included, was 31.7 uA in the transistors at 100 ns against the model's 34.7 uA, with its sense node 61 mV down in the transistors and 58 mV in the model. Each sense array runs in subthreshold, so its current falls as exp(x / n Ut) with the droop x, and both halves move GATE by that fall: the sink half's diode takes the rest of its fixed 8 uA copy, and the source half's output turns off. The sink so nears its bound as 1 - exp(gmf x / ilim_sink), which gives 77% of the bound at 58 mV, where the tanh of the old model gave 86%.
+
+The model and the large-signal fit of the fast path now write the sink as ilim_sink (1 - exp(gmf x / ilim_sink)), with the same gmf at small droops and the same bound. Nothing else changed: the fixtures, the fitted small-signal responses and the source half are as before.
+
+With it, `signoff sim signoff/sialdo.toml model --corner tt,ss_cold,ff_hot -j 3` at commit 45166eb (2026-12-25) gives:
+
+| Corner | Undershoot error | Model | Transistors |
+|---|---|---|---|
+| tt | 1.0% | 69.9 mV | 70.7 mV |
+| ss_cold | 5.1% | 68.7 mV | 72.4 mV |
+| ff_hot | 0.4% | 72.1 mV | 72.5 mV |
+
+and at the crossings (`signoff sim sim/records.toml model --corner ss_cold_bcs,ff_hot_wcs,sf_low,fs_low -j 4`, and `signoff sim signoff/sialdo.toml model --corner ss_cold --at temp=85`, same commit and day):
+
+| Crossing | Undershoot error | Model | Transistors |
+|---|---|---|---|
+| ss, 85 C, 1.8 V | 15.2% | 104.8 mV | 123.6 mV |
+| ss_cold with bcs passives | 6.1% | 56.5 mV | 60.1 mV |
+| ff_hot with wcs passives | 0.4% | 86.8 mV | 86.5 mV |
+| sf, 27 C, 1.8 V | 6.1% | 74.8 mV | 79.7 mV |
+| fs, 27 C, 1.8 V | 7.7% | 75.9 mV | 82.3 mV |
+
+At ff, -20 C and 1.8 V (`signoff sim signoff/sialdo.toml model --corner ff_hot --at temp=-20 --at vdd=1.8`, same commit and day) the bench stopped again in the transistors' rejection deck, whose operating point ended in NaN after source stepping failed, as in doc/notes/supply-crossings.md, so it printed no figure. Its two load-step files were written before that, and step_undershoot of sialdo_meas/model.py read from them by hand gives 53.2 mV for the model against 55.2 mV for the transistors, 3.7%.
+
+The phase margins, noise and rejection of the model are unchanged, since the sink's slope at small droops is gmf as before. ss at 85 C and 1.8 V is still the widest gap: there the model undershoots 19 mV less than the transistors.
 
 ## Failures on the way
 

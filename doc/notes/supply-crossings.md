@@ -66,7 +66,8 @@ sim/records.toml holds the crossings as corners of its own (ss_cold with bcs pas
 | ground current (uA) | time-out | 141.7 | 106.1 | 149.7 | 139.7 | 139.8 | at most 150 at tt |
 | untrimmed error (mV) | 0.52 | 0.35 | 0.38 | 0.20 | 0.42 | 0.42 | |
 | first STROBE error (%) | 21.3 | 5.3 (rerun) | 156.3 | 10.1 | 13.2 (rerun) | 14.0 | at most 10 (open) |
-| model_agreement (%) | 33.0 | see below | 23.6 | 15.9 | 24.8 | 26.1 | at most 20 (open) |
+| model_agreement (%), tree of 07b96b3 | 33.0 | see below | 23.6 | 15.9 | 24.8 | 26.1 | at most 20 |
+| model_agreement (%), commit 45166eb | 15.2 | 3.7 (read by hand, see below) | 6.1 | 0.4 | 6.1 | 7.7 | at most 20 |
 
 The level shifter, trim DAC, refsel and comparator benches met every row at the four corners of sim/records.toml. The uvlo bench, rerun at commit be774b2 with the stacked inverter of the fall filter (`signoff sim sim/records.toml uvlo --corner C -j 2`, 2026-12-25), met every row there except two:
 
@@ -79,4 +80,4 @@ Notes on single cases:
 - The undershoot at ss_cold with bcs passives is 147.8 mV, 2.2 mV inside its limit, and the soft start overshoots by 50.7 mV there (no row yet; the linear soft start of the next change is planned against it).
 - cal_hold at ff, -20 C, 1.8 V and at sf found no operating point on the tree of 07b96b3. Rerun at commit be774b2 (the stacked inverter), both ran, with 5.3% and 13.2%.
 - en_toggle at sf stopped with "timestep too small" at 14.0 us, on the tree of 07b96b3 and again with the stacked inverter, and at 10.5 us with KLU (trouble at VDDD's source). It stands in signoff/pending.
-- The model bench at ff, -20 C, 1.8 V stopped in the transistors' rejection deck (source stepping failed, which the bench refuses), after its load-step deck had done the same until S1A and S1B were hinted. The model's error is 24 to 33% at four of the crossings (open with model_agreement).
+- The model bench at ff, -20 C, 1.8 V stopped in the transistors' rejection deck (source stepping failed, which the bench refuses), after its load-step deck had done the same until S1A and S1B were hinted. The model's error was 24 to 33% at four of the crossings. Once the model's fast-path sink took the shape of the sense arrays' exponential (commit 45166eb), the model bench met the row at the five crossings where it ran through, 0.4 to 15.2%, and at ff, -20 C and 1.8 V it stopped in the rejection deck again, where the load-step files read by hand give 3.7% (doc/notes/model-fit.md, section Sink shape).
