@@ -149,6 +149,19 @@ The best figure reached is dip_long_trip = 1 in every case that ran, with the co
 
 When VIN steps up while GOOD is low, DELAY stays where the discharge left it and the Schmitt stage's level rises with VIN, so VGOOD_H falls at once, whatever part of the filter time has passed. In the first attempt at ss_cold, -20 C, 3.3 V, GOOD fell 0.25 us before the end of the long dip, DELAY was still at 1.1 V, and VGOOD_H dropped to 3 mV for about 50 ns as VIN rose to 3.3 V. A fault that is pending when VIN steps up therefore bypasses the fall filter. The short dip is safe today only because the comparators have not lowered GOOD by the time VIN returns. In the second attempt at ff_hot, 85 C, 3.3 V, HIGHVIN had fallen from 1.2 to 0.63 V by the time VIN returned, with LOWVIN still low. A faster fault path needs this fixed in the filter first, for example by recharging DELAY or holding the Schmitt stage's level while VIN rises.
 
+### The hazard measured, and one attempt
+
+We measured the hazard on the cell as it stands (2026-12-25, `signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot -j 4` in a scratch checkout of commit 45166eb, whose uvlo block bench had nine more dips of VIN to 1.2 V appended, held for 1.5 to 9.5 us in steps of 1 us, 20 us apart, with 100 ns edges). For each dip the bench took VGOOD_H and GOOD at the dip's end and integrated VGOOD_H's low time over the 3 us that follow. At every corner at least one dip ended with GOOD low and VGOOD_H still high, as intended, and after each such dip VGOOD_H fell as VIN returned:
+
+| VIN after the dip | Low time of VGOOD_H after a dip that ended with the fault pending |
+|---|---|
+| 3.3 V | 60 to 943 ns |
+| 1.8 V | 2.3 to 6.0 us, since at 1.8 V the comparators release only once the filtered tap has risen past VREF |
+
+The case ff_hot, -20 C, 1.8 V stopped with 'timestep too small' at node VREF at 1411.9 us, as VGOOD_H rose again after the seventh dip.
+
+Attempt: the 2 pF of DELAY taken to VIN in place of VSS, so that the filter's state is VIN less DELAY and a rise of VIN lifts DELAY with the Schmitt stage's level. At 3.3 V the low time after a pending dip fell to 0 (6.6 ns at ff_hot, -20 C). At 1.8 V GOOD stays low for about 1 us after VIN returns, the filter then runs out, and VGOOD_H falls 0.15 to 2.3 us later, which is a trip after the whole filter time rather than a bypass. But three of the 18 cases stopped with 'timestep too small', one of them (tt, 27 C, 3.3 V at 857.6 us, node HYS1) in the bench's existing ramp of VIN from 0 to vdd in 10 us, where the cap now pushes DELAY up with VIN. vntol=1e-5 on the bench let the first stopped case through and stopped two others. The cap was left on VSS and the appended dips were not committed, since a new row comes with the part that it guards; the hazard stands in signoff/pending as uvlo_filter_bypass.
+
 ## Operating point
 
 With the Schmitt stage in place, the start-up deck (EN low, VIN at its level from the outset) found no operating point in 3 of the 30 tt mismatch samples of the CI run of 81f0250 (6, 18 and 24), and in 3 others once the deck used KLU (11, 12 and 16, CI run of 03416f1). Sparse 1.3 ended with every node NaN. Hand runs of the six decks' operating points (2026-12-25) gave:
