@@ -4,7 +4,7 @@ The fitted Verilog-A model at tt, calibrated at one enable by the sequencer (bui
 
 Made by `make records-calibration`, which fits the model at tt with `signoff sim signoff/sialdo.toml model --corner tt --samples 0 -j 1` on the extracted loop core and then runs 65 decks, 2 at a time.
 
-Run: `make records-calibration` at commit 76b5cd6 on 2026-12-25.
+Run: `make records-calibration` at commit eecafa7 on 2026-12-25.
 
 | Fitted at tt | Value |
 |---|---|

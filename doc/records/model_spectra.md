@@ -4,7 +4,7 @@ The fitted Verilog-A model of each corner at 0.1, 1 and 5 mA, from 1 Hz to 100 M
 
 Made by `make records-model`, which fits the model at each corner with `signoff sim signoff/sialdo.toml model --corner C --samples 0 -j 1` on the extracted loop core.
 
-Run: `make records-model` at commit 682090d on 2026-12-25.
+Run: `make records-model` at commit eecafa7 on 2026-12-25.
 
 ## Supply rejection (dB)
 
