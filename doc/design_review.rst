@@ -281,10 +281,12 @@ A figure quoted here names its run.
      - A 1.5 V VIN rise within about 1 us at ss_cold and 5 mA drags the VREF-present comparator low, and
        VGOOD_H falls for 85 ns. EN_H drops, the bias filters empty and VOUT sits at 0 V for tens of us.
      - high
-     - An rppd-timed fall filter on a MIM cap read by a Schmitt stage holds VGOOD_H for 1.3 to 2.7 us after
-       the fault line falls (doc/notes/uvlo-fall-filter.md).
+     - An rppd-timed fall filter on a MIM cap read by a stacked inverter holds VGOOD_H for 1.3 to 2.3 us
+       after the fault line falls (doc/notes/uvlo-fall-filter.md).
      - uvlo rows uvlo_steps, uvlo_dip_short and uvlo_fall_filter at every corner and crossing (run in CI).
-       A 5 us dip to 1.2 V is flagged only after 5.1 to 7.1 us at ss_cold, so uvlo_dip_long is open.
+       A 5 us dip to 1.2 V is flagged only after 5.1 to 7.1 us at ss_cold, so uvlo_dip_long is open. A dip
+       that ends while the filter runs lets VGOOD_H fall as VIN returns (scratch run of 2026-12-25 with nine
+       more dips, not in CI); that fault is open as uvlo_filter_bypass.
    * - R2
      - VGOOD rose through a 60 nA pull-up and hid VGOOD_H's 85 ns pulse, so READY stayed high over a dead
        regulator.
@@ -326,7 +328,8 @@ A figure quoted here names its run.
        ff_hot with wcs passives, sf and fs at 1.8 V), run outside CI on 2026-12-25 and recorded in
        doc/notes/supply-crossings.md. Misses there: uvlo_vref_check at ff_hot with wcs passives (0.2986
        V, listed open), and the rows already open (psrr_lowest, first_strobe_settled, model_agreement,
-       uvlo_dip_long).
+       uvlo_dip_long). model_agreement was met at the crossings once the model's sink took its
+       exponential shape (row R8).
    * - R7
      - At ss_cold with bcs passives the soft start overshoots by 35 mV, and the bias is 45 mV short when CAL
        falls (M1).

@@ -247,7 +247,7 @@ The two sets of samples in the mismatch curve are sorted separately. Over the 30
 
 The model bench starts both runs from their operating point (doc/notes/model-loadstep-settling.md), so this step is shallower than the load-step bench's at ss_cold, where that bench's step comes before the bias has settled. At tt the transistors dip 70.7 mV and the model 57.2 mV in that run.
 
-The model's records (below) give the undershoot of the 0.1 to 5 mA step against the load's edge time, since the specification's 1 us edge is slower than some TIA loads. The curve is the model's, fitted to the extracted core, and the model undershoots by up to 23% less than the transistors at ss_cold (row model_agreement, open). In the record of commit 682090d the model dips 55 to 61 mV with 1 us edges, 336 to 369 mV with 300 ns edges and 1.12 to 1.14 V with 100 ns edges, where VOUT nearly collapses. The fast path's sink half is now bounded near 40 uA, so GATE cannot follow a load edge much faster than 1 us, and the 100 pF alone cannot carry 5 mA for the few hundred nanoseconds that GATE needs. Loads with edges under about 1 us need their own decoupling or a slower turn-on.
+The model's records (below) give the undershoot of the 0.1 to 5 mA step against the load's edge time, since the specification's 1 us edge is slower than some TIA loads. The curve is the model's, fitted to the extracted core, whose undershoot with 1 us edges row model_agreement compares with the transistors' at every corner. In the record of commit eecafa7 the model dips 68.7 to 72.1 mV with 1 us edges, 331 to 360 mV with 300 ns edges and 1.12 to 1.13 V with 100 ns edges, where VOUT nearly collapses. The fast path's sink half is now bounded near 40 uA, so GATE cannot follow a load edge much faster than 1 us, and the 100 pF alone cannot carry 5 mA for the few hundred nanoseconds that GATE needs. Loads with edges under about 1 us need their own decoupling or a slower turn-on.
 
 ![Undershoot against load-edge time, model](datasheet/undershoot.png)
 

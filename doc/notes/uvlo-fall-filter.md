@@ -149,7 +149,7 @@ The best figure reached is dip_long_trip = 1 in every case that ran, with the co
 
 When VIN steps up while GOOD is low, DELAY stays where the discharge left it and the Schmitt stage's level rises with VIN, so VGOOD_H falls at once, whatever part of the filter time has passed. In the first attempt at ss_cold, -20 C, 3.3 V, GOOD fell 0.25 us before the end of the long dip, DELAY was still at 1.1 V, and VGOOD_H dropped to 3 mV for about 50 ns as VIN rose to 3.3 V. A fault that is pending when VIN steps up therefore bypasses the fall filter. The short dip is safe today only because the comparators have not lowered GOOD by the time VIN returns. In the second attempt at ff_hot, 85 C, 3.3 V, HIGHVIN had fallen from 1.2 to 0.63 V by the time VIN returned, with LOWVIN still low. A faster fault path needs this fixed in the filter first, for example by recharging DELAY or holding the Schmitt stage's level while VIN rises.
 
-### The hazard measured, and one attempt
+### The hazard measured, and three attempts
 
 We measured the hazard on the cell as it stands (2026-12-25, `signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot -j 4` in a scratch checkout of commit 45166eb, whose uvlo block bench had nine more dips of VIN to 1.2 V appended, held for 1.5 to 9.5 us in steps of 1 us, 20 us apart, with 100 ns edges). For each dip the bench took VGOOD_H and GOOD at the dip's end and integrated VGOOD_H's low time over the 3 us that follow. At every corner at least one dip ended with GOOD low and VGOOD_H still high, as intended, and after each such dip VGOOD_H fell as VIN returned:
 
@@ -160,7 +160,14 @@ We measured the hazard on the cell as it stands (2026-12-25, `signoff sim signof
 
 The case ff_hot, -20 C, 1.8 V stopped with 'timestep too small' at node VREF at 1411.9 us, as VGOOD_H rose again after the seventh dip.
 
-Attempt: the 2 pF of DELAY taken to VIN in place of VSS, so that the filter's state is VIN less DELAY and a rise of VIN lifts DELAY with the Schmitt stage's level. At 3.3 V the low time after a pending dip fell to 0 (6.6 ns at ff_hot, -20 C). At 1.8 V GOOD stays low for about 1 us after VIN returns, the filter then runs out, and VGOOD_H falls 0.15 to 2.3 us later, which is a trip after the whole filter time rather than a bypass. But three of the 18 cases stopped with 'timestep too small', one of them (tt, 27 C, 3.3 V at 857.6 us, node HYS1) in the bench's existing ramp of VIN from 0 to vdd in 10 us, where the cap now pushes DELAY up with VIN. vntol=1e-5 on the bench let the first stopped case through and stopped two others. The cap was left on VSS and the appended dips were not committed, since a new row comes with the part that it guards; the hazard stands in signoff/pending as uvlo_filter_bypass.
+First attempt: the 2 pF of DELAY taken to VIN in place of VSS, so that the filter's state is VIN less DELAY and a rise of VIN lifts DELAY with the stacked inverter's level. At 3.3 V the low time after a pending dip fell to 0 (6.6 ns at ff_hot, -20 C). At 1.8 V GOOD stays low for about 1 us after VIN returns, the filter then runs out, and VGOOD_H falls 0.15 to 2.3 us later, which is a trip after the whole filter time rather than a bypass. But three of the 18 cases stopped with 'timestep too small', one of them (tt, 27 C, 3.3 V at 857.6 us, node HYS1) in the bench's existing ramp of VIN from 0 to vdd in 10 us, where the cap now pushes DELAY up with VIN. The slower filter start also lost the trip on the 5 us dip in three more cases (ss_cold at 27 C, 1.8 V and at 85 C, 3.3 V, tt at -20 C, 3.3 V). vntol=1e-5 on the bench let the first stopped case through and stopped two others.
+
+For the next two attempts the scratch bench judged each dip by the filter itself: over the 19 us from a dip's start it integrated the time with GOOD low and VGOOD_H still high, and on every dip on which VGOOD_H fell it divided that time by filter_own_us of the step to 1.2 V. A trip that waits for the whole filter gives 1 or more, a bypass less. On the cell as it stands the least share over the dips was 0.19 to 0.59 at tt.
+
+- Second attempt: a PMOS (w=1u l=1u) from VIN to DELAY, its gate on a node that follows VIN through 1 MOhm of rhigh and 1 pF, so that a fast rise of VIN would refill DELAY and restart the filter. The shares did not move (0.15 to 0.68 over the three corners). At tt, 27 C, 3.3 V the stacked inverter switched 30 ns into the 100 ns edge, at VIN 1.7 V, while the PMOS had 0.6 V of Vsg and was still off: the inverter's level rises with VIN at once, and a switch that waits for its threshold is too late.
+- Third attempt: DELAY's 2 pF split into 1 pF to VSS and 1 pF to VIN, so that a step of VIN moves DELAY by half of it, as the inverter's level. The shares rose to 0.58 to 1.00 but stayed under 0.9 in most cases, dip_long_trip went from 1 to 0 in two more cases (tt, -20 C, 3.3 V and ss_cold, 85 C, 3.3 V), and both ff_hot cases at -20 C stopped with 'timestep too small' at 440 us, on the slow threshold ramp, at node VREF.
+
+All three attempts ran on 2026-12-25 with `signoff sim signoff/sialdo.toml uvlo --corner tt,ss_cold,ff_hot -j 3` in the scratch checkout. The cap was left on VSS and the appended dips were not committed, since a new row comes with the part that it guards; the hazard stands in signoff/pending as uvlo_filter_bypass. A fix needs the filter's state kept against VIN (as the first attempt does) in a cell whose edges the time step survives, which is the same fragility that the long-dip attempts above met at VREF and HYS1.
 
 ## Operating point
 
