@@ -350,9 +350,9 @@ A figure quoted here names its run.
      - A 0.1 to 5 mA step with 100 ns edges dips 260 to 375 mV, outside the specification's 1 us edges.
      - low
      - The datasheet gives undershoot against edge time from the model's records.
-     - doc/records/model_loadstep.md (`make records-model`, by hand, rerun at commit 682090d) and its
-       datasheet curve. With the bounded sink half the model now dips 1.12 to 1.14 V with 100 ns edges
-       and 336 to 369 mV with 300 ns edges, which the datasheet states.
+     - doc/records/model_loadstep.md (`make records-model`, by hand, rerun at commit eecafa7 with the
+       model's exponential sink) and its datasheet curve. The model dips 1.12 to 1.13 V with 100 ns edges
+       and 331 to 360 mV with 300 ns edges, which the datasheet states.
    * - P1
      - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
      - high

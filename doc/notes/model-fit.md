@@ -157,6 +157,8 @@ At ff, -20 C and 1.8 V (`signoff sim signoff/sialdo.toml model --corner ff_hot -
 
 The phase margins, noise and rejection of the model are unchanged, since the sink's slope at small droops is gmf as before. ss at 85 C and 1.8 V is still the widest gap: there the model undershoots 19 mV less than the transistors.
 
+The model's records in doc/records/ were rerun with the exponential sink (`make records-model` and `make records-calibration` at commit eecafa7). The load steps moved, most with 1 us edges (57.2 to 69.9 mV at tt for 0.1 to 5 mA); the spectra and the calibration record came out as before, since neither depends on the sink's large-signal shape.
+
 ## Failures on the way
 
 - With cff alone the fit of GATE against VIN stopped at a residual of 0.175 at tt (bound 0.15). GATE follows VIN by 0.897 at 10 Hz and 0.1 mA, and the model by 1. We added gvss.
