@@ -81,7 +81,7 @@ def fast_current(x, p):
     A droop (x below 0) cuts the sense arrays' subthreshold current as exp(x / n Ut), so the sink
     approaches its bound as 1 - exp; a rise drives the class AB source under a tanh limit."""
     gmf, vexp_source, ilim_sink, ilim_source = p
-    sink = -ilim_sink * -np.expm1(gmf * np.minimum(x, 0.0) / ilim_sink)
+    sink = ilim_sink * np.expm1(gmf * np.minimum(x, 0.0) / ilim_sink)
     drive = gmf * np.maximum(x, 0.0) * (1 + (x / vexp_source) ** 2)
     source = ilim_source * np.tanh(drive / ilim_source)
     return np.where(x < 0, sink, source)

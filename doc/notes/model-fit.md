@@ -81,7 +81,7 @@ The fit's residual bound is 0.2 (rms complex log error), not the 0.15 of the oth
 
 ## Bounded sink
 
-The sink half now takes its current from a fixed 8 uA PBIAS copy, mirrored five times into GATE, so it sinks at most 40 uA above its quiescent 20 uA while the source half turns off. In the fast-path bench at tt GATE's sink current holds at 47 to 48 uA through the step of VOUT to VSS, and its peak is 49.5 uA as the sense node recovers. The model's sink is now gmf times the droop under a tanh limit with no expansion, since vexp_sink ran to its 5 V bound with no effect on the residual (1.7e-7). ilim_sink is the median current through the step to VSS, not its peak. The source half has no hard limit and keeps its expansion. Its peak for the step to 2.4 V is 1.45 mA at tt.
+The sink half now takes its current from a fixed 8 uA PBIAS copy, mirrored five times into GATE, so it sinks at most 40 uA above its quiescent 20 uA while the source half turns off. In the fast-path bench at tt GATE's sink current holds at 47 to 48 uA through the step of VOUT to VSS, and its peak is 49.5 uA as the sense node recovers. The model's sink was then gmf times the droop under a tanh limit with no expansion, since vexp_sink ran to its 5 V bound with no effect on the residual (1.7e-7); it now nears its bound as 1 - exp (section Sink shape). ilim_sink is the median current through the step to VSS, not its peak. The source half has no hard limit and keeps its expansion. Its peak for the step to 2.4 V is 1.45 mA at tt.
 
 ## What the fits found
 
