@@ -1,4 +1,4 @@
-* sialdo trim search and the best of all 32 codes, on one netlist and one mismatch draw
+* sialdo pinned trim codes: calibration balance, the trim search and every code in regulation, on one netlist and one mismatch draw
 .include ../cells/sialdo.spice
 
 .param vddd=1.2
@@ -51,9 +51,10 @@ XDUT vin 0 vddd vref vout ibias high cal ssdone strobe t4 t3 t2 t1 t0 cmp vgood 
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vout) v(cmp) v(vddd)
+save v(vout) v(cmp) v(vddd) v(xdut.s1a) v(xdut.s1b)
 
 * SEARCH
+* The search runs first, because vectors made after the first analysis do not outlive it.
 * The same successive approximation as the sequencer, each trial from a settled start:
 * a high CMP keeps the trial bit, and one code is added at the end.
 alterparam calmode=1
@@ -80,16 +81,27 @@ if applied_code > 31
 end
 print sar_code applied_code
 
+* CALIBRATION BALANCE
+alterparam calmode=1
+foreach k 12 13 14 15 16 17 18 19 20
+  alterparam tcode=$k
+  reset
+  tran 20n 5u
+  let ds = 1000*(v(xdut.s1b)-v(xdut.s1a))
+  meas tran ds1b avg ds from=4u to=5u
+  echo "cal_ds1b_mv_code$k = $&ds1b"
+end
+
 * EVERY CODE IN REGULATION
-* The best code is read from these lines: vectors made after the first analysis do not outlive it.
+* The best code is read from these lines.
 alterparam calmode=0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam tcode=$c
   reset
   tran 20n 8u
   meas tran vmean avg v(vout) from=6u to=8u
-  let err_mv = 1000*(vmean - 1.2)
-  echo "reg_err_mv_code$c = $&err_mv"
+  let err_uv = 1e6*(vmean - 1.2)
+  echo "reg_err_uv_code$c = $&err_uv"
 end
 .endc
 .end

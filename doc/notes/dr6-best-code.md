@@ -1,8 +1,8 @@
 # Search result against the best code, one netlist and one seed
 
-sialdo and sialdo_ms draw their mismatch in a different order, so one seed is not one die across the untrimmed and start-up benches, and their codes cannot be compared. `sim/dr6_code.sp` does both halves of the comparison in the sialdo netlist under one seed. It first runs the sequencer's successive approximation in the deck: each of the five trials is a 6 us run with CAL high from the settled operating point, ended by one STROBE, and a high comparator output keeps the trial bit, as in the RTL. One code is added at the end. It then pins each of the 32 codes in regulation at 1 mA and prints VOUT's error, from which the best code is read.
+sialdo and sialdo_ms draw their mismatch in a different order, so one seed is not one die across the untrimmed and start-up benches, and their codes cannot be compared. The pinned-code deck `sim/pinned_codes.sp` does both halves of the comparison in the sialdo netlist under one seed. It first runs the sequencer's successive approximation in the deck: each of the five trials is a 6 us run with CAL high from the settled operating point, ended by one STROBE, and a high comparator output keeps the trial bit, as in the RTL. One code is added at the end. It then pins each of the 32 codes in regulation at 1 mA and prints VOUT's error, from which the best code is read.
 
-Run: `signoff sim sim/records.toml dr6_code --corner tt --samples 3 -j 3` on 2026-12-25, drawn and extracted loop core, mismatch samples 1 to 3.
+Run: `signoff sim sim/records.toml dr6_code --corner tt --samples 3 -j 3` on 2026-12-25, drawn and extracted loop core, mismatch samples 1 to 3. The deck was then `sim/dr6_code.sp`, which has since been merged with the pinned-code sweep of the trim-residual note into `sim/pinned_codes.sp` (bench pinned_codes), whose search and regulated sweep are the same analyses.
 
 | Sample | Search ends on | Applied code | Error at the applied code (mV) | Best code | Error at the best code (mV) | Regulated balance (code) |
 |---|---|---|---|---|---|---|

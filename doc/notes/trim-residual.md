@@ -6,7 +6,7 @@ For a search that ends u codes below the calibrated balance (u between 0 and 1),
 
 ## Pinned-code sweeps
 
-`sim/trim_sweep.sp` pins the code in the sialdo netlist. With CAL high it prints S1B-S1A code by code, which gives the calibrated balance. With CAL low at 1 mA it prints VOUT's error, which gives the regulated balance and the step at VOUT. Each figure below is one `signoff sim sim/records.toml trim_sweep --corner C --samples 0` run on 2026-12-25, on the drawn and extracted loop core, with the fractional unit at l = 78 um.
+`sim/pinned_codes.sp` pins the code in the sialdo netlist. With CAL high it prints S1B-S1A code by code, which gives the calibrated balance. With CAL low at 1 mA it prints VOUT's error, which gives the regulated balance and the step at VOUT. Each figure below is one `signoff sim sim/records.toml trim_sweep --corner C --samples 0` run on 2026-12-25 (the sweep was then its own deck, `sim/trim_sweep.sp`, since merged into the pinned-code deck, bench pinned_codes), on the drawn and extracted loop core, with the fractional unit at l = 78 um.
 
 | Corner | Calibrated balance (code) | Regulated balance (code) | Gap g (codes) | Step at VOUT (mV) | Residual of a corner run (codes) |
 |---|---|---|---|---|---|
