@@ -5,9 +5,13 @@ set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # INTERFACE
-# EN and VGOOD reach only the asynchronous reset, so their delay sets recovery and removal.
+# EN and VGOOD reach only the asynchronous resets, so their delay sets recovery and removal.
 set_input_delay -max 20.0 -clock clk [get_ports {en vgood}]
 set_input_delay -min 0.0 -clock clk [get_ports {en vgood}]
+
+# FAULT and PGOOD are asynchronous and each lands on one sampling flop.
+set_input_delay -max 20.0 -clock clk [get_ports {fault pgood}]
+set_input_delay -min 0.0 -clock clk [get_ports {fault pgood}]
 
 # The comparator decides within 50 ns of STROBE, which is launched one clock before cmp is sampled.
 set_input_delay -max 60.0 -clock clk [get_ports cmp]

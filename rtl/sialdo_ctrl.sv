@@ -3,7 +3,8 @@
 
 module sialdo_ctrl #(
     parameter int SYNC_CLOCKS = 2,       // EN synchroniser depth
-    parameter int BIAS_CLOCKS = 80,      // bias settling with CAL high, also a VIN ramp's end
+    parameter int BIAS_CLOCKS = 30,      // bias settling with CAL high
+    parameter int VGOOD_CLOCKS = 80,     // VGOOD high before the search, so a VIN ramp has ended
     parameter int BIT_CLOCKS = 12,       // 11 settling clocks and one STROBE clock a bit
     parameter int RAMP_CLOCKS = 40,      // soft start
     parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY
@@ -13,7 +14,9 @@ module sialdo_ctrl #(
     input  logic       clk,
     input  logic       en,
     input  logic       vgood,            // VIN and VREF valid, from the lock-out
+    input  logic       fault,            // unfiltered lock-out fault, at least two clocks long
     input  logic       cmp,
+    input  logic       pgood,            // VFB near its level
     output logic       ready,
     output logic       strobe,
     output logic       cal,
@@ -27,7 +30,8 @@ module sialdo_ctrl #(
     SEARCH,
     RAMP,
     SETTLE,
-    DONE
+    DONE,
+    RECOVER
   } state_t;
 
   localparam int COUNT_BITS = 7;
@@ -47,6 +51,37 @@ module sialdo_ctrl #(
   end
 
   assign enabled = en_sync[SYNC_CLOCKS-1];
+
+  // VGOOD AGE
+  // A shift register rather than a binary counter: VGOOD can be high from power-up and never
+  // reset it, and a shift register still fills with ones within VGOOD_CLOCKS from any state,
+  // where a binary counter would stay unknown in simulation. EN does not clear it, so time
+  // with VIN valid before EN counts.
+  logic [VGOOD_CLOCKS-1:0] vgood_age;
+  logic vgood_settled;
+
+  always_ff @(posedge clk or negedge vgood) begin
+    if (!vgood) vgood_age <= '0;
+    else vgood_age <= {vgood_age[VGOOD_CLOCKS-2:0], 1'b1};
+  end
+
+  assign vgood_settled = vgood_age[VGOOD_CLOCKS-1];
+
+  // INPUT SAMPLES
+  // FAULT and PGOOD are asynchronous. One flop each is enough at 10 MHz, as for cmp, and it
+  // keeps every state flop on the same sample.
+  logic fault_seen;
+  logic [1:0] pgood_seen;                // [0] the last sample, [1] the one before
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
+      fault_seen <= 1'b0;
+      pgood_seen <= 2'b11;
+    end else begin
+      fault_seen <= fault;
+      pgood_seen <= {pgood_seen[0], pgood};
+    end
+  end
 
   // SEQUENCER AND SAR
   state_t state;
@@ -82,37 +117,50 @@ module sialdo_ctrl #(
           end
         end
 
-        // The lock-out may release while VIN still climbs (near 2.1 V on a 20 us ramp to 3.3 V
-        // at ff_hot), and a search on a moving supply finds the wrong code, so the bias phase
-        // is long enough for such a ramp to end.
+        // A fault holds the bias phase at its start. Once BIAS_CLOCKS have passed, the search
+        // still waits for VGOOD to have been high VGOOD_CLOCKS, so that a VIN ramp has ended.
         BIAS: begin
-          if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
-            state     <= SEARCH;
-            count     <= '0;
-            bit_index <= 3'd4;
-            trial     <= MID_CODE;
-            trim      <= MID_CODE;
+          if (fault_seen) begin
+            count <= '0;
+          end else if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
+            if (vgood_settled) begin
+              state     <= SEARCH;
+              count     <= '0;
+              bit_index <= 3'd4;
+              trial     <= MID_CODE;
+              trim      <= MID_CODE;
+            end
           end else begin
             count <= count + 1'b1;
           end
         end
 
+        // A dip of VIN collapses S1A and S1B, so a fault anywhere in the search restarts it.
         SEARCH: begin
-          strobe <= (count == COUNT_BITS'(BIT_CLOCKS - 2));
-          if (count == COUNT_BITS'(BIT_CLOCKS - 1)) begin
-            // cmp was sampled at the end of the STROBE clock
-            count <= '0;
-            if (bit_index == 3'd0) begin
-              trim  <= raised_code[5] ? 5'd31 : raised_code[4:0];
-              state <= RAMP;
-              cal   <= 1'b0;
-            end else begin
-              trim      <= ((cmp == KEEP_ON_HIGH) ? trim : (trim & ~trial)) | (trial >> 1);
-              trial     <= trial >> 1;
-              bit_index <= bit_index - 1'b1;
-            end
+          if (fault_seen) begin
+            state     <= BIAS;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trial     <= MID_CODE;
+            trim      <= MID_CODE;
+            strobe    <= 1'b0;
           end else begin
-            count <= count + 1'b1;
+            strobe <= (count == COUNT_BITS'(BIT_CLOCKS - 2));
+            if (count == COUNT_BITS'(BIT_CLOCKS - 1)) begin
+              // cmp was sampled at the end of the STROBE clock
+              count <= '0;
+              if (bit_index == 3'd0) begin
+                trim  <= raised_code[5] ? 5'd31 : raised_code[4:0];
+                state <= RAMP;
+                cal   <= 1'b0;
+              end else begin
+                trim      <= ((cmp == KEEP_ON_HIGH) ? trim : (trim & ~trial)) | (trial >> 1);
+                trial     <= trial >> 1;
+                bit_index <= bit_index - 1'b1;
+              end
+            end else begin
+              count <= count + 1'b1;
+            end
           end
         end
 
@@ -132,6 +180,23 @@ module sialdo_ctrl #(
             ready <= 1'b1;
           end else begin
             count <= count + 1'b1;
+          end
+        end
+
+        // Two low samples of PGOOD take the output back to the soft-start node, and the
+        // ramp and settle phases run again with the trim kept.
+        DONE: begin
+          if (pgood_seen == 2'b00) begin
+            state   <= RECOVER;
+            ready   <= 1'b0;
+            ss_done <= 1'b0;
+          end
+        end
+
+        RECOVER: begin
+          if (pgood_seen[0]) begin
+            state <= RAMP;
+            count <= '0;
           end
         end
 
