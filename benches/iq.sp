@@ -40,7 +40,7 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .control
 optran 1 1 1 10n 10u 0
 save i(vin) i(vddd) v(ready) v(vout)
-* The window follows READY (near 21.2 us), so a longer sequence cannot put it inside the
+* The window follows READY (near 20 us), so a longer sequence cannot put it inside the
 * search; if READY rises too late for the window, the measure fails and so does the run.
 tran 20n 28u
 meas tran t_ready when v(ready)=0.6 rise=1

@@ -6,10 +6,27 @@
 .param ioff_s1a=0
 .param ioff_s1b=0
 
+* CASES
+* EN rises at en_rise, late enough that VGOOD has been high 80 clocks when the bias phase ends,
+* as with VIN long valid in use. en_drop, where set, drops EN at that time and raises it again
+* 2 us later. vin_step=1 steps VIN from 0 at time zero instead of starting with it valid.
+.param en_rise=5u
+.param en_drop=0
+.param vin_step=0
+
+* RUN LENGTH
+* READY rises 15.3 us after EN's last rise with VIN long valid. After a VIN step the lock-out's
+* tap filter holds VGOOD low for up to 14 us (ss_cold), and the search then waits 8 us more.
+* The run ends 5 us after READY, where VOUT's mean over the last 2 us is read.
+.param en_last={en_drop > 0 ? en_drop + 2u : en_rise}
+.param ready_est={max(en_last + 15.3u, vin_step*36.5u)}
+.csparam tstop={ready_est + 5u}
+.param drop_at={en_drop > 0 ? en_drop : 1}
+
 * SUPPLIES
-VIN vin 0 {vdd}
+VIN vin 0 pwl(0 {vdd*(1 - vin_step)} 300n {vdd})
 VDDD vddd 0 {vddd}
-VBSUP bsup 0 {vdd}
+VBSUP bsup 0 pwl(0 {vdd*(1 - vin_step)} 300n {vdd})
 
 * REFERENCE AND BIAS
 VREF vref_src 0 0.6
@@ -22,7 +39,7 @@ CIBIAS ibias 0 1p
 VCLK clk_src 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 RCLK clk_src clk 50
 CCLK clk 0 20f
-VEN en_src 0 pwl(0 0 1u 0 1.001u {vddd})
+VEN en_src 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vddd} {drop_at} {vddd} {drop_at+1n} 0 {drop_at+2u} 0 {drop_at+2u+1n} {vddd})
 REN en_src en 1k
 CEN en 0 20f
 
@@ -50,11 +67,17 @@ IOFFB 0 xdut.xana.s1b {ioff_s1b}
 * 1.3 and under KLU, and the transient operating point could not start with its default 100 ns
 * step. KLU with a 10 ns step over 10 us finds it in each of them.
 .option klu
+.csparam toggled={en_drop > 0 ? 1 : 0}
 .control
 optran 1 1 1 10n 10u 0
+* The second EN edge stops the run with 'timestep too small' at reltol=1e-3, so the toggled case
+* runs at the sign-off reltol with looser absolute tolerances.
+if toggled > 0.5
+  option reltol=1e-4 abstol=1e-10 vntol=1e-5
+end
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
-tran 20n 30u
+tran 20n $&tstop
 wrdata startup.txt v(vout) v(en) v(xdut.cal) v(vddd)
 wrdata startup_codes.txt v(ready) v(xdut.strobe) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 let ds1b = v(xdut.xana.s1b) - v(xdut.xana.s1a)
@@ -63,14 +86,14 @@ meas tran ds1b_2 find ds1b when v(xdut.strobe)=v(half) rise=2
 meas tran ds1b_3 find ds1b when v(xdut.strobe)=v(half) rise=3
 meas tran ds1b_4 find ds1b when v(xdut.strobe)=v(half) rise=4
 meas tran ds1b_5 find ds1b when v(xdut.strobe)=v(half) rise=5
-meas tran t_cal_fall when v(xdut.cal)=v(half) fall=1
 meas tran vout_ramp_end find v(vout) when v(xdut.ssdone)=v(half) rise=1
-meas tran t4 find v(xdut.trim4) at=29u
-meas tran t3 find v(xdut.trim3) at=29u
-meas tran t2 find v(xdut.trim2) at=29u
-meas tran t1 find v(xdut.trim1) at=29u
-meas tran t0 find v(xdut.trim0) at=29u
-meas tran half_level find v(half) at=29u
+let code_time = tstop - 1u
+meas tran t4 find v(xdut.trim4) at=$&code_time
+meas tran t3 find v(xdut.trim3) at=$&code_time
+meas tran t2 find v(xdut.trim2) at=$&code_time
+meas tran t1 find v(xdut.trim1) at=$&code_time
+meas tran t0 find v(xdut.trim0) at=$&code_time
+meas tran half_level find v(half) at=$&code_time
 let trim_code = 16*(t4 gt half_level) + 8*(t3 gt half_level) + 4*(t2 gt half_level) + 2*(t1 gt half_level) + (t0 gt half_level)
 print trim_code
 .endc

@@ -3,8 +3,9 @@
 .include loopcore.spice
 .include levelshift.spice
 .include uvlo.spice
+.include pgood.spice
 
-.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGOOD
+.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGOOD FAULT PGOOD
 
 * LEVEL SHIFTERS
 XLSEN VIN VSS VDDD EN ENLS_H ENLSB_H levelshift
@@ -18,7 +19,7 @@ XLST0 VIN VSS VDDD TRIM0 T0 TB0 levelshift
 
 * UNDERVOLTAGE LOCK-OUT
 * While VGOOD_H is low the core sees EN low.
-XUVLO VIN VSS VDDD VREF VGOOD_H VGOOD uvlo
+XUVLO VIN VSS VDDD VREF VGOOD_H VGOOD FAULT uvlo
 XMENN1 ENB_H ENLS_H ENM_H VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter's NMOS
 XMENN2 ENM_H VGOOD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMENP1 ENB_H ENLS_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,6 +34,9 @@ XMHP1 HOLDM_H CAL_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=
 XMHP2 HOLDB_H ENB_H HOLDM_H VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHN3 HOLD_H HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHP3 HOLD_H HOLDB_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* POWER GOOD
+XPGOOD VIN VSS VDDD VFB VREF EN_H PGOOD pgood
 
 * ANALOG BLOCKS
 XBIAS VIN VSS IBIAS EN_H CAL_H GATE NBIAS PBIAS NADAPT bias

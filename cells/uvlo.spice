@@ -1,4 +1,4 @@
-.subckt uvlo VIN VSS VDDD VREF VGOOD_H VGOOD
+.subckt uvlo VIN VSS VDDD VREF VGOOD_H VGOOD FAULT
 
 * VIN DIVIDER
 * 23 equal rhigh units, 7.5 MOhm at tt. The tap sits 8 units up: 0.6 V at VIN 1.725 V.
@@ -158,5 +158,22 @@ XMDOWN VGOOD_L VGOOD_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.
 XMPULL VGOOD_L VGOOD_H VDDD VDDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOUTN VGOOD VGOOD_L VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOUTP VGOOD VGOOD_L VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* FAULT STRETCH
+* TRIP is copied to VDDD as the VGOOD copy is, and a fault charges STRETCH at once. It then
+* decays through rppd, whose spread and temperature coefficient are far below rhigh's, so
+* FAULT stays high about 0.7 RC (near 0.3 us) after GOOD returns, at least two clocks.
+XMFDOWN FGOOD TRIP VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFPULL FGOOD TRIP VDDD VDDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off while TRIP is at VIN, above VDDD
+XMFSET STRETCH FGOOD VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges 1 pF in a few ns against the resistor
+XRS1 STRETCH RS1 VSS rppd w=0.5u l=440u
+XRS2 RS1 VSS VSS rppd w=0.5u l=440u $ about 0.48 MOhm in all
+XCSTRETCH STRETCH VSS cap_cmim w=26u l=26u $ 1 pF
+XMFB1N FAULTB STRETCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFB1P FAULTB STRETCH VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFB2N FAULT FAULTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFB2P FAULT FAULTB VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCWFGOOD FGOOD VSS cparasitic c=5f
+XCWFAULTB FAULTB VSS cparasitic c=2f
 
 .ends uvlo

@@ -105,14 +105,17 @@ VEN en_src 0 pwl(0 0 {EN_RISE_S:g} 0 {EN_RISE_S + 1e-9:.9g} {{vddd}})
 REN en_src en 1k
 CEN en 0 20f
 
-* LOCK-OUT
-* The model has no lock-out, so VGOOD is held at VDDD.
+* LOCK-OUT AND POWER GOOD
+* The model has no lock-out and no power-good flag, so VGOOD and PGOOD are held at VDDD
+* and FAULT at ground.
 RGOOD vddd vgood 1k
+RFAULT fault 0 1k
+RPGOOD vddd pgood 1k
 
 * SEQUENCER
-AIN [clk en vgood cmp] [clk_d en_d vgood_d cmp_d] sense
+AIN [clk en vgood fault cmp pgood] [clk_d en_d vgood_d fault_d cmp_d pgood_d] sense
 .model sense adc_bridge in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=100p fall_delay=100p
-ACTRL [clk_d en_d vgood_d cmp_d] [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] ctrl
+ACTRL [clk_d en_d vgood_d fault_d cmp_d pgood_d] [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
 AOUT [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] [ready strobe cal ssdone trim4 trim3 trim2 trim1 trim0] drive
 .model drive dac_bridge out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p

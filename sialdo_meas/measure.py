@@ -299,6 +299,7 @@ TARGET_V = 1.2
 LSB_OUT_V = 0.87e-3  # one trim code at VOUT, pinned-code sweep at tt on the drawn core
 STEP_RISE_S = 12e-6  # the load-step deck's up and back steps
 STEP_BACK_S = 22e-6
+TRIM_NAMES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
 def final_error(time, vout):
@@ -308,23 +309,33 @@ def final_error(time, vout):
 
 def post_startup(folder):
     data = read_columns(folder / "startup.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
+    codes = read_columns(folder / "startup_codes.txt", wrdata_names("time", ["ready", "strobe"] + TRIM_NAMES))
     time, vout = data["time"], data["vout"]
+    if len(codes["time"]) != len(time) or not np.allclose(codes["time"], time):
+        raise MeasureError("startup.txt and startup_codes.txt hold different time points")
     logic_high = 0.5 * float(np.median(data["vddd"]))
-    en_time = crossing_time(time, data["en"], logic_high)
+    # a case may raise EN twice, and every time is read from its last rise
+    en_time = last_rise(time, data["en"], logic_high)
     cal_fall = crossing_time(time, data["cal"], logic_high, rising=False, after=en_time)
+    ready_rise = crossing_time(time, codes["ready"], logic_high, after=en_time)
     error = final_error(time, vout)
     figure("vout_err_mv", 1e3 * abs(error))
     figure("residual_lsb", error / LSB_OUT_V)
     calibrated = time > cal_fall
     settle = settling_or_window("t_ready_us", time, vout, en_time, TARGET_V, 0.01 * TARGET_V, allowed=calibrated)
     figure("t_ready_us", 1e6 * settle)
+    figure("t_enable_us", 1e6 * (ready_rise - en_time))
     figure("overshoot_mv", 1e3 * max(0.0, overshoot(time, vout, cal_fall, time[-1], TARGET_V)))
 
 
-def post_en_toggle(folder):
-    data = read_columns(folder / "en_toggle.txt", wrdata_names("time", ["vout", "en", "cal", "vddd"]))
-    time, vout = data["time"], data["vout"]
-    figure("vout_err_mv", 1e3 * abs(final_error(time, vout)))
+def last_rise(time, values, level):
+    """Time of the last rise through level."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if not len(rises):
+        raise MeasureError(f"the signal never rises through {level:g}")
+    return crossing_time(time, values, level, after=time[rises[-1]])
 
 
 def regulated_level(time, vout, start, stop, name):
@@ -467,7 +478,6 @@ def post_vin_ramp(folder):
 
 POSTS = {
     "startup": post_startup,
-    "en_toggle": post_en_toggle,
     "loadstep": post_loadstep,
     "loopgain": post_loopgain,
     "noise": post_noise,

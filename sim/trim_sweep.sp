@@ -39,7 +39,7 @@ VLOAD iset 0 {iload}
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-XDUT vin 0 vddd vref vout ibias high cal ssdone low t4 t3 t2 t1 t0 cmp vgood sialdo
+XDUT vin 0 vddd vref vout ibias high cal ssdone low t4 t3 t2 t1 t0 cmp vgood fault pgood sialdo
 
 * Without a hint some codes at ss_cold land on the dead operating point.
 .nodeset v(vout)=1.2 v(xdut.vfb)=0.6

@@ -221,24 +221,42 @@ def test_bad_wrdata_files_fail(name):
         measure.read_columns(CASES / name, ["time", "vout"])
 
 
-def write_startup(folder, final):
+def write_startup(folder, final, en_rises=(1e-6,)):
     time = np.linspace(0, 30e-6, 30001)
-    en = np.where(time > 1e-6, 1.2, 0.0)
+    en = np.zeros_like(time)
+    for rise in en_rises:
+        en = np.where(time > rise, 1.2, 0.0)
+    if len(en_rises) == 2:
+        en = np.where((time > en_rises[0]) & (time < en_rises[0] + 2e-6), 1.2, en)
     cal = np.where((time > 1.2e-6) & (time < 9.2e-6), 1.2, 0.0)
     vout = np.where(time > 9.2e-6, final * (1 - np.exp(-np.clip(time - 9.2e-6, 0, None) / 1e-6)), 0.0)
     vddd = np.full_like(time, 1.2)
-    rows = np.column_stack([time, vout, time, en, time, cal, time, vddd])
-    np.savetxt(folder / "startup.txt", rows)
+    ready = np.where(time > 15.3e-6, 1.2, 0.0)
+    strobe = np.zeros_like(time)
+    np.savetxt(folder / "startup.txt", np.column_stack([time, vout, time, en, time, cal, time, vddd]))
+    columns = [time, ready, time, strobe] + [time, np.zeros_like(time)] * 5
+    np.savetxt(folder / "startup_codes.txt", np.column_stack(columns))
+
+
+def run_startup_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["measure", "startup"]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
 
 
 def test_startup_post_gives_error_and_ready_time(tmp_path, monkeypatch, capsys):
     write_startup(tmp_path, 1.203)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure", "startup"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    figures = run_startup_post(tmp_path, monkeypatch, capsys)
     assert float(figures["vout_err_mv"]) == pytest.approx(3.0, abs=0.01)
     expected = 8.2e-6 + 1e-6 * math.log(1.203 / (1.203 - 1.188))
     assert float(figures["t_ready_us"]) == pytest.approx(1e6 * expected, abs=0.01)
+    assert float(figures["t_enable_us"]) == pytest.approx(14.3, abs=0.01)
+
+
+def test_startup_post_times_from_the_last_enable(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, 1.2, en_rises=(0.5e-6, 4.5e-6))
+    figures = run_startup_post(tmp_path, monkeypatch, capsys)
+    assert float(figures["t_enable_us"]) == pytest.approx(10.8, abs=0.01)
 
 
 def test_a_post_without_its_data_fails(tmp_path, monkeypatch):

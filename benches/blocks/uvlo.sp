@@ -1,4 +1,4 @@
-uvlo thresholds on slow VIN ramps, VIN current, the VREF check, and VIN edges and dips
+uvlo thresholds on slow VIN ramps, VIN current, the VREF check, VIN edges and dips, and FAULT
 .include ../../cells/uvlo.spice
 
 .param vddd=1.2
@@ -21,9 +21,10 @@ VREF vref_src 0 pwl(0 0.6 940u 0.6 1140u 0 1141u 0 1142u 0.6)
 RREF vref_src vref 1k
 CREF vref 0 1p
 
-XDUT vin 0 vddd vref vgood_h vgood uvlo
+XDUT vin 0 vddd vref vgood_h vgood fault uvlo
 CLOAD vgood_h 0 50f
 CLOADL vgood 0 10f
+CLOADF fault 0 10f
 
 * HALF LEVELS
 EHALF half 0 vin 0 0.5
@@ -31,7 +32,7 @@ EHALFD halfd 0 vddd 0 0.5
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vin) v(vref) v(vgood_h) v(vgood) v(xdut.tap) v(xdut.good) v(half) v(halfd) i(vin) i(vddd)
+save v(vin) v(vref) v(vgood_h) v(vgood) v(fault) v(xdut.tap) v(xdut.good) v(half) v(halfd) i(vin) i(vddd)
 tran 100n 1280u 0 500n
 
 * THRESHOLDS
@@ -91,6 +92,25 @@ let skew_dip = (skew_dip_fall + skew_dip_rise + abs(skew_dip_fall - skew_dip_ris
 let skew_step = (skew_step_fall + skew_step_rise + abs(skew_step_fall - skew_step_rise))/2
 let copy_skew_ns = 1e9*(skew_dip + skew_step + abs(skew_dip - skew_step))/2
 
+* FAULT
+* It must pulse on the short dip, for at least two clocks, and stay low while VIN is valid,
+* both steady and on the steps. fault_stretch_ns is the time FAULT stays high once GOOD has
+* returned at the end of the step to 1.2 V.
+meas tran halfd_level find v(halfd) at=1150u
+let fault_high = v(fault) gt v(halfd)
+meas tran fault_short_max max v(fault) from=1210u to=1220u
+meas tran fault_short_time integ fault_high from=1210u to=1220u
+meas tran fault_steady_max max v(fault) from=540u to=570u
+meas tran fault_step_max max v(fault) from=1150u to=1210u
+let fault_dip_short = fault_short_max gt halfd_level
+let fault_width_ns = 1e9*fault_short_time
+let fault_valid_max = (fault_steady_max + fault_step_max + abs(fault_steady_max - fault_step_max))/2
+let fault_false_trip = fault_valid_max gt halfd_level
+let fault_after_good = fault_high*(v(xdut.good) gt v(half))
+meas tran fault_stretch integ fault_after_good from=1265u to=1280u
+let fault_stretch_ns = 1e9*fault_stretch
+
 print ivin_ua ivddd_ua filter_us dip_short_trip dip_long_trip fall_filter_us filter_own_us copy_skew_ns
+print fault_dip_short fault_width_ns fault_false_trip fault_stretch_ns
 .endc
 .end
