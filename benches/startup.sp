@@ -67,14 +67,8 @@ IOFFB 0 xdut.xana.s1b {ioff_s1b}
 * 1.3 and under KLU, and the transient operating point could not start with its default 100 ns
 * step. KLU with a 10 ns step over 10 us finds it in each of them.
 .option klu
-.csparam toggled={en_drop > 0 ? 1 : 0}
 .control
 optran 1 1 1 10n 10u 0
-* The second EN edge stops the run with 'timestep too small' at reltol=1e-3, so the toggled case
-* runs at the sign-off reltol with looser absolute tolerances.
-if toggled > 0.5
-  option reltol=1e-4 abstol=1e-10 vntol=1e-5
-end
 save v(vout) v(en) v(ready) v(xdut.cal) v(xdut.strobe) v(xdut.xana.s1a) v(xdut.xana.s1b)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(vddd) v(half) v(xdut.ssdone)
 tran 20n $&tstop
