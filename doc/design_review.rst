@@ -172,9 +172,9 @@ A figure quoted here names its run.
    * - V6
      - EN toggled during the search stopped the start-up deck with 'timestep too small'.
      - medium
-     - The en_toggle deck keeps the real 1 ns EN edge and runs with reltol=1e-4 and looser absolute
-       tolerances (doc/notes/en-toggle-timestep.md).
-     - en_toggle at every corner, row enable_toggled (run in CI). Done.
+     - The EN-toggle case keeps the real 1 ns EN edge and runs with reltol=1e-4 and looser absolute
+       tolerances (doc/notes/en-toggle-timestep.md). It is now a case of the start-up deck (en_drop).
+     - startup with en_drop at every corner, row enable_toggled (run in CI). Done.
    * - V7
      - The start-up error was read while the PBIAS filter still relaxed.
      - low
@@ -366,17 +366,25 @@ A figure quoted here names its run.
    * - P3
      - A release delay timed by the lock-out's own bias spreads 2.7 to 1 over the corners.
      - medium
-     - The delay is counted in clocks by the sequencer (planned for the next change).
-     - Not built yet. rtl and vin_ramp will cover it.
+     - The sequencer counts clocks since VGOOD rose and starts the search once 30 bias clocks have passed
+       and VGOOD has been high 80 clocks (doc/notes/sequencer-bench.md, doc/notes/vgood-age.md).
+     - rtl bench (enable orders and VGOOD shortly before EN) and vin_ramp at every corner. Done.
    * - P4
      - VIN stepped to 2.5 V and EN raised 1 us later: VOUT is within 1% only 20.9 to 24.9 us after EN with
        an analog delay.
      - medium
-     - The clocked delay of P3 (planned for the next change).
-     - Not built yet. A start-up case with VIN stepped at time zero is planned.
+     - The clocked delay of P3. The lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the
+       step, and the 80 clocks count from there, so READY rises later than the review's 19.1 us
+       (doc/notes/startup-cases.md).
+     - startup with vin_step at every corner, rows startup_vin_step_ready and startup_vin_step_enable
+       (run in CI). Open: see signoff/pending.
    * - P5
      - A 0.5 us dip to 1.2 V during the MSB decision collapses S1A and S1B, and the search keeps a wrong
        code.
      - medium
-     - FAULT restarts the sequence while CAL is high (planned for the next change).
-     - Not built yet. A dip during the search at ss_cold is to be recorded.
+     - FAULT restarts the sequence while CAL is high. The lock-out's FAULT is its comparators' fault
+       stretched to about 0.3 us, but the comparators do not flag a 0.5 us dip to 1.2 V
+       (doc/notes/uvlo-fault-line.md).
+     - rtl bench (a fault in each phase), uvlo rows uvlo_fault_dip, uvlo_fault_width and
+       uvlo_fault_quiet at every corner (run in CI). Open: the dip is not flagged. The dip during the
+       search at ss_cold is not recorded.

@@ -14,3 +14,5 @@ We kept the real edge and tried four settings at ss_cold, each one `signoff sim`
 | `.option abstol=1e-10 vntol=1e-5` | code 16, 0.337 mV | 167 s |
 
 The deck keeps reltol=1e-4 with `abstol=1e-10 vntol=1e-5`. It is the fastest, and it leaves the node equations alone, where a larger gmin adds conductance at every junction. Its figure matches the start-up bench at ss_cold (0.337 mV) to 1 uV. Run times are from a machine shared with other runs.
+
+The case is now part of the start-up deck, through its parameter en_drop (EN falls at 11 us, in the third bit of the search that starts at 8.3 us, and rises again at 13 us), and the row enable_toggled reads startup.vout_err_mv at that case. With the shorter bias phase the second edge comes at another state, and the case ran to its end at the deck's own reltol=1e-3 under KLU at ss_cold and ff_hot (`signoff sim` with a scratch copy of the deck, --at en_drop=11u). The looser tolerances above, set for this case alone from the control block, made the operating point fail at ff_hot under KLU ('Transient op failed, timestep too small'), so the deck keeps one setting for every case.
