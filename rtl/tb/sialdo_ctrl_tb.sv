@@ -421,7 +421,7 @@ module sialdo_ctrl_tb;
 
   int cut_edges[11];
   int fault_edges[10];
-  int pgood_edges[3];
+  int lead_clocks[3];
   real fractions[3];
 
   initial begin : main
@@ -462,8 +462,11 @@ module sialdo_ctrl_tb;
     drop_run(1'b1, 40.0);
 
     // VGOOD SHORTLY BEFORE EN
-    foreach (pgood_edges[i]) begin
-      step = 10 + 25 * i;
+    lead_clocks[0] = 10;
+    lead_clocks[1] = 35;
+    lead_clocks[2] = 60;
+    foreach (lead_clocks[i]) begin
+      step = lead_clocks[i];
       vgood_before_en(step);
       set_model(1.5, NOMINAL_FRACTION);
       release_run();
