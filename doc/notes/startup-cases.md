@@ -13,7 +13,7 @@ The run length follows the case (READY plus 5 us, or 41.5 us after a VIN step, w
 
 ## Results
 
-`signoff sim signoff/sialdo.toml startup --corner tt --samples 0 -j 2` and `--corner ss_cold,ff_hot --samples 0 -j 1`, on the tree of commit df606f3. Before is the same command on commit 8ce402c.
+`signoff sim signoff/sialdo.toml startup --corner tt --samples 0 -j 2` and `--corner ss_cold,ff_hot --samples 0 -j 1`, on the tree of commit df606f3. The EN-toggle case is from the deck of commit 8bb6ae8, run with `--at en_drop=11u` (at ss_cold and ff_hot from a scratch copy of that deck under /tmp). Before is the same command on commit 8ce402c, and for the EN toggle the README's figure of its own deck.
 
 | Figure | Case | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) | Limit |
 |---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The run length follows the case (READY plus 5 us, or 41.5 us after a VIN step, w
 | vout_err_mv | ioff_s1b | 0.101 | 0.585 | 0.148 | 0.050, 0.643, 0.182 | 6 |
 | residual_lsb | ioff_s1a | -0.243 | -0.594 | -0.473 | -0.462, +0.427, -0.558 | +-1 |
 | residual_lsb | ioff_s1b | +0.116 | -0.673 | +0.170 | -0.057, -0.739, +0.209 | +-1 |
-| vout_err_mv | en_drop | 0.069 | 0.027 | see below | 0.224 (tt, its own deck) | 6 |
+| vout_err_mv | en_drop | 0.069 | 0.027 | 0.153 | 0.224 (worst, at tt) | 6 |
 | t_ready_us | vin_step | 18.38 | 29.93 | 15.64 | | 20 |
 | t_enable_us | vin_step | 22.50 | 32.90 | 20.50 | | 20 |
 

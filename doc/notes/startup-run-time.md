@@ -14,3 +14,5 @@ We measured four variants of the same deck, four at once on this machine:
 The start-up deck and the quiescent-current deck now set reltol to 1e-3 after the sign-off options, which changed VOUT by under 0.2 uV. The start-up run also ends at 25 us instead of 30 us. READY rises at 15.2 us, so 10 us of regulation remain for the error and the ready time. The clock keeps its 1 ns edges.
 
 The bias phase later grew to 8 us (doc/notes/vin-ramp-calibration.md), so VOUT is now within 1% near 16 us and READY rises near 21 us, and the run is back at 30 us to keep its error read well after the soft start.
+
+With the search started 30 bias clocks after CAL, EN now rises at 5 us, READY near 20.3 us, and the run ends 5 us after READY, at 25.3 us (doc/notes/startup-cases.md).
