@@ -84,6 +84,24 @@ DEVICES = {
     "trim.S0B": ("n", 1, 0.45, 1, 1, "S1B", "TB0", "trim.SINK0", "VSS"),
     "trim.SFA": ("n", 1, 0.45, 1, 1, "S1A", "trim.CALB", "trim.SINKF", "VSS"),
     "trim.SFB": ("n", 1, 0.45, 1, 1, "S1B", "CAL_H", "trim.SINKF", "VSS"),
+    # limit: enable, replica and cascode, threshold and S1B sink
+    "lim.MENP": ("p", 1, 0.5, 1, 1, "lim.ENB", "EN_H", "VIN", "VIN"),
+    "lim.MENN": ("n", 0.5, 0.5, 1, 1, "lim.ENB", "EN_H", "VSS", "VSS"),
+    "lim.MOFF": ("n", 1, 0.5, 1, 1, "lim.SENSE", "lim.ENB", "VSS", "VSS"),
+    "lim.MR": ("p", 5, 0.5, 1, 1, "lim.RD", "GATE", "VIN", "VIN"),
+    "lim.MC": ("p", 20, 0.5, 1, 4, "lim.SENSE", "lim.CASC", "lim.RD", "VIN"),
+    "lim.MB": ("p", 1, 0.5, 1, 1, "lim.CASC", "lim.CASC", "VOUT", "VIN"),
+    "lim.MBN": ("n", 2, 2, 1, 1, "lim.CASC", "NBIAS", "VSS", "VSS"),
+    "lim.MTH": ("n", 10, 2, 15, 2, "lim.SENSE", "NBIAS", "VSS", "VSS"),
+    "lim.MDX": ("n", 8, 1, 1, 2, "lim.SENSE", "lim.SENSE", "VSS", "VSS"),
+    "lim.MS": ("n", 8, 1, 2, 2, "S1B", "lim.SENSE", "VSS", "VSS"),
+    # limit: S1B clamp
+    "lim.MRP": ("p", 4, 2, 2, 1, "lim.CREF", "PBIAS", "VIN", "VIN"),
+    "lim.MRN": ("n", 0.5, 7, 1, 1, "lim.CREF", "lim.CREF", "VSS", "VSS"),
+    "lim.MPD": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.CSH", "lim.CREF", "VIN"),
+    "lim.MPN": ("n", 2, 2, 1, 1, "lim.CSH", "NBIAS", "VSS", "VSS"),
+    "lim.MCL": ("p", 10, 0.5, 1, 2, "VSS", "lim.CSH", "S1B", "VIN"),
+    "lim.MCOFF": ("p", 1, 0.5, 1, 1, "lim.CSH", "EN_H", "VIN", "VIN"),
 }
 
 # cap_cmim: w, l, top plate, bottom plate
@@ -126,6 +144,12 @@ BLOCKS = {
         [("fast.MN1", "2/2"), ("fast.MN2", "2/2"), "fast.MKD", "fast.MKO", "fast.MENN", "fast.MOFFN"],
         ["fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MKS"],
         ["fast.RN", "ea.RFF"],
+    ],
+    "lim": [
+        [("lim.MTH", "1/2"), "lim.MDX", "lim.MS", "lim.MBN", "lim.MOFF", "lim.MENN"],
+        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN"],
+        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
+        ["lim.MRP", "lim.MPD", "lim.MCL", "lim.MCOFF"],
     ],
 }
 # Where each cap goes: over its block, beside the block's last row, or left of the block's lane
