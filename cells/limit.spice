@@ -35,7 +35,19 @@ XMS S1B SENSE VSS VSS sg13_hv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=
 XMRP CREF PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two PBIAS units, for MRN and the level shift
 XMRN CREF CREF VSS VSS sg13_hv_nmos w=0.5u l=7u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a second-stage replica at 1 uA
 XMPD CSH CSH CREF VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ level shift, a tenth of the clamp device
-XMPN CSH NBIAS VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NBIAS unit, 1 uA
+XMPS CSH ARM CSN VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN CSN NBIAS VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NBIAS unit, 1 uA while armed
 XMCL VSS CSH S1B VIN sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 uA with S1B at CREF
-XMCOFF CSH EN_H VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp off while EN_H is low
+XMPU CSH ARM VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp off unless armed
+
+* CLAMP ARMING
+* The clamp would also hold S1B during the soft start, where the fast path pushes GATE up
+* on the ramp, and its leakage near S1B's 5 mA level costs supply rejection. It is therefore
+* armed only once the limit has acted, and ARM then holds it for about 15 us.
+XMAN ARMN SENSE VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on once SENSE rises
+XMAP ARMN PBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PBIAS unit, drawn only while the limit acts
+XMAC ARM ARMN VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCA VSS ARM VSS VSS sg13_hv_nmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.9 pF hold, inverted while armed
+XMAD ARM NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 50 nA
+XMAE ARM ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ disarmed while EN_H is low
 .ends limit

@@ -99,9 +99,17 @@ DEVICES = {
     "lim.MRP": ("p", 4, 2, 2, 1, "lim.CREF", "PBIAS", "VIN", "VIN"),
     "lim.MRN": ("n", 0.5, 7, 1, 1, "lim.CREF", "lim.CREF", "VSS", "VSS"),
     "lim.MPD": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.CSH", "lim.CREF", "VIN"),
-    "lim.MPN": ("n", 2, 2, 1, 1, "lim.CSH", "NBIAS", "VSS", "VSS"),
+    "lim.MPN": ("n", 2, 2, 1, 1, "lim.CSN", "NBIAS", "VSS", "VSS"),
     "lim.MCL": ("p", 10, 0.5, 1, 2, "VSS", "lim.CSH", "S1B", "VIN"),
-    "lim.MCOFF": ("p", 1, 0.5, 1, 1, "lim.CSH", "EN_H", "VIN", "VIN"),
+    "lim.MPS": ("n", 1, 0.5, 1, 1, "lim.CSH", "lim.ARM", "lim.CSN", "VSS"),
+    "lim.MPU": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.ARM", "VIN", "VIN"),
+    # limit: clamp arming
+    "lim.MAN": ("n", 4, 0.5, 1, 1, "lim.ARMN", "lim.SENSE", "VSS", "VSS"),
+    "lim.MAP": ("p", 4, 2, 1, 1, "lim.ARMN", "PBIAS", "VIN", "VIN"),
+    "lim.MAC": ("p", 2, 0.5, 1, 1, "lim.ARM", "lim.ARMN", "VIN", "VIN"),
+    "lim.MCA": ("n", 16, 16, 1, 1, "VSS", "lim.ARM", "VSS", "VSS"),
+    "lim.MAD": ("n", 0.5, 10, 1, 1, "lim.ARM", "NBIAS", "VSS", "VSS"),
+    "lim.MAE": ("n", 1, 0.5, 1, 1, "lim.ARM", "lim.ENB", "VSS", "VSS"),
 }
 
 # cap_cmim: w, l, top plate, bottom plate
@@ -147,9 +155,10 @@ BLOCKS = {
     ],
     "lim": [
         [("lim.MTH", "1/2"), "lim.MDX", "lim.MS", "lim.MBN", "lim.MOFF", "lim.MENN"],
-        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN"],
+        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
+        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
         ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
-        ["lim.MRP", "lim.MPD", "lim.MCL", "lim.MCOFF"],
+        ["lim.MRP", "lim.MPD", "lim.MCL", "lim.MPU", "lim.MAP", "lim.MAC"],
     ],
 }
 # Where each cap goes: over its block, beside the block's last row, or left of the block's lane
