@@ -141,6 +141,13 @@ BLOCKS = {
         [("dummy", "ea.MP1A"), "ea.MP2B", "ea.MP1B", ("dummy", "ea.MP1A"), ("ea.ML2", "2/2")],
         ["ea.MT"],
     ],
+    "lim": [
+        ["lim.MS", "lim.MDX", ("lim.MTH", "1/2"), "lim.MBN", "lim.MOFF", "lim.MENN"],
+        ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC"],
+        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
+        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
+        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
+    ],
     "trim": [
         "array",
         ["trim.S4A", "trim.S4B", "trim.S3A", "trim.S3B", "trim.S2A", "trim.S2B", "trim.S1A", "trim.S1B",
@@ -152,13 +159,6 @@ BLOCKS = {
         [("fast.MN1", "2/2"), ("fast.MN2", "2/2"), "fast.MKD", "fast.MKO", "fast.MENN", "fast.MOFFN"],
         ["fast.MSD", "fast.MSO", "fast.MBN", "fast.MENP", "fast.MKS"],
         ["fast.RN", "ea.RFF"],
-    ],
-    "lim": [
-        [("lim.MTH", "1/2"), "lim.MDX", "lim.MS", "lim.MBN", "lim.MOFF", "lim.MENN"],
-        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
-        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
-        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
-        ["lim.MRP", "lim.MPD", "lim.MCL", "lim.MPU", "lim.MAP", "lim.MAC"],
     ],
 }
 # Where each cap goes: over its block, beside the block's last row, or left of the block's lane
