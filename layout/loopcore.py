@@ -107,6 +107,7 @@ DEVICES = {
     "lim.MAN": ("n", 4, 0.5, 1, 1, "lim.ARMN", "lim.SENSE", "VSS", "VSS"),
     "lim.MAP": ("p", 4, 2, 1, 1, "lim.ARMN", "PBIAS", "VIN", "VIN"),
     "lim.MAC": ("p", 2, 0.5, 1, 1, "lim.ARM", "lim.ARMN", "VIN", "VIN"),
+    "lim.MAH": ("p", 1, 0.5, 1, 1, "lim.ARMN", "EN_H", "VIN", "VIN"),
     "lim.MCA": ("n", 16, 16, 1, 1, "VSS", "lim.ARM", "VSS", "VSS"),
     "lim.MAD": ("n", 0.5, 10, 1, 1, "lim.ARM", "NBIAS", "VSS", "VSS"),
     "lim.MAE": ("n", 1, 0.5, 1, 1, "lim.ARM", "lim.ENB", "VSS", "VSS"),
@@ -143,7 +144,7 @@ BLOCKS = {
     ],
     "lim": [
         ["lim.MS", "lim.MDX", ("lim.MTH", "1/2"), "lim.MBN", "lim.MOFF", "lim.MENN"],
-        ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC"],
+        ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC", "lim.MAH"],
         [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
         ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
         ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
