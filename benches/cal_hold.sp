@@ -16,8 +16,8 @@ IBIAS bsup ibias 1u
 CIBIAS ibias 0 1p
 
 * LOGIC
-* EN and CAL rise as the sequencer raises them in the start-up bench, whose first STROBE
-* comes at 10.4 us. CAL then stays high and the code stays at 10000.
+* EN and CAL rise as the sequencer raises them in the start-up bench. With the 30-clock bias
+* phase the first STROBE comes at 5.4 us. CAL then stays high and the code stays at 10000.
 VHIGH high_src 0 {vddd}
 RHIGH high_src high 1k
 VLOW low_src 0 0
@@ -44,7 +44,7 @@ save v(xdut.s1a) v(xdut.s1b)
 tran 20n 60u
 let ds1b = v(xdut.s1b) - v(xdut.s1a)
 wrdata cal_hold.txt ds1b
-meas tran strobe_v find ds1b at=10.4u
+meas tran strobe_v find ds1b at=5.4u
 meas tran settled_v avg ds1b from=58u to=60u
 let first_strobe_mv = 1000*strobe_v
 let settled_mv = 1000*settled_v

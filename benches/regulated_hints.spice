@@ -21,10 +21,10 @@
 .nodeset v(xdut.xcore.xbias.calb)={vdd} v(xdut.xcore.xbias.enb)=0 v(xdut.xcore.xbias.nf1)=0.7
 .nodeset v(xdut.xcore.xbias.pbr)={vdd-0.8} v(xdut.xcore.xbias.pf1)={vdd-0.8} v(xdut.xcore.xbias.pg1)={vdd-0.85}
 
-* refsel: INP on VREF, the soft-start capacitor discharged
+* refsel: INP on VREF, the soft-start follower off with its tail held at VSS
 .nodeset v(xdut.xcore.xref.calb)={vdd} v(xdut.xcore.xref.holdref)={vdd} v(xdut.xcore.xref.normid)={vdd}
-.nodeset v(xdut.xcore.xref.r12)=0 v(xdut.xcore.xref.r23)=0 v(xdut.xcore.xref.r34)=0 v(xdut.xcore.xref.rtop)=0
-.nodeset v(xdut.xcore.xref.ramp)=0 v(xdut.xcore.xref.ramplate)=0 v(xdut.xcore.xref.soft)=0
+.nodeset v(xdut.xcore.xref.ramp)=0 v(xdut.xcore.xref.ramplate)=0 v(xdut.xcore.xref.soft)=0.6
+.nodeset v(xdut.xcore.xref.tail)=0 v(xdut.xcore.xref.tailsw)={vdd} v(xdut.xcore.xref.mir)=0
 
 * loop in regulation
 .nodeset v(xdut.xcore.pbias)={vdd-0.8} v(xdut.xcore.nbias)=0.7 v(xdut.xcore.inp)=0.6 v(xdut.xcore.inn)=0.6 v(vout)=1.2

@@ -40,7 +40,9 @@ XMHP2 HN1 HP VIN VIN sg13_hv_pmos w=4u l=2u m=10 as=1.36p ad=1.36p ps=8.68u pd=8
 XMHP3 HN CALB HN1 VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMHN3 HN HN VSS VSS sg13_hv_nmos w=2u l=2u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ten NBIAS units
 XMHSN HN CAL_H NBIAS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHSP HP CALB PBIAS VIN sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* XMHSP sits in its own n-well tied to HP. With its body on VIN, body effect at ss, -20 C
+* and 1.8 V stopped it about 45 mV above HP, and the filter then needed about 100 us.
+XMHSP HP CALB PBIAS HP sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * LOAD REPLICA
 XMREP NADAPT GATE VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/200 of the pass device

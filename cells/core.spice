@@ -36,7 +36,7 @@ XMHP3 HOLD_H HOLDB_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps
 
 * ANALOG BLOCKS
 XBIAS VIN VSS IBIAS EN_H CAL_H GATE NBIAS PBIAS NADAPT bias
-XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H refsel
+XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H PBIAS refsel
 XLOOP VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H
 + T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 loopcore
 

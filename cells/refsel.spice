@@ -1,4 +1,4 @@
-.subckt refsel VIN VSS VREF VFB INP INN CAL_H SSDONE_H
+.subckt refsel VIN VSS VREF VFB INP INN CAL_H SSDONE_H PBIAS
 
 * CONTROL
 XCALP CALB CAL_H VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small inverter
@@ -18,19 +18,24 @@ XINNFB INN CALB VFB VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * INP
 * XINPSOFT closes only after XINPREF has opened at CAL fall, so VREF is never
-* shorted to the empty CSOFT. At SSDONE the order reverses and INP never floats.
+* shorted to CSOFT. At SSDONE the order reverses and INP never floats.
 XINPREF INP HOLDREF VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XINNFB
 XINPSOFT INP RAMPLATE SOFT VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XINPREF, so its turn-off charge offsets that turn-on at SSDONE
 
 * SOFT START
-* The ramp is the RC charge of CSOFT from VREF. The switch at VREF opens
-* outside the ramp so that the discharge during CAL draws nothing from VREF.
-XRAMP RTOP RAMP VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small beside the resistor
-XR1 RTOP R12 VSS rppd w=0.5u l=32u $ four segments, 66 kOhm in all, tau 0.43 us with 10 kOhm at VREF
-XR2 R12 R23 VSS rppd w=0.5u l=32u $ four equal segments
-XR3 R23 R34 VSS rppd w=0.5u l=32u $ four equal segments
-XR4 R34 SOFT VSS rppd w=0.5u l=32u $ four equal segments
-XCSOFT SOFT VSS cap_cmim w=58u l=58u $ 5 pF, 17 times the INP load, so the jump at CAL fall stays near 60 mV
-XDISCHARGE SOFT CAL_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 5 pF well within CAL
+* SOFT is the output of a follower OTA whose tail is one PBIAS unit, switched on only
+* while INP is taken from SOFT. From VSS it slews at 1 uA into CSOFT, and it ends on
+* the lower of VREF and VFB plus about 100 mV, because the two reference-side PMOS are in
+* parallel. VREF and VFB see gates only.
+XTAIL TAILSW PBIAS VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PBIAS unit, 1 uA sets the slope
+XTAILON TAIL HOLDREF TAILSW VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off in CAL and after SSDONE
+XTAILOFF TAIL HOLDREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the pair off, so TAIL does not drift under the VREF gates
+XPREF MIR VREF TAIL VIN sg13_hv_pmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion at 60 nA a unit
+XPFB MIR VFB TAIL VIN sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/16 of XPREF, so SOFT is held near VFB plus nVt ln 17
+XPSOFT SOFT SOFT TAIL VIN sg13_hv_pmos w=4u l=1u ng=1 m=17 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ XPREF and XPFB together, no offset once VFB meets VREF
+XMIRD MIR MIR VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIRO SOFT MIR VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks the whole tail near 0.1 V when the clamp pulls SOFT down
+XCSOFT SOFT VSS cap_cmim w=40u l=40u $ 2.6 pF, with the gates on SOFT 0.3 V/us at INP from 1 uA
+XDISCHARGE SOFT CAL_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties CSOFT well within CAL
 
 .ends refsel

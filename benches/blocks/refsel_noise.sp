@@ -5,6 +5,10 @@ VIN vin 0 {vdd}
 VCAL cal_h 0 0
 VSSDONE ssdone_h 0 {vdd}
 
+* BIAS
+IPB pbias 0 1u
+XPD pbias pbias vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * REFERENCE AND FEEDBACK
 * Both source resistors are noiseless so that only the switches are counted.
 VREFSRC refsrc 0 0.6 ac 1
@@ -16,7 +20,7 @@ RFB fbsrc vfb 15k noisy=0
 CINP inp 0 0.3p
 CINN inn 0 0.3p
 
-XDUT vin 0 vref vfb inp inn cal_h ssdone_h refsel
+XDUT vin 0 vref vfb inp inn cal_h ssdone_h pbias refsel
 
 .control
 op
