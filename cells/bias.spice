@@ -43,6 +43,9 @@ XMHSN HN CAL_H NBIAS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 * XMHSP sits in its own n-well tied to HP. With its body on VIN, body effect at ss, -20 C
 * and 1.8 V stopped it about 45 mV above HP, and the filter then needed about 100 us.
 XMHSP HP CALB PBIAS HP sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The dummy takes back the switch's channel charge when CAL_H falls, which otherwise lifted
+* PBIAS by 6 mV at ff_hot once the switch lost its body effect.
+XMHSPD PBIAS CAL_H PBIAS HP sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as XMHSP, source and drain shorted
 
 * LOAD REPLICA
 XMREP NADAPT GATE VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/200 of the pass device
