@@ -20,6 +20,8 @@
 .nodeset v(xdut.xcore.xbias.hp)={vdd-0.25} v(xdut.xcore.xbias.hp1)=0 v(xdut.xcore.xbias.hn1)={vdd} v(xdut.xcore.xbias.hn)=0
 .nodeset v(xdut.xcore.xbias.calb)={vdd} v(xdut.xcore.xbias.enb)=0 v(xdut.xcore.xbias.nf1)=0.7
 .nodeset v(xdut.xcore.xbias.pbr)={vdd-0.8} v(xdut.xcore.xbias.pf1)={vdd-0.8} v(xdut.xcore.xbias.pg1)={vdd-0.85}
+.nodeset v(xdut.xcore.xbias.dly)=0 v(xdut.xcore.xbias.rd1)=0 v(xdut.xcore.xbias.rd2)=0 v(xdut.xcore.xbias.dlyb)={vdd} v(xdut.xcore.xbias.late)=0
+.nodeset v(xdut.xcore.xbias.preb)={vdd} v(xdut.xcore.xbias.pre)=0 v(xdut.xcore.xbias.fineb)={vdd} v(xdut.xcore.xbias.fine)=0
 
 * refsel: INP on VREF, the soft-start follower off with its tail held at VSS
 .nodeset v(xdut.xcore.xref.calb)={vdd} v(xdut.xcore.xref.holdref)={vdd} v(xdut.xcore.xref.normid)={vdd}

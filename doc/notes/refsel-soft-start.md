@@ -1,46 +1,53 @@
 # refsel soft start
 
-The soft start is an RC charge from VREF. CSOFT (5 pF of cap_cmim) charges through 66 kOhm of rppd (four segments, w=0.5u l=32u) and the hv NMOS switch XRAMP, and INP follows CSOFT through XINPSOFT. While CAL_H is high, XRAMP is open and CSOFT is discharged to VSS, so VREF sees no DC path during calibration. Once SSDONE_H is high, XRAMP and XINPSOFT are open and INP is tied to VREF by XINPREF alone.
+The soft start is a linear ramp. SOFT, the node that INP follows through XINPSOFT, is the output of a follower OTA: a PMOS pair whose tail is one PBIAS unit (1 uA), with an NMOS mirror load and CSOFT (2.6 pF of cap_cmim) on its output. The tail is switched on only while INP is taken from SOFT (CAL_H and SSDONE_H both low) and is held at VSS otherwise. From VSS the OTA slews at its tail current into CSOFT and the gates on SOFT, so INP rises at about 0.29 V/us at tt (0.58 V/us at VOUT), against the 1.3 V/us at INP that the earlier RC charge from VREF gave at its start. The last 50 mV or so are the OTA's small-signal settling onto VREF.
 
-## Why an RC
+VREF and VFB see gates only. While CAL_H is high XDISCHARGE holds CSOFT at VSS and the OTA is off, so VREF carries no DC current during calibration, and after SSDONE_H the OTA is off again and CSOFT floats near VREF.
 
-We chose the RC over a switched current for three reasons:
+## Clamp to VFB
 
-- refsel has no bias input, so a ramp current would have to come from a resistor to VIN and would change by nearly 2 to 1 over the VIN range.
-- A current ramp stops at VREF only with a clamp that compares against VREF. A MOS clamp ends a threshold away from VREF, and an amplifier clamp needs bias and adds its own offset.
-- The RC ends at VREF by construction. VREF gives up CSOFT times VREF (3 pC) once per start, and the resistor carries no current once CSOFT has settled.
+The reference side of the pair has two PMOS in parallel: XPREF (16 units, gate on VREF) and XPFB (one unit, gate on VFB). The output side XPSOFT is diode-connected on SOFT with 17 units, so it balances the two together. The pair follows the lower of its two reference gates, so SOFT ends at the lower of VREF and VFB plus nVt ln 17 (about 100 mV in weak inversion, 120 to 160 mV in the runs below, since XPFB carries half the tail alone). When VFB collapses while INP is on SOFT, SOFT is pulled down at the slew rate to about that level above VFB, and the ramp back starts from the output. With VFB at VREF, XPSOFT's 17 units balance XPREF and XPFB exactly, so the clamp adds no offset at the end of the ramp.
 
-The price is the shape. The slope is highest at the start (about 1.3 V/us at INP at tt, twice that at VOUT) and falls away toward the end, where a linear ramp would hold about 0.15 V/us throughout. The loop lags most at the start of the ramp and least at its end, so the exponential should not add overshoot, but the startup bench has to confirm it.
+During a normal soft start VFB lags INP by 20 to 30 mV, about 100 mV short of the clamp, and XPFB then takes under 5% of the tail. The clamp acts only while the tail is on, so it never acts in regulation, and VFB is loaded by one gate.
 
-The time constant is 0.43 us at tt. The 10 kOhm VREF source of the testbench is part of it, so a stiffer VREF at the top level gives a slightly faster ramp. We used rppd rather than rhigh because the kit's rhigh sheet resistance runs from 1020 to 1700 ohm/square over the corners and has a temperature coefficient of -2300 ppm/K, which would push the ramp past SSDONE_H at ss_cold.
+After a power-good fault the sequencer lowers SSDONE_H with CAL_H low. INP then goes back to SOFT, which is still near VREF, and the clamp brings it down to VFB at the slew rate. Once the output is released, INP ramps back to VREF at the soft-start rate.
+
+## Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| XTAIL | w=4u l=2u | one PBIAS unit, 1 uA, sets the slope with CSOFT |
+| XTAILON, XTAILOFF | w=1u, w=0.5u | tail on only during the ramp, held at VSS otherwise so that it does not drift under the VREF gates |
+| XPREF, XPFB, XPSOFT | w=4u l=1u, 16, 1 and 17 units | weak inversion at about 60 nA a unit; the ratio sets the clamp level |
+| XMIRD, XMIRO | w=2u l=2u | XMIRO sinks the whole tail near 0.1 V when the clamp pulls SOFT down |
+| XCSOFT | 40u by 40u | 2.6 pF, so the ramp lasts about 2 us and still settles within 1 mV inside the 4 us phase |
+
+The slope follows the PBIAS current and the cap, 0.26 to 0.31 V/us over the corners. Its settling time constant in weak inversion is 2nVt over the slope (about 0.3 us), so a slower ramp would leave INP short of VREF at SSDONE_H at 85 C.
 
 ## Results
 
-From the per-corner sequence decks that preceded benches/blocks/refsel.sp (CAL_H falls at 2 us, SSDONE_H rises at 6 us, VREF through 10 kOhm, 0.3 pF on INP and INN). Errors are taken against the 0.6 V source.
+`signoff sim signoff/sialdo.toml refsel --corner C --samples 0 -j 2 --at collapse=K` at commit 0723d12, each range over the four crossings (-20 and 85 C, 1.8 and 3.3 V) of the corner. The clamp figures are from collapse=1 (VFB held at 0 from 10 to 14 us, SSDONE_H low from 11 to 20 us), the rest from collapse=0. In the block bench VFB follows INP through 15 kOhm and 5 pF and sits at 0 during CAL.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| INP - VREF during CAL (uV) | -0.003 | -0.00003 | -0.63 |
-| INN - VREF during CAL (uV) | -0.003 | -0.00004 | -0.67 |
-| INP 18 ns after CAL_H falls (mV) | 57 | 50 | 65 |
-| INP 1 us after CAL_H falls (mV) | 548 | 520 | 568 |
-| INP 2 us after CAL_H falls (mV) | 595.2 | 588.6 | 598.2 |
-| time to within 1 mV of VREF (us) | 2.66 | 3.25 | 2.21 |
-| INP - VREF just before SSDONE_H (uV) | -42 | -237 | -6.9 |
-| peak step on INP at SSDONE_H (mV) | +8.8 | +3.9 / -1.0 | +14.6 |
-| area of that step (mV ns) | 33 | 5.4 | 54 |
-| INP - VREF after SSDONE_H (uV) | -0.00004 | -0.00001 | -0.0003 |
-| INN - VFB after SSDONE_H (uV) | -0.00004 | -0.00001 | -0.0003 |
-| DC current from VREF after SSDONE_H (pA) | 0.004 | 0.0008 | 0.034 |
-| lowest VREF pin voltage during the ramp (mV below 0.6 V) | 162 | 147 | 165 |
+| Figure | Limit | tt | ss_cold | ff_hot | RC soft start (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| INP 18 ns after CAL_H falls (mV) | 100 | 67.5 to 68.6 | 63.0 to 63.6 | 72.4 to 75.2 | 57, 50, 65 |
+| CAL_H fall to within 1 mV of VREF (us) | 4 | 2.48 to 2.92 | 2.67 to 3.13 | 2.30 to 2.71 | 2.66, 3.25, 2.21 |
+| mean slope, 0.1 to 0.5 V (V/us) | | 0.284 to 0.289 | 0.264 to 0.268 | 0.307 to 0.314 | |
+| slope spread (%) | 10 | 1.97 to 3.08 | 1.91 to 3.05 | 2.06 to 3.14 | |
+| INP above VFB during the ramp (mV) | | 24.0 to 24.6 | 22.4 to 22.9 | 26.0 to 26.3 | |
+| INP - VREF just before SSDONE_H (uV) | | 60 to 526 | 224 to 748 | -177 to 279 | -42, -237, -6.9 |
+| peak step on INP at SSDONE_H (mV) | | 19.7 to 26.3 | 19.2 to 26.5 | 20.4 to 26.0 | 8.8, 3.9, 14.6 |
+| lowest VREF pin during the ramp (mV below 0.6 V) | | 27 to 92 | 25 to 74 | 29 to 139 | 162, 147, 165 |
+| input error, CAL and regulation (uV) | 50 | 0.96 to 1.39 | 0.93 to 1.35 | 0.99 to 1.43 | |
+| DC current from VREF, CAL and regulation (nA) | 1 | 0.096 to 0.139 | 0.093 to 0.135 | 0.100 to 0.144 | |
+| INP above VFB, VFB held at 0 (mV) | 50 to 200 | 122 to 161 | 124 to 164 | 120 to 157 | |
+| VFB release until INP is within 1 mV of VREF (us) | 4 | 2.32 to 2.63 | 2.46 to 2.79 | 2.18 to 2.49 | |
 
-The step at SSDONE_H lasts a few nanoseconds and leaves no DC error, so the switches stay well inside their 0.5 mV share of the accuracy budget at VOUT.
-
-## Switch noise
-
-XINPREF and XINNFB stay closed in regulation, so their channel resistance is in series with the input pair. They are w=4u (about 1.5 kOhm at ss_cold) for that reason. benches/blocks/refsel_noise.sp, with noiseless source resistors, gives 4.5, 6.5 and 4.4 nV/rtHz across INP and INN at tt, ss_cold and ff_hot, which is 9, 13 and 9 uVrms at VOUT from 10 Hz to 1 MHz. The noise budget has no line for these switches yet.
+The slope spread is the difference between the times from 0.1 to 0.3 V and from 0.3 to 0.5 V, against the time from 0.1 to 0.5 V. The RC column is from the per-corner decks of the earlier design at its own crossing and is given for comparison only.
 
 ## Hazards
 
-- VREF droops during the ramp, because the RC draws up to 8 uA through the source impedance at the start. Nothing else reads VREF at that time.
-- After SSDONE_H, CSOFT floats near VREF. If CAL_H and SSDONE_H are both low (sequencer in reset), the logic closes the ramp path again and CSOFT recharges toward VREF.
+- INP ends up to 0.75 mV above VREF at ss_cold, from the mirror's drain voltages, so the step at SSDONE_H is a little larger than before. It lasts a few nanoseconds.
+- The VREF droop at CAL fall is the tail's turn-on coupling through the 16 gates of XPREF into the bench's 10 kOhm source. The top-level benches feed VREF through 1 kOhm.
+- The DC current from VREF (about 0.1 nA) is the gate leakage of XPREF with its tail at VSS, against 0.03 pA before.
+- After SSDONE_H, SOFT leaks down by about 13 mV at tt through XPSOFT. A power-good restart then starts INP that far below VREF, and the clamp takes it lower in any case.
