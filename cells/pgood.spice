@@ -18,7 +18,7 @@ XMPBOFF PB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 * (50 to 60 mV) below VREF. VFB and VREF see gates only.
 XMTAIL TAIL PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units
 XMFB LOWFB VFB TAIL VIN sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, weak inversion
-XMREF MIR VREF TAIL VIN sg13_hv_pmos w=4u l=1u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units
+XMREF MIR VREF TAIL VIN sg13_hv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ four fingers, one device so that a mismatch run draws it by its area
 XMMIRD MIR MIR VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMIRO LOWFB MIR VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -32,4 +32,24 @@ benches/blocks/bias.sp: the bias block alone, GATE held 0.9 V below VIN, EN_H at
 | NBIAS, ss_cold | 2 | 0.18 | 0.14 | 0.01 |
 | NBIAS, ff_hot | 2 | 5.11 | 5.14 | 0.25 |
 
-The regulator's figures before and after are in the report of this change (start-up overshoot, VIN-ramp peak, load step at ss_cold, first STROBE).
+Two other arrangements were run on the same bench and on benches/cal_hold.sp (first STROBE at 5.4 us):
+
+- XMHSP in its own well with a dummy, and no FINE phase: PBIAS 0.39, 0.54 and 0.27 mV, but NBIAS 2.70, 0.14 and 5.14 mV (tt, ss_cold, ff_hot). The first STROBE read 21.5%, 37.5% and 8.5% from its settled value.
+- FINE for NBIAS alone, with PBIAS left on HP for the whole of CAL_H and a dummy beside XMHSP: PBIAS 0.40, 0.55 and 0.42 mV, NBIAS 0.42, 0.02 and 0.66 mV. The first STROBE read 31.5%, 53.6% and 14.0%, worse at ss_cold because NBIAS is still charging when PRE ends there.
+
+The two-phase design gives 47.2%, 34.0% and 36.5%. No arrangement meets the 10% row at 5.4 us, because S1B-S1A is then still falling from about 0.8 V at CAL rise with a time constant near 1 us (finding M4). We kept the two phases for both lines, which meet both bias rows and give the lowest worst case of the three.
+
+## Regulator figures
+
+`signoff sim signoff/sialdo.toml BENCH --corner C --samples 0 -j 1`, before on a copy of commit 8ce402c, after at commit 95bf2bd with the linear soft start of doc/notes/refsel-soft-start.md. The start-up benches still run the sequencer with its 80-clock bias phase. startup was run without the planted offsets (`--at ioff_s1a=0 --at ioff_s1b=0`).
+
+| Figure | Limit | tt before, after | ss_cold before, after | ff_hot before, after |
+|---|---|---|---|---|
+| startup vout_err_mv | 6 | 0.242, 0.252 | 0.132, 0.200 | 0.173, 0.202 |
+| startup overshoot_mv | 30 | 6.66, 8.41 | 16.02, 2.30 | 8.86, 10.59 |
+| startup t_ready_us | 20 | 16.18, 16.66 | 17.33, 17.87 | 15.44, 16.04 |
+| loadstep undershoot_mv | 150 | | , 67.3 | |
+| iq ground_ua | 150 | 144.75, 147.09 | | |
+| noise out_uvrms | 80 | 56.75, 56.75 | | |
+
+The ground current rises by 2.3 uA because PBIAS is now at its settled level when the bench measures it, 21 us after EN. The bias bench shows PBIAS 2.1 mV short of its late level at READY at tt with the switch's body on VIN.

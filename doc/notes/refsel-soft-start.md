@@ -18,7 +18,7 @@ After a power-good fault the sequencer lowers SSDONE_H with CAL_H low. INP then 
 |---|---|---|
 | XTAIL | w=4u l=2u | one PBIAS unit, 1 uA, sets the slope with CSOFT |
 | XTAILON, XTAILOFF | w=1u, w=0.5u | tail on only during the ramp, held at VSS otherwise so that it does not drift under the VREF gates |
-| XPREF, XPFB, XPSOFT | w=4u l=1u, 16, 1 and 17 units | weak inversion at about 60 nA a unit; the ratio sets the clamp level |
+| XPREF, XPFB, XPSOFT | l=1u, 16, 1 and 17 fingers of 4 um | weak inversion at about 60 nA a finger; the ratio sets the clamp level. Whole devices rather than m= copies, so that a mismatch run draws each by its own area |
 | XMIRD, XMIRO | w=2u l=2u | XMIRO sinks the whole tail near 0.1 V when the clamp pulls SOFT down |
 | XCSOFT | 40u by 40u | 2.6 pF, so the ramp lasts about 2 us and still settles within 1 mV inside the 4 us phase |
 
