@@ -9,7 +9,7 @@ PRE is timed by an RC from CAL_H (0.72 MOhm of rppd and 4 pF), which is emptied 
 
 ## The first finding: PBIAS 45 mV short at ss_cold
 
-The model bench showed S1B still creeping 40 us into a run at ss_cold (doc/notes/model-loadstep-settling.md). With CAL held as the sequencer holds it (`signoff sim signoff/sialdo.toml slow_settle --corner ss_cold --samples 0 -j 1 --at cal_end=14.2u` on sim/records.toml), the precharge diode HP sat within 0.3 mV of the unit diode PBR at 0.8887 V, but PBIAS stood at 0.9335 V. XMHSP had its body on VIN. At ss, -20 C and 1.8 V its source sat 0.9 V below its body, the body effect raised its threshold to about its 0.9 V of gate drive, and it stopped conducting about 45 mV above HP. The filter then closed the gap with a time constant near 100 us, so every PBIAS copy ran short for the first tens of microseconds after READY.
+The model bench showed S1B still creeping 40 us into a run at ss_cold (doc/notes/model-loadstep-settling.md). With CAL held as the sequencer holds it (sim/slow_settle.sp, `signoff sim sim/records.toml slow_settle --corner ss_cold --samples 0 -j 1 --at cal_end=14.2u`), the precharge diode HP sat within 0.3 mV of the unit diode PBR at 0.8887 V, but PBIAS stood at 0.9335 V. XMHSP had its body on VIN. At ss, -20 C and 1.8 V its source sat 0.9 V below its body, the body effect raised its threshold to about its 0.9 V of gate drive, and it stopped conducting about 45 mV above HP. The filter then closed the gap with a time constant near 100 us, so every PBIAS copy ran short for the first tens of microseconds after READY.
 
 Putting XMHSP in its own n-well tied to HP mended the bias, but the first CI trial of it (commit a38df97) showed the soft start overshooting at ss_cold once the bias was at full current: 96.4 and 96.7 mV on the VIN-ramp bench (row vin_ramp_peak, 100 mV) and 87.2 mV on the start-up bench. The RC soft start's initial 2.6 V/us at VOUT drove S1B to its rail and wound up the integrator, and the weak bias had been holding that back. The well was withdrawn until the soft start became the linear ramp of doc/notes/refsel-soft-start.md (0.29 V/us at INP at tt).
 
@@ -48,7 +48,7 @@ The two-phase design gives 47.2%, 34.0% and 36.5%. No arrangement meets the 10% 
 | startup vout_err_mv | 6 | 0.242, 0.252 | 0.132, 0.200 | 0.173, 0.202 |
 | startup overshoot_mv | 30 | 6.66, 8.41 | 16.02, 2.30 | 8.86, 10.59 |
 | startup t_ready_us | 20 | 16.18, 16.66 | 17.33, 17.87 | 15.44, 16.04 |
-| loadstep undershoot_mv | 150 | | , 67.3 | |
+| loadstep undershoot_mv | 150 | 55.66, 52.18 | 134.68, 67.29 | 70.29, 68.57 |
 | iq ground_ua | 150 | 144.75, 147.09 | | |
 | noise out_uvrms | 80 | 56.75, 56.75 | | |
 

@@ -26,7 +26,7 @@ The resistor branch carries about 0.65 uA at tt (0.3 to 1.3 uA over the corners 
 
 ## Results
 
-`signoff sim signoff/sialdo.toml pgood --corner C --samples 0 -j 1` at commit 0723d12, each range over the four crossings of the corner (-20 and 85 C, 1.8 and 3.3 V). VREF comes from 0.6 V through 1 kOhm.
+`signoff sim signoff/sialdo.toml pgood --corner C --samples 0 -j 1` at commit 0ca1483 (the same figures as at 0723d12, where XMREF was four m= copies), each range over the four crossings of the corner (-20 and 85 C, 1.8 and 3.3 V). VREF comes from 0.6 V through 1 kOhm.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -26,22 +26,22 @@ The slope follows the PBIAS current and the cap, 0.26 to 0.31 V/us over the corn
 
 ## Results
 
-`signoff sim signoff/sialdo.toml refsel --corner C --samples 0 -j 2 --at collapse=K` at commit 0723d12, each range over the four crossings (-20 and 85 C, 1.8 and 3.3 V) of the corner. The clamp figures are from collapse=1 (VFB held at 0 from 10 to 14 us, SSDONE_H low from 11 to 20 us), the rest from collapse=0. In the block bench VFB follows INP through 15 kOhm and 5 pF and sits at 0 during CAL.
+`signoff sim signoff/sialdo.toml refsel --corner tt,ss_cold,ff_hot --samples 0 -j 1` at commit 0ca1483, each range over the four crossings (-20 and 85 C, 1.8 and 3.3 V) of the corner. The clamp figures are from the cases with collapse=1 (VFB held at 0 from 10 to 14 us, SSDONE_H low from 11 to 20 us), the rest from collapse=0. In the block bench VFB follows INP through 15 kOhm and 5 pF and sits at 0 during CAL.
 
 | Figure | Limit | tt | ss_cold | ff_hot | RC soft start (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|
-| INP 18 ns after CAL_H falls (mV) | 100 | 67.5 to 68.6 | 63.0 to 63.6 | 72.4 to 75.2 | 57, 50, 65 |
+| INP 18 ns after CAL_H falls (mV) | 100 | 67.4 to 68.6 | 62.9 to 63.5 | 72.2 to 75.2 | 57, 50, 65 |
 | CAL_H fall to within 1 mV of VREF (us) | 4 | 2.48 to 2.92 | 2.67 to 3.13 | 2.30 to 2.71 | 2.66, 3.25, 2.21 |
 | mean slope, 0.1 to 0.5 V (V/us) | | 0.284 to 0.289 | 0.264 to 0.268 | 0.307 to 0.314 | |
-| slope spread (%) | 10 | 1.97 to 3.08 | 1.91 to 3.05 | 2.06 to 3.14 | |
-| INP above VFB during the ramp (mV) | | 24.0 to 24.6 | 22.4 to 22.9 | 26.0 to 26.3 | |
+| slope spread (%) | 10 | 1.95 to 3.07 | 1.89 to 3.04 | 2.04 to 3.13 | |
+| INP above VFB during the ramp (mV) | | 24.0 to 24.6 | 22.4 to 22.9 | 25.9 to 26.2 | |
 | INP - VREF just before SSDONE_H (uV) | | 60 to 526 | 224 to 748 | -177 to 279 | -42, -237, -6.9 |
-| peak step on INP at SSDONE_H (mV) | | 19.7 to 26.3 | 19.2 to 26.5 | 20.4 to 26.0 | 8.8, 3.9, 14.6 |
-| lowest VREF pin during the ramp (mV below 0.6 V) | | 27 to 92 | 25 to 74 | 29 to 139 | 162, 147, 165 |
+| peak step on INP at SSDONE_H (mV) | | 19.6 to 26.1 | 19.0 to 26.2 | 20.2 to 25.9 | 8.8, 3.9, 14.6 |
+| lowest VREF pin during the ramp (mV below 0.6 V) | | 26 to 88 | 24 to 70 | 27 to 134 | 162, 147, 165 |
 | input error, CAL and regulation (uV) | 50 | 0.96 to 1.39 | 0.93 to 1.35 | 0.99 to 1.43 | |
 | DC current from VREF, CAL and regulation (nA) | 1 | 0.096 to 0.139 | 0.093 to 0.135 | 0.100 to 0.144 | |
 | INP above VFB, VFB held at 0 (mV) | 50 to 200 | 122 to 161 | 124 to 164 | 120 to 157 | |
-| VFB release until INP is within 1 mV of VREF (us) | 4 | 2.32 to 2.63 | 2.46 to 2.79 | 2.18 to 2.49 | |
+| VFB release until INP is within 1 mV of VREF (us) | 4 | 2.32 to 2.63 | 2.46 to 2.79 | 2.18 to 2.48 | |
 
 The slope spread is the difference between the times from 0.1 to 0.3 V and from 0.3 to 0.5 V, against the time from 0.1 to 0.5 V. The RC column is from the per-corner decks of the earlier design at its own crossing and is given for comparison only.
 
