@@ -40,7 +40,7 @@ XPGOOD VIN VSS VDDD VFB VREF EN_H PGOOD pgood
 
 * ANALOG BLOCKS
 XBIAS VIN VSS IBIAS EN_H CAL_H GATE NBIAS PBIAS NADAPT bias
-XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H refsel
+XREF VIN VSS VREF VFB INP INN CAL_H SSDONE_H PBIAS refsel
 XLOOP VIN VSS INP INN VOUT GATE S1A S1B NBIAS PBIAS NADAPT CAL_H HOLD_H EN_H
 + T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 loopcore
 
