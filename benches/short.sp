@@ -35,7 +35,7 @@ VSHORT gshort 0 pwl(0 0 10u 0 10.001u 1 30u 1 30.001u 0)
 VSENSE vout vshort 0
 BSHORT vshort 0 i=v(vshort)*v(gshort)
 
-XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood sialdo
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood sialdo
 
 * OPERATING POINT
 .include ../benches/regulated_hints.spice
