@@ -48,6 +48,11 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     parameter real ilim_sink = 40e-6 from (0:inf);     // bounded by the sink half's fixed PBIAS copy
     parameter real ilim_source = 2e-3 from (0:inf);
 
+    // CURRENT LIMIT
+    parameter real ilim = 15e-3 from (0:inf);          // replica current, as pass current, where S1B's sink begins
+    parameter real glim = 0.01 from (0:inf);           // S1B sink per ampere of pass current above ilim
+    parameter real ilim_knee = 0.3e-3 from (0:inf);    // width of the sink's onset
+
     // PASS DEVICE
     parameter real beta = 0.07 from (0:inf);
     parameter real vth = 0.6;
@@ -67,7 +72,9 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
     // TRIM AND CALIBRATION
     parameter real trim_lsb = 38e-9 from [0:inf);      // unit current of the trim DAC
     parameter real trim_fraction = 0.35 from [0:inf);  // fractional unit, in codes, on S1B while CAL
-    parameter real tsoft = 0.43e-6 from (0:inf);       // soft-start RC of refsel
+    parameter real soft_rate = 0.3e6 from (0:inf);     // soft-start slope at INP, V/s, one PBIAS unit into CSOFT
+    parameter real soft_clamp = 0.1 from (0:inf);      // SOFT's ceiling above VFB
+    parameter real soft_width = 10e-3 from (0:inf);    // follower's input range at the end of the ramp
     parameter real rhold = 1e3 from (0:inf);           // GATE to VIN while CAL
     parameter real rplate = 10e3 from (0:inf);         // Miller plate to S1A while CAL
     parameter real cmp_width = 1e-3 from (0:inf);      // S1B - S1A over which CMP swings
@@ -76,7 +83,7 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
 
     real ut, vd, i1, vov2, im2, irep, iload2, vsg, vsd, ipass, x, drive, ifast;
     real vsg_light, vsg_heavy, vmid, vhalf, cspan, qgs, u;
-    real half, cal_on, ss_on, code, itrim, vref_seen;
+    real half, cal_on, ss_on, code, itrim, vref_seen, soft_target;
 
     // LN(1 + EXP(X)) WITHOUT OVERFLOW
     analog function real softplus;
@@ -130,11 +137,13 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
             + logic(V(t0, vss) - half, logic_width);
 
         // SOFT START
-        // SOFT is emptied while CAL is high and charges towards INP after it (1 V per mA). The
-        // pair sees SOFT until SSDONE and INP after it. Its capacitance is dropped after SSDONE,
-        // so that the unused node takes no part in the time step of a regulating run.
-        I(soft, vss) <+ 1e-3 * (V(soft, vss) - (1 - cal_on) * V(inp, vss));
-        I(soft, vss) <+ ddt(1e-3 * tsoft * (1 - ss_on) * V(soft, vss));
+        // SOFT is emptied while CAL is high. After it SOFT slews at soft_rate towards the lower of
+        // INP and VFB plus soft_clamp, as refsel's follower does (1 nF per node). The pair sees
+        // SOFT until SSDONE and INP after it.
+        soft_target = V(inp, vss) - soft_width * softplus((V(inp, vfb) - soft_clamp) / soft_width);
+        I(soft, vss) <+ ddt(1e-9 * V(soft, vss));
+        I(soft, vss) <+ cal_on * 1e-3 * V(soft, vss);
+        I(soft, vss) <+ -(1 - cal_on) * 1e-9 * soft_rate * tanh((soft_target - V(soft, vss)) / soft_width);
         vref_seen = ss_on * V(inp, vss) + (1 - ss_on) * V(soft, vss);
 
         // FIRST STAGE
@@ -192,6 +201,11 @@ module sialdo(vin, vss, inp, inn, vout, vfb, gate, gpass, vddd, cal, ssdone, t4,
         I(gate, vss) <+ (1 - cal_on) * im2;
         I(gate, vss) <+ gvss * V(gate, vss);
         I(vin, gate) <+ iload2 + cal_on * V(vin, gate) / rhold;
+
+        // CURRENT LIMIT
+        // The replica on GATE reads the pass current, and its excess over ilim is taken out of S1B,
+        // so the second stage sinks less and GATE rises.
+        I(s1, vss) <+ glim * ilim_knee * softplus((irep - ilim) / ilim_knee);
 
         // FAST PATH
         I(vout, hp) <+ ddt(cc * V(vout, hp));

@@ -15,6 +15,8 @@ from sialdo_meas.fit_amplifier import (
 )
 from sialdo_meas.fit_fastpath import BOUNDS as FAST_BOUNDS
 from sialdo_meas.fit_fastpath import fit_fast
+from sialdo_meas.fit_limit import BOUNDS as LIMIT_BOUNDS
+from sialdo_meas.fit_limit import SHORT_LOAD_A, SHORT_OHM, fit_limit
 from sialdo_meas.fit_pass import BOUNDS as PASS_BOUNDS
 from sialdo_meas.fit_pass import fit_pass_ac, fit_pass_dc
 from sialdo_meas.fit_trim import BOUNDS as TRIM_BOUNDS
@@ -73,12 +75,12 @@ def parents():
 MODEL_PARAMETERS = (
     "gm1", "r1", "c1", "s1_level", "fmirror", "cff", "rff", "gvss", "cin", "itail", "vos", "vnoise", "fcorner", "cm",
     "beta2", "vt2", "i2", "g2", "adapt",
-    "cc", "cn", "rhp", "gmf", "fpole", "vexp_source", "ilim_sink", "ilim_source",
+    "cc", "cn", "rhp", "gmf", "fpole", "vexp_source", "ilim_sink", "ilim_source", "ilim", "glim", "ilim_knee",
     "beta", "vth", "nslope", "lambda", "cgs_light", "cgs_heavy", "cgd", "i_light", "i_heavy",
     "rtop", "rbottom", "cout", "trim_lsb", "trim_fraction",
 )
 
-BOUNDS = {**PASS_BOUNDS, **AMPLIFIER_BOUNDS, **FAST_BOUNDS, **TRIM_BOUNDS}
+BOUNDS = {**PASS_BOUNDS, **AMPLIFIER_BOUNDS, **FAST_BOUNDS, **TRIM_BOUNDS, **LIMIT_BOUNDS}
 
 
 def check_bounds(fit):
@@ -228,6 +230,22 @@ wrdata model_loadstep.txt v(vout)
 """
 
 
+def model_short_deck(corner):
+    return model_head(corner, "sialdo model: pass current in a 1 Ohm short") + f"""
+VIN vin 0 {{vdd}}
+VREF vref 0 0.6
+XDUT vin 0 vref vout sialdo_model
+RSHORT vout 0 {SHORT_OHM:g}
+ILOAD vout 0 {SHORT_LOAD_A:g}
+.control
+op
+let short_a = v(vout)/{SHORT_OHM:g} + {SHORT_LOAD_A:g}
+print short_a
+.endc
+.end
+"""
+
+
 def model_loop_deck(corner):
     blocks = []
     for tag, load in LOADS.items():
@@ -359,6 +377,7 @@ def bench_model(corner):
     fit.update(fit_trim(corner))
     rate, vout = run_slew(corner)
     fit_tail(corner, fit, rate)
+    fit.update(fit_limit(corner, fit))
     check_bounds(fit)
 
     # LOAD STEP
@@ -381,6 +400,7 @@ def bench_model(corner):
     noise = read_columns(corner.folder / "model_noise.txt", wrdata_names("frequency", ["density"]))
     rejection = complex_columns(corner.folder / "model_psrr.txt", ["vout"])
     transistor_lowest = transistor_rejection(corner)
+    short_model = printed(simulate(corner, "model_short", model_short_deck(corner)), "short_a")
 
     figure("undershoot_error_pct", 100 * abs(model - transistors) / transistors)
     figure("undershoot_model_mv", 1e3 * model)
@@ -394,6 +414,8 @@ def bench_model(corner):
     figure("model_lowest_rejection_db", lowest_rejection(rejection[0], rejection[1]["vout"], *REJECTION_BAND))
     figure("transistor_lowest_rejection_db", transistor_lowest)
     figure("gate_slew_v_per_us", rate / 1e6)
+    figure("short_transistors_ma", 1e3 * fit["short_transistors"])
+    figure("short_model_ma", 1e3 * short_model)
     figure("vout_op_err_mv", 1e3 * abs(vout - TARGET_V))
     for name in MODEL_PARAMETERS:
         figure(name, fit[name])
