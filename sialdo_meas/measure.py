@@ -475,6 +475,29 @@ def post_vin_ramp(folder):
     figure("ready_early", ready_while_unregulated(vout, ready, logic_high, 0.01 * TARGET_V))
     figure("t_ready_us", 1e6 * (ready_rise - vin_valid))
 
+SHORT_START_S = 23e-6
+SHORT_END_S = 43e-6
+READY_FALL_S = 2e-6  # allowed from the short's start, for power good's 1 us filter and two clocks
+
+
+def post_short_ready(folder):
+    data = read_columns(folder / "short_ready.txt", wrdata_names("time", ["vout", "ready", "vddd"]))
+    time, vout, ready = data["time"], data["vout"], data["ready"]
+    logic_high = 0.5 * float(np.median(data["vddd"]))
+    before = time < SHORT_START_S
+    if not np.any(before & (ready > logic_high)):
+        raise MeasureError("READY is not high before the short")
+    fall = crossing_time(time, ready, logic_high, rising=False, after=SHORT_START_S)
+    back = crossing_time(time, ready, logic_high, after=SHORT_END_S)
+    if ready[-1] <= logic_high:
+        raise MeasureError("READY is not high at the end of the run")
+    after = time >= SHORT_START_S + READY_FALL_S
+    figure("ready_fall_us", 1e6 * (fall - SHORT_START_S))
+    figure("ready_early", ready_while_unregulated(vout[after], ready[after], logic_high, 0.01 * TARGET_V))
+    figure("ready_back_us", 1e6 * (back - SHORT_END_S))
+    figure("release_peak_v", float(np.max(vout[time >= SHORT_END_S])))
+    figure("vout_err_mv", 1e3 * abs(final_error(time, vout)))
+
 
 POSTS = {
     "startup": post_startup,
@@ -482,6 +505,7 @@ POSTS = {
     "loopgain": post_loopgain,
     "noise": post_noise,
     "vin_ramp": post_vin_ramp,
+    "short_ready": post_short_ready,
 }
 
 
