@@ -24,6 +24,7 @@ BOUNDS = {
     "rhp": (10e3, 10e6),  # rhigh at 300 kOhm
     "gmf": (10e-6, 10e-3),
     "fpole": (1e6, 2e9),
+    "gvout": (1e-9, 200e-6),  # the limit's cascode bias, 1 uA from VOUT
     "vexp_source": (0.05, 5.0),  # V
     "ilim_sink": (10e-6, 200e-6),  # five times the 8 uA PBIAS copy less the source half's 20 uA, near 40 uA
     "ilim_source": (50e-6, 10e-3),  # no hard limit, 1.4 mA at tt for the 1.2 V step
@@ -88,11 +89,14 @@ def fast_current(x, p):
 
 
 def fast_responses(p, s):
-    """GATE's current per volt at VOUT, and VOUT's admittance, of the model's fast path."""
+    """GATE's current per volt at VOUT, and VOUT's admittance, of the model's fast path. The
+    admittance also holds gvout, the conductance of the current limit's cascode bias, which draws
+    1 uA from VOUT. The model leaves gvout out, since it is tiny beside the pass device's output
+    conductance, and it is fitted here only so that it does not bend cc, cn and rhp."""
     node = 1 / p["rhp"] + s * (p["cc"] + p["cn"])
     highpass = s * p["cc"] / node
     gate = -p["gmf"] * highpass / (1 + s / (2 * np.pi * p["fpole"]))
-    return gate, s * p["cc"] * (1 / p["rhp"] + s * p["cn"]) / node
+    return gate, s * p["cc"] * (1 / p["rhp"] + s * p["cn"]) / node + p["gvout"]
 
 
 def fit_fast(corner, fit):
@@ -105,9 +109,10 @@ def fit_fast(corner, fit):
 
     # SMALL SIGNAL
     low = np.argmin(np.abs(frequency - 1e3))
-    cc0 = abs(-runs["vout"][low]) / (2 * np.pi * frequency[low])
+    cc0 = abs((-runs["vout"][low]).imag) / (2 * np.pi * frequency[low])
+    g0 = max(abs((-runs["vout"][low]).real), 1e-6)
     plateau = np.argmin(np.abs(frequency - 3e6))
-    start = {"cc": cc0, "cn": 0.1 * cc0, "rhp": 2e5, "gmf": abs(runs["gate"][plateau]), "fpole": 50e6}
+    start = {"cc": cc0, "cn": 0.1 * cc0, "rhp": 2e5, "gmf": abs(runs["gate"][plateau]), "fpole": 50e6, "gvout": g0}
 
     def residual(p):
         gate, vout = fast_responses(p, s)
