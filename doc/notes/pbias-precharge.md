@@ -41,14 +41,16 @@ The two-phase design gives 47.2%, 34.0% and 36.5%. No arrangement meets the 10% 
 
 ## Regulator figures
 
-`signoff sim signoff/sialdo.toml BENCH --corner C --samples 0 -j 1`, before on a copy of commit 8ce402c, after at commit 95bf2bd with the linear soft start of doc/notes/refsel-soft-start.md. The start-up benches still run the sequencer with its 80-clock bias phase. startup was run without the planted offsets (`--at ioff_s1a=0 --at ioff_s1b=0`).
+`signoff sim signoff/sialdo.toml BENCH --corner C --samples 0 -j 1`, before on a copy of commit 8ce402c, after with the linear soft start of doc/notes/refsel-soft-start.md (startup and loadstep at commit 0ca1483, iq and noise at 95bf2bd, whose soft-start pair differs only in being drawn as m= copies and is off in both benches). The start-up benches still run the sequencer with its 80-clock bias phase. startup was run without the planted offsets (`--at ioff_s1a=0 --at ioff_s1b=0`), and vin_ramp before at ss_cold only.
 
 | Figure | Limit | tt before, after | ss_cold before, after | ff_hot before, after |
 |---|---|---|---|---|
 | startup vout_err_mv | 6 | 0.242, 0.252 | 0.132, 0.200 | 0.173, 0.202 |
 | startup overshoot_mv | 30 | 6.66, 8.41 | 16.02, 2.30 | 8.86, 10.59 |
 | startup t_ready_us | 20 | 16.18, 16.66 | 17.33, 17.87 | 15.44, 16.04 |
-| loadstep undershoot_mv | 150 | 55.66, 52.18 | 134.68, 67.29 | 70.29, 68.57 |
+| loadstep undershoot_mv | 150 | 55.66, 52.12 | 134.68, 67.29 | 70.29, 68.64 |
+| vin_ramp peak_mv, VREF present and 25 us late | 100 | , 8.41 and 8.41 | 16.39 and 16.38, 2.30 and 2.30 | , 10.60 and 10.59 |
+| vin_ramp vout_err_mv, the same two cases | 6 | , 0.28 and 0.28 | 0.28 and 0.31, 0.34 and 0.36 | , 0.20 and 0.20 |
 | iq ground_ua | 150 | 144.75, 147.09 | | |
 | noise out_uvrms | 80 | 56.75, 56.75 | | |
 
