@@ -28,12 +28,12 @@ XMS S1B SENSE VSS VSS sg13_hv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=
 * S1B CLAMP
 * After a release the fast path's coupled node sits far above its rest, its source half
 * saturates and stops damping the loop. If the second stage may outpull it, S1B winds up
-* to 1.5 V and the loop rings between 0.6 and 1.8 V at ss_cold. The clamp holds S1B near
-* the level at which the second stage sinks about 0.9 mA, above its level in a short at
-* every corner, so the fast path wins and VOUT returns from below. At ss_cold l=10u on
+* to 1.5 V and the loop rings between 0.6 and 1.8 V at ss_cold. The clamp follows the
+* second stage's threshold and holds S1B above its level in a short at every corner, but
+* low enough that the fast path wins and VOUT returns from below. At ss_cold l=10u on
 * MRN already lets the ring through and l=5u stretches the recovery to 10 us.
 XMRP CREF PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two PBIAS units, for MRN and the level shift
-XMRN CREF CREF VSS VSS sg13_hv_nmos w=0.5u l=7u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a second-stage replica at 1 uA
+XMRN CREF CREF VSS VSS sg13_hv_nmos w=0.5u l=7u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, so CREF sits well above the second stage's threshold
 XMPD CSH CSH CREF VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ level shift, a tenth of the clamp device
 XMPS CSH ARM CSN VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPN CSN NBIAS VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NBIAS unit, 1 uA while armed

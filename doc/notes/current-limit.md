@@ -1,0 +1,92 @@
+# Current limit
+
+A 1 Ohm short of 20 us at 1 mA drew 33, 80 and 143 mA at ss_cold, tt and ff_hot, and at its release the wound-up integrator lifted VOUT to 1.78, 2.47 and 3.03 V (review row R4). loopcore now holds a current limit of its own (cells/limit.spice, instance XLIM), drawn with the rest of the core.
+
+## Design
+
+| Port | Use |
+|---|---|
+| VIN, VSS | supplies |
+| GATE | gate of the pass replica |
+| VOUT | bias of the replica's cascode |
+| S1B | the node the limit pulls down and clamps |
+| NBIAS | threshold, cascode bias and clamp reference |
+| PBIAS | clamp reference and arming pull-up |
+| EN_H | everything off while low |
+
+- **Replica.** XMR (w=5u l=0.5u) is 1/200 of the pass device, with its gate on GATE and its source on VIN. A cascode (XMC, w=20u) holds its drain near VOUT, biased by XMB, a PMOS diode from VOUT with an NBIAS unit below it. In a short the cascode's gate falls to VSS and the replica's drain sits 1.3 to 1.5 V above VSS, so at 1.8 V the replica keeps about 0.5 V across it against the pass device's 1.8 V, and the limit at ss_cold stays within 7% of the one at tt. The bias block's NADAPT replica is not used (review row P2).
+- **Threshold.** The replica current flows into SENSE, where XMTH (75 NBIAS units, 75 uA) sinks it. Below the limit XMTH is in triode and holds SENSE within about 30 mV of VSS.
+- **S1B sink.** Above the threshold the excess flows into the diode XMDX and is mirrored with a gain of two by XMS out of S1B, so the second stage sinks less and GATE rises. In a short S1B must give up the whole 30 uA tail, so the replica carries about 90 uA (75 + 15) at the limit, about 18 mA of pass current. S1B stays at the level that carries the limit current (1.14 to 1.23 V) instead of winding up to its rail.
+- **S1B clamp.** See the next section. XMCL, a PMOS from S1B to VSS, conducts once S1B passes CREF, the gate voltage of a long NMOS (XMRN, w=0.5u l=7u) at 1 uA, so the clamp follows the second stage's threshold. A level shift (XMPD, XMPN) sets its gate. The length of XMRN was set on the short bench (next section).
+- **Arming.** The clamp is off (its gate held at VIN by XMPU) until SENSE rises, that is once the limit has acted. ARM is then charged to VIN and holds a 0.9 pF gate cap (XMCA), discharged by about 50 nA, so the clamp stays armed for about 20 us after the limit lets go.
+
+The block draws the replica current (0.5 uA at 0.1 mA), the cascode bias (1 uA) and the clamp reference (2 uA) from VIN. The arming pull-up draws a PBIAS unit only while the limit acts. While EN_H is low, SENSE and ARM are held at VSS and ARMN at VIN, so S1B sees neither the sink nor the clamp, and the clamp cannot arm from an enable.
+
+## Release and the clamp
+
+With the replica and the S1B sink alone (uncommitted, on commit 8ce402c, schematic, same command as below with `--schematic`), the short drew 17.9, 19.2 and 17.9 mA and VOUT peaked at 1.209 and 1.219 V at tt and ff_hot after the release. At ss_cold it peaked at 1.77 V and rang between 0.6 and 1.8 V for about 2.5 us.
+
+The cause is the fast path, not the limit. A release lifts VOUT by 1.2 V within tens of nanoseconds. The fast path's coupled node XN follows it to about 1.2 V above its rest and needs microseconds to return through its 300 kOhm. Its source half then sits in saturation and drives GATE up with 0.8 to 2 mA, and it no longer damps the loop. As soon as GATE rises the replica current falls below the threshold, the limit lets go of S1B, and the tail charges Cm. At ss_cold the second stage can outpull the saturated fast path (S1B at 1.4 to 1.6 V, 0.8 to 1.1 mA in XM2), so the error amplifier alone drives the pass device, and an integral loop without its proportional path rings. At tt and ff_hot the fast path wins and VOUT climbs back from below.
+
+We tried the following, all on the schematic with the short bench.
+
+| Attempt | ss_cold result |
+|---|---|
+| Ideal clamp of S1B (a B-source) at 1.30 V | dead regulator at the operating point |
+| PMOS clamp of S1B with its gate at a fixed 0.55 V (S1B held near 1.54 V) | rings, peak 1.73 V |
+| the same at 0.35 V and 0.25 V (S1B near 1.42 and 1.35 V) | peak 1.201 and 1.202 V, recovery about 6 and 8 us |
+| tracking clamp, MRN l=5u / 7u / 8u / 10u / 12u / 16u | peak 1.200 / 1.200 / 1.201 / 1.297 / 1.618 / 1.760 V, recovery 9.9 / 8.0 / 7.0 / 5.4 / 4.2 / 2.8 us |
+| tracking clamp, always on (l=7u) | met the short's rows, but see below |
+
+The window at ss_cold is narrow. A clamp above about 1.5 V lets the ring through, and one below about 1.35 V keeps VOUT below its band for close to 10 us. We chose l=7u on MRN. After a release S1B then rises to at most 1.50 V at ss_cold (1.61 and 1.65 V at tt and ff_hot), XM2 sinks at most 0.9 mA there, and about 2 us of the recovery time is in hand.
+
+With the clamp always on (commit a4f361c), the sweep of the benches below at that commit showed two faults. The soft start also pushes XN above its rest, so the clamp held S1B at 1.23 V during the ramp and VOUT crept up at 0.1 V/us. At ss_cold READY rose with VOUT at 1.0 V, and the ground current, read 4 us later, was 204 uA against 112 uA before. The rejection at DC also fell from 80 to 54 dB at ff_hot and 1.8 V, which we put down to the clamp conducting a little near S1B's 5 mA level. Arming the clamp from the limit (commit 7b094fb) restored the rejection, but the load step at ss_cold then settled in 3.9 us against 3 us, and the ground current at ss_cold was still 189 uA. ARMN had no pull-up while PBIAS was still at VIN, so at the operating point with EN low it could sit low, and ARM charged as soon as EN_H released it. The clamp was then armed from every enable and held S1B through the soft start. XMAH now holds ARMN at VIN while EN_H is low, and ARM stays at VSS through the load step (schematic, ss_cold, `signoff sim signoff/sialdo.toml loadstep --corner ss_cold --samples 0 --schematic`, settle_us 1.03).
+
+## Results
+
+From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25 at commit a4ae150, loopcore extracted:
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| short_ma (mA) | 17.45 | 18.67 | 17.75 | 12 to 25 |
+| short_peak_ma (mA) | 228 | 245 | 218 | printed only |
+| release_peak_v (V) | 1.2030 | 1.2002 | 1.2106 | at most 1.26 |
+| recover_us (us) | 3.93 | 7.84 | 1.56 | at most 10 |
+| vout_op_err_mv (mV) | 0.28 | 0.39 | 0.20 | at most 24 |
+
+The peak in the short lasts under 1 ns at its onset, before the limit can act. The current then dips to about 1 mA while the fast path recovers and reaches the limit level within about 150 ns. A clamp of GATE for that peak is a later change (review row F2).
+
+The planted fault tests/faults/limit_replica_tenfold.patch (the replica at w=50u) was applied to a scratch copy of commit a4f361c and run with the same command: short_ma was 1.29, 1.74 and 1.32 mA at tt, ss_cold and ff_hot, so row short_current fails at every corner.
+
+`signoff run signoff/loopcore.toml -j 2` at commit a4ae150 ends in SIGNOFF PASS (DRC clean, LVS matched), and `python3 scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore` is clean. The drawn core grew from 53,465 to 65,256 um2. Extraction puts 165 fF of wiring on S1B against 129 fF before.
+
+## Rows the limit can touch
+
+From `signoff sim signoff/sialdo.toml loadstep loopgain iq line_step psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25, loopcore extracted, before the change (commit 8ce402c) and after it (commit a4ae150). Each cell gives tt / ss_cold / ff_hot.
+
+| Figure | Before | After | Row |
+|---|---|---|---|
+| Ground current at 0.1 mA (uA) | 144.75 / 111.95 / 149.30 | 146.80 / 113.29 / 152.49 | at most 150, at tt |
+| Undershoot, 0.1 to 5 mA in 1 us (mV) | 55.66 / 134.68 / 70.29 | 55.85 / 99.87 / 70.65 | at most 150 |
+| Settling (us) | 1.011 / 1.033 / 1.014 | 1.012 / 1.026 / 1.015 | at most 3 |
+| Phase margin at 0.1 mA (deg) | 63.86 / 62.62 / 64.36 | 63.75 / 62.71 / 64.02 | at least 45 |
+| Phase margin at 5 mA (deg) | 63.75 / 64.20 / 62.10 | 63.65 / 64.23 / 61.84 | at least 45 |
+| Lowest phase margin, 0.1 to 5 mA (deg) | 63.75 / 62.62 / 61.61 | 63.65 / 62.71 / 61.02 | at least 45 |
+| Line step at 0.1 mA, rise / fall (mV) | 6.42 / 8.09, 6.62 / 8.42, 6.09 / 7.59 | 6.43 / 8.12, 6.61 / 8.41, 6.10 / 7.66 | at most 60 |
+| Line step at 5 mA, rise / fall (mV) | 9.40 / 11.11, 9.87 / 11.59, 8.92 / 10.84 | 9.18 / 11.11, 9.62 / 11.56, 8.83 / 10.91 | at most 60 |
+| Rejection at DC, VIN 1.8 V (dB) | 90.05 / 111.05 / 80.01 | 88.07 / 88.64 / 79.79 | at least 50 |
+| Rejection at 100 kHz, VIN 1.8 V (dB) | 45.35 / 43.74 / 47.23 | 45.41 / 43.81 / 47.28 | at least 20, stretch 30 |
+| Lowest rejection, VIN 1.8 V (dB) | -4.35 / -3.98 / -4.96 | -4.30 / -3.92 / -4.91 | at least 0 (open) |
+| VOUT error at the rejection bench's operating point (mV) | 1.96 / 1.83 / 2.18 | 1.96 / 1.83 / 2.18 | at most 24 |
+
+The ground-current row holds at tt only. At ff_hot the figure was already 149.3 uA and is now 152.5 uA. The limit adds 2.1 uA at tt.
+
+The undershoot at ss_cold fell from 134.7 to 99.9 mV. That bench starts from EN low, and its ss_cold figure depends on how far the bias has settled at the step (review row R14). The limit adds gate load on NBIAS (XMTH) and PBIAS, which is the likely cause, but we did not isolate it.
+
+The limit stays off in the load step and at 5 mA with VIN at 1.8 V. The settling and line-step figures at 5 mA are unchanged, and in the schematic load step at ss_cold SENSE stays at 26 mV at 5 mA (0.19 V for a moment at the enable) and ARM stays at VSS.
+
+## Open points
+
+- The recovery at ss_cold, 7.8 us against 10 us, is set by the fast path's coupled node, which keeps the pass device low until it has returned. The clamp's window at ss_cold is about 100 mV wide. A clamp of the coupled node from above (review row F3) would remove the cause.
+- The bench takes the 1 Ohm short from the regulated operating point with SSDONE high, so the soft-start clamp and the power-good restart of the architecture are not in it.
+- C(S1B) grows by about 36 fF of wiring and the drains of XMS and XMCL. The search's settling (row first_strobe_settled, open) was not rerun.
