@@ -31,6 +31,8 @@ The run length follows the case (READY plus 5 us, or 41.5 us after a VIN step, w
 
 The codes are those of the earlier sequence except ss_cold with the offset on S1A (27 against 28). The first STROBE now comes 4.4 us after EN instead of 9.4 us, and at ss_cold it reads S1B-S1A of 316 mV at code 16 against 85 mV before, with the same sign, so the code did not change. The error is read 3 to 5 us after READY, where before it was 6.7 to 8.7 us after. doc/notes/startup-settled.md shows VOUT still falling by a few tenths of a mV there, which is part of the lower figures.
 
+The mismatch row trimmed_error was run once at tt, `signoff sim signoff/sialdo.toml startup --corner tt -j 2` on commit 8bb6ae8's deck and cells (36 min of wall time for its 30 samples and 5 cases). It is met with 2.11 mV at most (sample 29, code 23), against 1.41 mV (sample 26) in the README's CI run of 92c9cc2. The samples were not compared one by one with the earlier sequence, so we cannot say how much of the rise comes from the shorter bias phase before the first STROBE.
+
 ## VIN stepped at time zero
 
 After the step the lock-out releases only once its filtered tap has passed VREF. A scratch bench of the lock-out alone on the same step (`signoff sim` with a scratch configuration under /tmp, corners tt, ss_cold and ff_hot) gave VGOOD's rise at 3.46, 13.83 and 1.45 us. The search waits 80 clocks from there, so EN to READY is 22.5, 32.9 and 20.5 us, and the review's 19.1 us (P4) does not hold. startup_vin_step_enable misses at all three corners and startup_vin_step_ready at ss_cold, and both stand in signoff/pending. Meeting them needs a faster release of the lock-out on a rising VIN, or a shorter VGOOD count, which the 20 us VIN ramp of the vin_ramp bench bounds.
