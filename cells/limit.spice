@@ -32,7 +32,8 @@ XMS S1B SENSE VSS VSS sg13_hv_nmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=
 * second stage's threshold and holds S1B above its level in a short at every corner, but
 * low enough that the fast path wins and VOUT returns from below. At ss_cold l=10u on
 * MRN already lets the ring through and l=5u stretches the recovery to 10 us.
-XMRP CREF PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two PBIAS units, for MRN and the level shift
+XMRP CRP PBIAS VIN VIN sg13_hv_pmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two PBIAS units, for MRN and the level shift
+XMRSW CREF ARMB CRP VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the reference draws only while armed
 XMRN CREF CREF VSS VSS sg13_hv_nmos w=0.5u l=7u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, so CREF sits well above the second stage's threshold
 XMPD CSH CSH CREF VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ level shift, a tenth of the clamp device
 XMPS CSH ARM CSN VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,4 +53,6 @@ XMAC ARM ARMN VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMCA VSS ARM VSS VSS sg13_hv_nmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.9 pF hold, inverted while armed
 XMAD ARM NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 50 nA
 XMAE ARM ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ disarmed while EN_H is low
+XMIBP ARMB ARM VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIBN ARMB ARM VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends limit

@@ -5,11 +5,11 @@ XMENP ENB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMENN ENB EN_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small inverter
 
 * BIAS
-* A resistor from VIN sets the current (about 0.65 uA at tt, 0.3 to 1.3 uA over the corners).
+* A resistor from VIN sets the current (about 0.33 uA at tt, 0.15 to 0.65 uA over the corners).
 * The comparator's threshold comes from a size ratio in weak inversion, so it does not follow it.
 XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units
-XRB1 PB RB1 VSS rhigh w=0.5u l=400u $ 1.1 MOhm typical
-XRB2 RB1 RBEN VSS rhigh w=0.5u l=400u
+XRB1 PB RB1 VSS rhigh w=0.5u l=800u $ 2.2 MOhm typical
+XRB2 RB1 RBEN VSS rhigh w=0.5u l=800u
 XMRBEN RBEN EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPBOFF PB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds every copy off while EN_H is low
 

@@ -96,7 +96,8 @@ DEVICES = {
     "lim.MDX": ("n", 8, 1, 1, 2, "lim.SENSE", "lim.SENSE", "VSS", "VSS"),
     "lim.MS": ("n", 8, 1, 2, 2, "S1B", "lim.SENSE", "VSS", "VSS"),
     # limit: S1B clamp
-    "lim.MRP": ("p", 4, 2, 2, 1, "lim.CREF", "PBIAS", "VIN", "VIN"),
+    "lim.MRP": ("p", 4, 2, 2, 1, "lim.CRP", "PBIAS", "VIN", "VIN"),
+    "lim.MRSW": ("p", 4, 0.5, 1, 1, "lim.CREF", "lim.ARMB", "lim.CRP", "VIN"),
     "lim.MRN": ("n", 0.5, 7, 1, 1, "lim.CREF", "lim.CREF", "VSS", "VSS"),
     "lim.MPD": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.CSH", "lim.CREF", "VIN"),
     "lim.MPN": ("n", 2, 2, 1, 1, "lim.CSN", "NBIAS", "VSS", "VSS"),
@@ -111,6 +112,8 @@ DEVICES = {
     "lim.MCA": ("n", 16, 16, 1, 1, "VSS", "lim.ARM", "VSS", "VSS"),
     "lim.MAD": ("n", 0.5, 10, 1, 1, "lim.ARM", "NBIAS", "VSS", "VSS"),
     "lim.MAE": ("n", 1, 0.5, 1, 1, "lim.ARM", "lim.ENB", "VSS", "VSS"),
+    "lim.MIBP": ("p", 1, 0.5, 1, 1, "lim.ARMB", "lim.ARM", "VIN", "VIN"),
+    "lim.MIBN": ("n", 0.5, 0.5, 1, 1, "lim.ARMB", "lim.ARM", "VSS", "VSS"),
 }
 
 # cap_cmim: w, l, top plate, bottom plate
@@ -146,8 +149,8 @@ BLOCKS = {
         ["lim.MS", "lim.MDX", ("lim.MTH", "1/2"), "lim.MBN", "lim.MOFF", "lim.MENN"],
         ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC", "lim.MAH"],
         [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
-        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
-        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
+        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE", "lim.MIBN"],
+        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP", "lim.MRSW", "lim.MIBP"],
     ],
     "trim": [
         "array",

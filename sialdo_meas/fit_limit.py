@@ -11,6 +11,9 @@ SHORT_OHM = 1.0
 SHORT_LOAD_A = 1e-3
 BOUND_SHORT_VOUT = 0.05  # VOUT in the fixture's short, so the pass device is saturated
 
+# The slew fit writes the model card before the limit is fitted; at its 0.1 mA the limit is far off.
+START = {"ilim": 15e-3, "glim": LIMIT_GAIN, "ilim_knee": LIMIT_KNEE_A}
+
 BOUNDS = {
     "ilim": (5e-3, 40e-3),  # the limit's threshold as pass current, 12 to 25 mA in a short
     "glim": (1e-3, 0.1),

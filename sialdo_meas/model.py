@@ -16,6 +16,7 @@ from sialdo_meas.fit_amplifier import (
 from sialdo_meas.fit_fastpath import BOUNDS as FAST_BOUNDS
 from sialdo_meas.fit_fastpath import fit_fast
 from sialdo_meas.fit_limit import BOUNDS as LIMIT_BOUNDS
+from sialdo_meas.fit_limit import START as LIMIT_START
 from sialdo_meas.fit_limit import SHORT_LOAD_A, SHORT_OHM, fit_limit
 from sialdo_meas.fit_pass import BOUNDS as PASS_BOUNDS
 from sialdo_meas.fit_pass import fit_pass_ac, fit_pass_dc
@@ -376,6 +377,7 @@ def bench_model(corner):
     fit.update(fit_fast(corner, fit))
     fit.update(fit_trim(corner))
     rate, vout = run_slew(corner)
+    fit.update(LIMIT_START)
     fit_tail(corner, fit, rate)
     fit.update(fit_limit(corner, fit))
     check_bounds(fit)
