@@ -54,8 +54,10 @@ let short_ma = 1000*short_avg
 let short_peak_ma = 1000*short_max
 let vout_op_err_mv = 1000*abs(level - 1.2)
 
-* Recovery: the last sample outside 1.2 V +-1% of the level before the short, after the release.
-* If VOUT is still outside the band at the end, recover_us is not printed, so its row fails.
+* RECOVERY
+* The recovery ends at the last sample after the release that lies outside 1% of the level
+* before the short. If VOUT is still outside that band at the end, recover_us is not printed,
+* so its row has no value and fails.
 let band = 0.01*level
 let after = time gt 30u
 let outside = after*(abs(v(vout) - level) gt band)
