@@ -56,7 +56,7 @@ From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples
 
 The peak in the short lasts under 1 ns at its onset, before the limit can act. The current then dips to about 1 mA while the fast path recovers and reaches the limit level within about 150 ns. A clamp of GATE for that peak is a later change (review row F2).
 
-The planted fault tests/faults/limit_replica_tenfold.patch (the replica at w=50u) was applied to a scratch copy of commit a4f361c and run with the same command: short_ma was 1.29, 1.74 and 1.32 mA at tt, ss_cold and ff_hot, so row short_current fails at every corner.
+The planted fault tests/faults/limit_replica_tenfold.patch (the replica at w=50u) was applied to a scratch copy of commit a4f361c and run with the same command: short_ma was 1.29, 1.74 and 1.32 mA at tt, ss_cold and ff_hot, so row short_current fails at every corner. Rerun at commit a4ae150, it gave 1.13, 1.75 and 1.20 mA. Under the fault a corner ran for up to 7 minutes against about 1.5 minutes without it (machine shared), so the bench has a ten-minute time-out.
 
 `signoff run signoff/loopcore.toml -j 2` at commit a4ae150 ends in SIGNOFF PASS (DRC clean, LVS matched), and `python3 scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore` is clean. The drawn core grew from 53,465 to 65,256 um2. Extraction puts 165 fF of wiring on S1B against 129 fF before.
 
