@@ -385,3 +385,38 @@ def test_first_reach_of_a_ramp_and_of_a_level():
     vin = np.linspace(0, 2.5, 11)
     assert measure.first_reach(time, vin, 1.8) == pytest.approx(7.2e-6)
     assert measure.first_reach(time, np.full_like(time, 1.8), 1.8) == 0.0
+
+
+# SHORT WITH THE SEQUENCER
+
+
+def write_short_ready(folder, ready_back_s):
+    """READY high from 20 us, a short from 23 to 43 us that drops VOUT to 20 mV, VOUT back at 45 us,
+    READY low from 24.3 us until ready_back_s."""
+    time = np.linspace(0, 58e-6, 58001)
+    vout = np.where((time > 23e-6) & (time < 45e-6), 0.02, 1.2)
+    ready = np.where((time > 20e-6) & ((time < 24.3e-6) | (time > ready_back_s)), 1.2, 0.0)
+    vddd = np.full_like(time, 1.2)
+    np.savetxt(folder / "short_ready.txt", np.column_stack([time, vout, time, ready, time, vddd]))
+
+
+def run_short_ready_post(tmp_path, monkeypatch, capsys, ready_back_s):
+    write_short_ready(tmp_path, ready_back_s)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = measure.main(["measure", "short_ready"])
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_short_ready_post_reads_the_fall_and_the_return(tmp_path, monkeypatch, capsys):
+    status, figures = run_short_ready_post(tmp_path, monkeypatch, capsys, 50e-6)
+    assert status == 0
+    assert float(figures["ready_fall_us"]) == pytest.approx(1.3, abs=2e-3)
+    assert float(figures["ready_early"]) == 0
+    assert float(figures["ready_back_us"]) == pytest.approx(7.0, abs=2e-3)
+    assert float(figures["vout_err_mv"]) == pytest.approx(0, abs=1e-6)
+
+
+def test_short_ready_post_flags_ready_before_vout_is_back(tmp_path, monkeypatch, capsys):
+    status, figures = run_short_ready_post(tmp_path, monkeypatch, capsys, 44e-6)
+    assert status == 0
+    assert float(figures["ready_early"]) == 1
