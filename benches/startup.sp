@@ -13,6 +13,8 @@
 .param en_rise=5u
 .param en_drop=0
 .param vin_step=0
+* dip_at, where set, dips VIN to 1.2 V for 0.5 us from that time (records only).
+.param dip_at=1
 
 * RUN LENGTH
 * READY rises 15.3 us after EN's last rise with VIN long valid. After a VIN step the lock-out's
@@ -24,7 +26,7 @@
 .param drop_at={en_drop > 0 ? en_drop : 1}
 
 * SUPPLIES
-VIN vin 0 pwl(0 {vdd*(1 - vin_step)} 300n {vdd})
+VIN vin 0 pwl(0 {vdd*(1 - vin_step)} 300n {vdd} {dip_at} {vdd} {dip_at+50n} 1.2 {dip_at+450n} 1.2 {dip_at+500n} {vdd})
 VDDD vddd 0 {vddd}
 VBSUP bsup 0 pwl(0 {vdd*(1 - vin_step)} 300n {vdd})
 

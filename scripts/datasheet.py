@@ -37,7 +37,7 @@ from sialdo_meas.measure import (  # noqa: E402
 CI_CONFIG = "signoff/sialdo.toml"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-PARTS = ("loadstep", "undershoot", "loopgain", "rejection", "linestep", "startup", "mismatch", "core")
+PARTS = ("loadstep", "undershoot", "loopgain", "rejection", "linestep", "short", "startup", "mismatch", "core")
 REJECTION_VIN = 1.8
 REJECTION_BAND = (10.0, 100e6)
 REJECTION_LIMITS = ((1e5, 20.0), (None, 0.0))  # (frequency or the whole band, dB): rows psrr_100k and psrr_lowest
@@ -384,6 +384,41 @@ def part_linestep(runs):
          + " and loads " + " and ".join(LINE_STEP_LOADS))
 
 
+# SHORT
+
+
+def part_short(runs):
+    out = runs.build / "short"
+    if runs.run:
+        simulate(runs, CI_CONFIG, "short", out, CORNERS)
+    figure, (vout_axes, current_axes) = plt.subplots(2, 1, figsize=(FIGURE_SIZE[0], 4.2), dpi=DPI, sharex=True,
+                                                     height_ratios=(3, 2))
+    for corner in CORNERS:
+        folder = run_folder(out, "short", corner)
+        data = read_columns(folder / "short.txt", wrdata_names("time", ["vout", "current"]))
+        limit = log_value(folder / "run.log", "short_ma")
+        peak = log_value(folder / "run.log", "release_peak_v")
+        recovery = log_value(folder / "run.log", "recover_us")
+        microseconds = data["time"] * 1e6
+        vout_axes.plot(microseconds, data["vout"], color="C0", linestyle=CORNER_STYLES[corner], linewidth=1,
+                       label=f"{corner}, peak {peak:.3f} V, back in {recovery:.1f} us")
+        current_axes.plot(microseconds, data["current"] * 1e3, color="C3", linestyle=CORNER_STYLES[corner],
+                          linewidth=1, label=f"{corner}, {limit:.1f} mA")
+        print(f"short {corner}: {limit:.2f} mA in the short, VOUT peaks at {peak:.4f} V after the release "
+              f"and is back within 1% in {recovery:.2f} us")
+    vout_axes.set_ylabel("VOUT (V)")
+    vout_axes.set_title("1 Ohm across VOUT for 20 us at 1 mA, loopcore extracted", fontsize=9)
+    vout_axes.legend(fontsize=6)
+    current_axes.set_ylabel("short (mA)")
+    current_axes.set_ylim(0, 40)
+    current_axes.set_xlabel("time (us)")
+    current_axes.legend(fontsize=6, title="mean over the last 10 us", title_fontsize=6)
+    current_axes.set_xlim(0, microseconds[-1])
+    for axes in (vout_axes, current_axes):
+        style(axes)
+    save(runs, figure, "short.png", runs_commit(out) + ", short bench at " + ", ".join(CORNERS))
+
+
 # UNDERSHOOT AGAINST EDGE TIME
 
 
@@ -622,6 +657,7 @@ PART_FUNCTIONS = {
     "loopgain": part_loopgain,
     "rejection": part_rejection,
     "linestep": part_linestep,
+    "short": part_short,
     "startup": part_startup,
     "mismatch": part_mismatch,
     "core": part_core,

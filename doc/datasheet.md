@@ -2,7 +2,7 @@
 
 sialdo is a low-dropout regulator for the receive front end of an optical link on IHP SG13G2. It turns a 1.8 to 3.3 V rail into 1.2 V at 0.1 to 5 mA for a transimpedance amplifier (TIA). Its only output capacitor is 100 pF of on-chip cap_cmim, so no pin or external part is needed at VOUT.
 
-The loop has two paths that share the pass gate and together form one PI loop. The error amplifier is a two-stage Miller amplifier that integrates and sets the output level. The fast path senses output droop through a coupling capacitor and drives the gate in both directions, which damps the loop and carries the edge of a load step. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator. An undervoltage lock-out holds the regulator off and the sequencer in reset until VIN and VREF are valid.
+The loop has two paths that share the pass gate and together form one PI loop. The error amplifier is a two-stage Miller amplifier that integrates and sets the output level. The fast path senses output droop through a coupling capacitor and drives the gate in both directions, which damps the loop and carries the edge of a load step. At every enable a 5-bit SAR search nulls the error amplifier's offset with a current DAC, judged by a StrongARM comparator. An undervoltage lock-out holds the regulator off and the sequencer in reset until VIN and VREF are valid. A current limit holds a short at 12 to 25 mA, and a power-good flag lowers READY while VOUT is out of regulation and reruns the soft start once it is back.
 
 Every device in the VIN domain is sg13_hv. The sequencer (rtl/sialdo_ctrl.sv) and the interface buffers run from VDDD on sg13g2_stdcell.
 
@@ -21,7 +21,7 @@ Every device in the VIN domain is sg13_hv. The sequencer (rtl/sialdo_ctrl.sv) an
                     ▲ STROBE                     │ CAL, SSDONE, STROBE, TRIM[4:0], READY
 ```
 
-The control core (loopcore: the error amplifier, the fast path and the trim DAC) is drawn by layout/loopcore.py and is 53,465 um2. Every transistor figure below simulates loopcore from the extraction of that layout, with bias, refsel, uvlo, levelshift, passfb and the comparator from their schematics.
+The control core (loopcore: the error amplifier, the fast path, the trim DAC and the current limit) is drawn by layout/loopcore.py and is 65,457 um2. Every transistor figure below simulates loopcore from the extraction of that layout, with bias, refsel, uvlo, levelshift, pgood, passfb and the comparator from their schematics.
 
 ![Drawn loop core](datasheet/loopcore.png)
 
@@ -33,11 +33,11 @@ The control core (loopcore: the error amplifier, the fast path and the trim DAC)
 | VSS | ground | 0 V | ground |
 | VDDD | supply | 1.08 to 1.32 V | rail of the sequencer, the buffers and the comparator's output latch |
 | VOUT | output | 1.2 V | regulated output, 0.1 to 5 mA |
-| VREF | input | 0.6 V | reference, no DC load once the soft start has ended |
+| VREF | input | 0.6 V | reference, gates only, no DC load |
 | IBIAS | input | 1 uA | current sourced into the pin, which sits on an NMOS diode to VSS |
 | CLK | input | VDDD | 10 MHz, free running |
 | EN | input | VDDD | low holds the pass device off, turns the bias off and resets the logic |
-| READY | output | VDDD | high once calibration and soft start are done |
+| READY | output | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation |
 
 ## Operating conditions
 
@@ -176,31 +176,57 @@ Once EN is high and the lock-out has released, the sequencer runs through the ph
 | Phase | Clocks | Time at 10 MHz | State |
 |---|---|---|---|
 | EN synchroniser | 2 to 3 | 0.2 to 0.3 us | CAL rises, the bias turns on, trim at mid code 10000 |
-| Bias | 80 | 8 us | pass gate held at VIN, both amplifier inputs at VREF, Cm off S1B |
+| Bias | 30, and until VGOOD has been high 80 | 3 to 8 us | pass gate held at VIN, both amplifier inputs at VREF, Cm off S1B |
 | Search | 5 x 12 | 6 us | per bit 11 settling clocks and one STROBE clock, MSB first |
-| Soft start | 40 | 4 us | CAL low, INP ramps from VSS to VREF, VOUT follows |
+| Soft start | 40 | 4 us | CAL low, INP ramps linearly from VSS to VREF, VOUT follows |
 | Settle | 20 | 2 us | SSDONE high, INP tied to VREF |
 | Done | | | READY high |
 
+The sequencer counts clocks from VGOOD's rise on a counter of its own, which only VGOOD low clears, and the search waits until VGOOD has been high 80 clocks. With VIN long valid, as in use, the bias phase is 30 clocks and READY rises 15.3 us after EN. When VIN and EN rise together, the search waits for the VIN ramp to end, so that it does not run on a rising supply.
+
 During the search the comparator reads S1B against S1A at the end of each STROBE clock, and each bit is kept or cleared by its sign. The search ends on the last code below balance. The regulated balance lies above the calibrated one, because the second stage sinks the load replica's current in regulation, so the sequencer adds one code when the search ends. Together with the DAC's fractional unit this centres the residual at tt and keeps it within one code (0.87 mV at VOUT) at every corner.
+
+The soft start is a PBIAS unit current into the soft-start capacitor, buffered onto INP, so INP rises at about 0.3 V/us and VOUT at about 0.6 V/us, and the first stage stays out of its rails at full bias. The ramp ends on VREF. Its node is also held to about 100 mV above VFB, so a ramp that starts after a collapse of VOUT starts from the output.
 
 EN low, or VIN or VREF below the lock-out's thresholds, resets the sequencer at once and holds the pass device off. The next release runs the whole sequence again, calibration included. The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF above 0.3 to 0.5 V, and trips when VIN falls below 1.35 to 1.50 V. Its divider tap is filtered with a time constant of at least 1 us. EN may be high before VIN is valid, since the lock-out then holds the same state.
 
-The start-up bench at tt (curve below, CI run of commit 22ddd47) raised EN at 1 us. CAL fell 14.3 us after EN, VOUT entered 1.2 V +-1% 16.2 us after EN and READY rose 20.3 us after EN. The final code was 16. Note that the specification's enable time (at most 20 us) is measured to VOUT's last entry into the 1% band with calibration done, not to READY, which rises 2 us after the soft start ends.
+START_UP_PARAGRAPH
 
 ![Start-up at 1 mA, tt](datasheet/startup.png)
 
-The 8 us bias phase also lets a VIN ramp of up to 20 us from 0 V end before the search starts, so that the search does not run on a rising supply.
+VIN_STEP_PARAGRAPH
+
+## Protection
+
+### Current limit
+
+loopcore holds a replica of the pass device at 1/200 of its width, with its gate on GATE and its drain held at VOUT by a cascode, so that it reads the pass current in saturation and in dropout alike. Above a threshold of 75 NBIAS units (15 mA of pass current) the excess is mirrored out of S1B. The second stage then sinks less and GATE rises, and S1B stays at the level that carries the limit current instead of winding up to its rail. In a short the first stage puts its whole tail into S1B, so the current settles about 3 mA above the threshold.
+
+SHORT_PARAGRAPH
+
+![1 Ohm short for 20 us at 1 mA](datasheet/short.png)
+
+After a release the fast path's sense node sits far above its rest and its source half saturates. A clamp on S1B, armed only once the limit has acted and held for about 20 us, stops the error amplifier from outpulling it, so VOUT returns from below instead of ringing (doc/notes/current-limit.md). The short's first nanosecond is not limited: the current peaks at PEAK_RANGE before the loop can act, which a clamp of GATE from below is planned to remove.
+
+### Power good and restart
+
+A comparator holds VFB against about 0.9 VREF with gates only on both pins, filtered for about 1 us, so the load step's undershoot does not trip it. Its output PGOOD, on VDDD, goes to the sequencer. From Done, PGOOD low for two clocks lowers READY and SSDONE, so INP goes back to the soft-start node, which the clamp holds near the output. Once PGOOD is high again the soft start and settle phases run again with the trim kept, and READY rises.
+
+SHORT_READY_PARAGRAPH
+
+### Lock-out fault line
+
+The lock-out also gives the sequencer FAULT, the comparators' fault before the fall filter, stretched to 250 to 386 ns on VDDD. While CAL is high FAULT restarts the sequence from the bias phase, because a dip during a decision collapses S1A and S1B and the search would keep a wrong code. The comparators run from VIN, though, and a 0.5 us dip to 1.2 V starves them before they can flag it, so FAULT does not rise on that dip and the restart is not yet effective (rows uvlo_fault_dip and uvlo_fault_width, open). DIP_PARAGRAPH
 
 ## Application conditions
 
 ### Reference
 
-VREF is switched onto both amplifier inputs during calibration and charges the soft-start RC when CAL falls. Its source impedance is part of the soft-start time constant (0.43 us at tt with 10 kOhm, doc/notes/refsel-soft-start.md) and sets the droop at CAL fall.
+VREF is switched onto both amplifier inputs during calibration, and during the soft start it drives only the gates of the ramp's follower, so its source impedance no longer sets the ramp.
 
 - The top-level benches drive VREF from 0.6 V through 1 kOhm with 1 pF at the pin. The refsel block bench uses 10 kOhm. Higher source impedances were not run.
-- VREF carries no DC current during calibration or once the soft start has ended (at most 0.064 nA over the refsel bench's corners and crossings in the CI run of 22ddd47, against a 1 nA row).
-- At CAL fall VREF gives up the charge of the 5 pF soft-start capacitor (3 pC) once per start. With 10 kOhm behind the pin this drooped VREF by 159 mV at tt in the refsel block bench (doc/notes/refsel-switch-charge.md). INP was within 1 mV of VREF at most 3.41 us after CAL fell in the same CI run (ss_cold at 85 C), inside the 4 us soft start.
+- VREF carries no DC current beyond gate leakage, during calibration and once the soft start has ended (the refsel bench's row, at most 1 nA, in the CI run named above the tables).
+- At CAL fall the follower's tail turns on and couples through its gates into the pin. With 10 kOhm behind the pin this drooped VREF by 24 to 134 mV in the refsel block bench (doc/notes/refsel-soft-start.md), against 147 to 165 mV for the earlier RC ramp, which drew its charge from the pin.
 - The benches use a noiseless VREF. VREF's own noise reaches VOUT with the divider's gain of 2 and adds to the output noise above.
 
 ### Load
@@ -232,6 +258,7 @@ Each PNG in doc/datasheet/ is written by scripts/datasheet.py and carries a foot
 | datasheet/loopcore.png | layout/plot.py on build/gds/loopcore.gds | drawn layout |
 | datasheet/loadstep.png | model bench at tt, transistors and model from their operating points | loopcore extracted, and the model fitted from it |
 | datasheet/line_step.png | line_step bench at the three corners, 0.1 and 5 mA | loopcore extracted |
+| datasheet/short.png | short bench at the three corners | loopcore extracted |
 | datasheet/rejection.png | psrr bench at the three corners at VIN 1.8 V, 10 Hz to 100 MHz | loopcore extracted |
 | datasheet/undershoot.png | doc/records/model_loadstep.md, 0.1 to 5 mA steps with edges from 100 ns to 10 us | the model fitted from the extracted core |
 
@@ -272,7 +299,7 @@ python3 scripts/datasheet.py --only mismatch --samples 3   # a short mismatch ru
 python3 scripts/datasheet.py --only startup --no-run       # redraw from the runs in build/datasheet
 ```
 
-The parts are loadstep, loopgain, rejection, startup, mismatch and core. The characteristics tables are written from a CI run instead:
+The parts are loadstep, undershoot, loopgain, rejection, linestep, short, startup, mismatch and core. The characteristics tables are written from a CI run instead:
 
 ```
 python3 scripts/results_table.py --run "CI run of COMMIT"   # README's table and this datasheet's tables, from build/signoff/sialdo
