@@ -95,22 +95,6 @@ DEVICES = {
     "lim.MTH": ("n", 10, 2, 15, 2, "lim.SENSE", "NBIAS", "VSS", "VSS"),
     "lim.MDX": ("n", 8, 1, 1, 2, "lim.SENSE", "lim.SENSE", "VSS", "VSS"),
     "lim.MS": ("n", 8, 1, 2, 2, "S1B", "lim.SENSE", "VSS", "VSS"),
-    # limit: S1B clamp
-    "lim.MRP": ("p", 4, 2, 2, 1, "lim.CREF", "PBIAS", "VIN", "VIN"),
-    "lim.MRN": ("n", 0.5, 7, 1, 1, "lim.CREF", "lim.CREF", "VSS", "VSS"),
-    "lim.MPD": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.CSH", "lim.CREF", "VIN"),
-    "lim.MPN": ("n", 2, 2, 1, 1, "lim.CSN", "NBIAS", "VSS", "VSS"),
-    "lim.MCL": ("p", 10, 0.5, 1, 2, "VSS", "lim.CSH", "S1B", "VIN"),
-    "lim.MPS": ("n", 1, 0.5, 1, 1, "lim.CSH", "lim.ARM", "lim.CSN", "VSS"),
-    "lim.MPU": ("p", 1, 0.5, 1, 1, "lim.CSH", "lim.ARM", "VIN", "VIN"),
-    # limit: clamp arming
-    "lim.MAN": ("n", 4, 0.5, 1, 1, "lim.ARMN", "lim.SENSE", "VSS", "VSS"),
-    "lim.MAP": ("p", 4, 2, 1, 1, "lim.ARMN", "PBIAS", "VIN", "VIN"),
-    "lim.MAC": ("p", 2, 0.5, 1, 1, "lim.ARM", "lim.ARMN", "VIN", "VIN"),
-    "lim.MAH": ("p", 1, 0.5, 1, 1, "lim.ARMN", "EN_H", "VIN", "VIN"),
-    "lim.MCA": ("n", 16, 16, 1, 1, "VSS", "lim.ARM", "VSS", "VSS"),
-    "lim.MAD": ("n", 0.5, 10, 1, 1, "lim.ARM", "NBIAS", "VSS", "VSS"),
-    "lim.MAE": ("n", 1, 0.5, 1, 1, "lim.ARM", "lim.ENB", "VSS", "VSS"),
 }
 
 # cap_cmim: w, l, top plate, bottom plate
@@ -144,9 +128,7 @@ BLOCKS = {
     ],
     "lim": [
         ["lim.MS", "lim.MDX", ("lim.MTH", "1/2"), "lim.MBN", "lim.MOFF", "lim.MENN"],
-        ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC", "lim.MAH"],
-        [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
-        ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE"],
+        [("lim.MTH", "2/2")],
         ["lim.MR", "lim.MC", "lim.MB", "lim.MENP"],
     ],
     "trim": [
