@@ -307,12 +307,11 @@ A figure quoted here names its run.
      - A 1 Ohm short of 20 us at 1 mA draws 33 to 143 mA, and the wound-up integrator lifts VOUT to up to
        3.03 V at its release.
      - high
-     - Current limit on S1B with its own replica, and a clamp of S1B armed by the limit
-       (doc/notes/current-limit.md). The clamped soft-start node and the power-good restart are planned
-       for the next change.
+     - Current limit on S1B with its own replica (doc/notes/current-limit.md). The clamped soft-start
+       node and the power-good restart are planned for the next change.
      - short rows short_current, short_release_peak, short_recovery and operating_point_short at every
-       corner: 17.4 to 18.7 mA, at most 1.211 V and at most 7.8 us at commit a4ae150. The READY row
-       waits for the power-good flag.
+       corner: 17.7 to 18.7 mA and at most 2.7 us at commit 3bbad40, but VOUT peaks at 1.773 V at
+       ss_cold after the release (row open, see P1). The READY row waits for the power-good flag.
    * - R5
      - Rejection at 5 mA falls through 0 dB near 2.8 MHz, with 6.6 dB of gain at 8 MHz.
      - medium
@@ -359,15 +358,17 @@ A figure quoted here names its run.
    * - P1
      - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
      - high
-     - The limit acts on S1B. With the limit alone the loop still rang at ss_cold after the release
-       (peak 1.77 V), because the fast path saturates, so the limit also arms a clamp of S1B
+     - The limit acts on S1B. The loop still rings at ss_cold after the release, because the fast
+       path's coupled node sits far above its rest and its source half saturates. A clamp of S1B armed
+       by the limit met the row but cost the ff_hot start-up operating point and was taken out
        (doc/notes/current-limit.md).
-     - short row short_release_peak at every corner (at most 1.211 V at commit a4ae150).
+     - short row short_release_peak at every corner: 1.209, 1.773 and 1.220 V at tt, ss_cold and
+       ff_hot at commit 3bbad40 (open).
    * - P2
      - The bias block's NADAPT replica is in triode at 1.8 V and reads 12 mA as 9 mA.
      - medium
      - The limit's own cascoded 1/200 replica (cells/limit.spice).
-     - short row short_current at every corner (17.4 to 18.7 mA at commit a4ae150).
+     - short row short_current at every corner (17.7 to 18.7 mA at commit 3bbad40).
    * - P3
      - A release delay timed by the lock-out's own bias spreads 2.7 to 1 over the corners.
      - medium

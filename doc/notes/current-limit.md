@@ -9,26 +9,23 @@ A 1 Ohm short of 20 us at 1 mA drew 33, 80 and 143 mA at ss_cold, tt and ff_hot,
 | VIN, VSS | supplies |
 | GATE | gate of the pass replica |
 | VOUT | bias of the replica's cascode |
-| S1B | the node the limit pulls down and clamps |
-| NBIAS | threshold, cascode bias and clamp reference |
-| PBIAS | clamp reference and arming pull-up |
+| S1B | the node the limit pulls down |
+| NBIAS | threshold and cascode bias |
+| PBIAS | not used (kept for a GATE clamp, review row F2) |
 | EN_H | everything off while low |
 
 - **Replica.** XMR (w=5u l=0.5u) is 1/200 of the pass device, with its gate on GATE and its source on VIN. A cascode (XMC, w=20u) holds its drain near VOUT, biased by XMB, a PMOS diode from VOUT with an NBIAS unit below it. In a short the cascode's gate falls to VSS and the replica's drain sits 1.3 to 1.5 V above VSS, so at 1.8 V the replica keeps about 0.5 V across it against the pass device's 1.8 V, and the limit at ss_cold stays within 7% of the one at tt. The bias block's NADAPT replica is not used (review row P2).
 - **Threshold.** The replica current flows into SENSE, where XMTH (75 NBIAS units, 75 uA) sinks it. Below the limit XMTH is in triode and holds SENSE within about 30 mV of VSS.
 - **S1B sink.** Above the threshold the excess flows into the diode XMDX and is mirrored with a gain of two by XMS out of S1B, so the second stage sinks less and GATE rises. In a short S1B must give up the whole 30 uA tail, so the replica carries about 90 uA (75 + 15) at the limit, about 18 mA of pass current. S1B stays at the level that carries the limit current (1.14 to 1.23 V) instead of winding up to its rail.
-- **S1B clamp.** See the next section. XMCL, a PMOS from S1B to VSS, conducts once S1B passes CREF, the gate voltage of a long NMOS (XMRN, w=0.5u l=7u) at 1 uA, so the clamp follows the second stage's threshold. A level shift (XMPD, XMPN) sets its gate. The length of XMRN was set on the short bench (next section).
-- **Arming.** The clamp is off (its gate held at VIN by XMPU) until SENSE rises, that is once the limit has acted. ARM is then charged to VIN and holds a 0.9 pF gate cap (XMCA), discharged by about 50 nA, so the clamp stays armed for about 20 us after the limit lets go.
+The block draws the replica current (0.5 uA at 0.1 mA) and the cascode bias (1 uA). While EN_H is low, SENSE is held at VSS, so the sink is off and S1B sees only its drain.
 
-The block draws the replica current (0.5 uA at 0.1 mA), the cascode bias (1 uA) and the clamp reference (2 uA) from VIN. The arming pull-up draws a PBIAS unit only while the limit acts. While EN_H is low, SENSE and ARM are held at VSS and ARMN at VIN, so S1B sees neither the sink nor the clamp, and the clamp cannot arm from an enable.
+## Release at ss_cold (open)
 
-## Release and the clamp
-
-With the replica and the S1B sink alone (uncommitted, on commit 8ce402c, schematic, same command as below with `--schematic`), the short drew 17.9, 19.2 and 17.9 mA and VOUT peaked at 1.209 and 1.219 V at tt and ff_hot after the release. At ss_cold it peaked at 1.77 V and rang between 0.6 and 1.8 V for about 2.5 us.
+With the limit alone VOUT peaks at 1.209 and 1.220 V at tt and ff_hot after the release, but at 1.773 V at ss_cold, where it rings between 0.6 and 1.8 V for about 2.5 us (figures below). Row short_release_peak is therefore missed at ss_cold.
 
 The cause is the fast path, not the limit. A release lifts VOUT by 1.2 V within tens of nanoseconds. The fast path's coupled node XN follows it to about 1.2 V above its rest and needs microseconds to return through its 300 kOhm. Its source half then sits in saturation and drives GATE up with 0.8 to 2 mA, and it no longer damps the loop. As soon as GATE rises the replica current falls below the threshold, the limit lets go of S1B, and the tail charges Cm. At ss_cold the second stage can outpull the saturated fast path (S1B at 1.4 to 1.6 V, 0.8 to 1.1 mA in XM2), so the error amplifier alone drives the pass device, and an integral loop without its proportional path rings. At tt and ff_hot the fast path wins and VOUT climbs back from below.
 
-We tried the following, all on the schematic with the short bench.
+We tried a clamp of S1B inside the limit block, all on the schematic with the short bench.
 
 | Attempt | ss_cold result |
 |---|---|
@@ -37,32 +34,38 @@ We tried the following, all on the schematic with the short bench.
 | the same at 0.35 V and 0.25 V (S1B near 1.42 and 1.35 V) | peak 1.201 and 1.202 V, recovery about 6 and 8 us |
 | tracking clamp, MRN l=5u / 7u / 8u / 10u / 12u / 16u | peak 1.200 / 1.200 / 1.201 / 1.297 / 1.618 / 1.760 V, recovery 9.9 / 8.0 / 7.0 / 5.4 / 4.2 / 2.8 us |
 | tracking clamp, always on (l=7u) | met the short's rows, but see below |
+| the same, armed by the limit (commits 7b094fb and a4ae150) | met the short's rows, but see below |
 
-The window at ss_cold is narrow. A clamp above about 1.5 V lets the ring through, and one below about 1.35 V keeps VOUT below its band for close to 10 us. We chose l=7u on MRN. After a release S1B then rises to at most 1.50 V at ss_cold (1.61 and 1.65 V at tt and ff_hot), XM2 sinks at most 0.9 mA there, and about 2 us of the recovery time is in hand.
+The tracking clamp is a PMOS from S1B to VSS whose gate follows a long NMOS diode (w=0.5u, the length above) at 1 uA through a PMOS level shift. The window at ss_cold is narrow. A clamp above about 1.5 V lets the ring through, and one below about 1.35 V keeps VOUT below its band for close to 10 us. With l=7u S1B rose to at most 1.50 V after a release at ss_cold (1.61 and 1.65 V at tt and ff_hot) and XM2 sank at most 0.9 mA there.
 
-With the clamp always on (commit a4f361c), the sweep of the benches below at that commit showed two faults. The soft start also pushes XN above its rest, so the clamp held S1B at 1.23 V during the ramp and VOUT crept up at 0.1 V/us. At ss_cold READY rose with VOUT at 1.0 V, and the ground current, read 4 us later, was 204 uA against 112 uA before. The rejection at DC also fell from 80 to 54 dB at ff_hot and 1.8 V, which we put down to the clamp conducting a little near S1B's 5 mA level. Arming the clamp from the limit (commit 7b094fb) restored the rejection, but the load step at ss_cold then settled in 3.9 us against 3 us, and the ground current at ss_cold was still 189 uA. ARMN had no pull-up while PBIAS was still at VIN, so at the operating point with EN low it could sit low, and ARM charged as soon as EN_H released it. The clamp was then armed from every enable and held S1B through the soft start. XMAH now holds ARMN at VIN while EN_H is low, and ARM stays at VSS through the load step (schematic, ss_cold, `signoff sim signoff/sialdo.toml loadstep --corner ss_cold --samples 0 --schematic`, settle_us 1.03).
+With the clamp always on (commit a4f361c), the sweep of the benches below at that commit showed two faults. The soft start also pushes XN above its rest, so the clamp held S1B at 1.23 V during the ramp and VOUT crept up at 0.1 V/us. At ss_cold READY rose with VOUT at 1.0 V, and the ground current, read 4 us later, was 204 uA against 112 uA before. The rejection at DC also fell from 80 to 54 dB at ff_hot and 1.8 V, which we put down to the clamp conducting a little near S1B's 5 mA level. Arming the clamp from the limit (commit 7b094fb) restored the rejection, but the load step at ss_cold then settled in 3.9 us against 3 us, and the ground current at ss_cold was still 189 uA. ARMN had no pull-up while PBIAS was still at VIN, so at the operating point with EN low it could sit low, and ARM charged as soon as EN_H released it. The clamp was then armed from every enable and held S1B through the soft start. A PMOS holding ARMN at VIN while EN_H was low (commit a4ae150) fixed that. At that commit the short's rows were all met (17.4 to 18.7 mA, at most 1.211 V, at most 7.8 us, loopcore extracted) and so were the rows of the next section. `signoff sim signoff/sialdo.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2` then showed two more faults:
+
+- At ff_hot the start-up deck found no operating point (gmin and source stepping and the transient operating point all failed), so rows regulation, enable_time and trim_residual have no value there. With the clamp and its arming taken out of the netlist the same deck converges, and with only the clamp's series switch removed it still fails, so the cause lies in the clamp, its reference or its arming. We did not find it.
+- At ss_cold with 0.8 uA planted on S1B, VOUT jumped to 0.36 V at the end of calibration and then crept up at 0.1 V/us, as with the armed clamp, and READY came at 23.3 us (17.3 us in the case without the planted current). The surge at the end of calibration evidently trips the limit for a moment and arms the clamp. Arming only after the limit has acted for a microsecond or so (a current-limited charge of ARM) would be the next step.
+
+We took the clamp and its arming out again (commit 3bbad40), since they cost locked rows that were met. A clamp of XN from above (review row F3) would remove the cause of the ring and should be tried before another clamp of S1B.
 
 ## Results
 
-From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25 at commit a4ae150, loopcore extracted:
+From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples 0 -j 1` on 2026-12-25 at commit 3bbad40 (the limit alone), loopcore extracted:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| short_ma (mA) | 17.45 | 18.67 | 17.75 | 12 to 25 |
+| short_ma (mA) | 17.74 | 18.69 | 17.78 | 12 to 25 |
 | short_peak_ma (mA) | 228 | 245 | 218 | printed only |
-| release_peak_v (V) | 1.2030 | 1.2002 | 1.2106 | at most 1.26 |
-| recover_us (us) | 3.93 | 7.84 | 1.56 | at most 10 |
+| release_peak_v (V) | 1.209 | 1.773 | 1.220 | at most 1.26, missed at ss_cold |
+| recover_us (us) | 1.33 | 2.70 | 1.52 | at most 10 |
 | vout_op_err_mv (mV) | 0.28 | 0.39 | 0.20 | at most 24 |
 
 The peak in the short lasts under 1 ns at its onset, before the limit can act. The current then dips to about 1 mA while the fast path recovers and reaches the limit level within about 150 ns. A clamp of GATE for that peak is a later change (review row F2).
 
-The planted fault tests/faults/limit_replica_tenfold.patch (the replica at w=50u) was applied to a scratch copy of commit a4f361c and run with the same command: short_ma was 1.29, 1.74 and 1.32 mA at tt, ss_cold and ff_hot, so row short_current fails at every corner. Rerun at commit a4ae150, it gave 1.13, 1.75 and 1.20 mA. Under the fault a corner ran for up to 7 minutes against about 1.5 minutes without it (machine shared), so the bench has a ten-minute time-out.
+The planted fault tests/faults/limit_replica_tenfold.patch (the replica at w=50u) was applied to scratch copies of commits a4f361c and a4ae150 and run with the same command: short_ma was 1.29, 1.74 and 1.32 mA, and 1.13, 1.75 and 1.20 mA, at tt, ss_cold and ff_hot, so row short_current fails at every corner. The replica, threshold and sink are the same at commit 3bbad40, where the fault was not rerun. Under the fault a corner ran for up to 7 minutes on the shared machine against about a minute without it, so the bench has a ten-minute time-out.
 
-`signoff run signoff/loopcore.toml -j 2` at commit a4ae150 ends in SIGNOFF PASS (DRC clean, LVS matched), and `python3 scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore` is clean. The drawn core grew from 53,465 to 65,256 um2. Extraction puts 165 fF of wiring on S1B against 129 fF before.
+`signoff run signoff/loopcore.toml -j 2` at commit 3bbad40 ends in SIGNOFF PASS (DRC clean, LVS matched), and `python3 scripts/rulecheck.py build/gds/loopcore.gds --cell loopcore` is clean. The drawn core grew from 53,465 to 64,523 um2. At commit a4ae150 extraction put 165 fF of wiring on S1B against 129 fF before.
 
 ## Rows the limit can touch
 
-From `signoff sim signoff/sialdo.toml loadstep loopgain iq line_step psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25, loopcore extracted, before the change (commit 8ce402c) and after it (commit a4ae150). Each cell gives tt / ss_cold / ff_hot.
+From `signoff sim signoff/sialdo.toml loadstep loopgain iq line_step psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25, loopcore extracted, before the change (commit 8ce402c) and at commit a4ae150, which differs from the final one only by the clamp, off in these benches. At commit 3bbad40 only the ground current, the load step and the ff_hot start-up were rerun (below). Each cell gives tt / ss_cold / ff_hot.
 
 | Figure | Before | After | Row |
 |---|---|---|---|
@@ -79,14 +82,16 @@ From `signoff sim signoff/sialdo.toml loadstep loopgain iq line_step psrr --corn
 | Lowest rejection, VIN 1.8 V (dB) | -4.35 / -3.98 / -4.96 | -4.30 / -3.92 / -4.91 | at least 0 (open) |
 | VOUT error at the rejection bench's operating point (mV) | 1.96 / 1.83 / 2.18 | 1.96 / 1.83 / 2.18 | at most 24 |
 
-The ground-current row holds at tt only. At ff_hot the figure was already 149.3 uA and is now 152.5 uA. The limit adds 2.1 uA at tt.
+The ground-current row holds at tt only. At ff_hot the figure was already 149.3 uA and is 152.5 uA at commit a4ae150.
 
-The undershoot at ss_cold fell from 134.7 to 99.9 mV. That bench starts from EN low, and its ss_cold figure depends on how far the bias has settled at the step (review row R14). The limit adds gate load on NBIAS (XMTH) and PBIAS, which is the likely cause, but we did not isolate it.
+The undershoot at ss_cold fell from 134.7 to 99.9 mV. That bench starts from EN low, and its ss_cold figure depends on how far the bias has settled at the step (review row R14). The limit adds gate load on NBIAS (XMTH), which may be the cause, but we did not isolate it.
 
-The limit stays off in the load step and at 5 mA with VIN at 1.8 V. The settling and line-step figures at 5 mA are unchanged, and in the schematic load step at ss_cold SENSE stays at 26 mV at 5 mA (0.19 V for a moment at the enable) and ARM stays at VSS.
+The limit stays off in the load step and at 5 mA with VIN at 1.8 V. The settling and line-step figures at 5 mA are unchanged, and in the schematic load step at ss_cold SENSE stays at 26 mV at 5 mA (0.19 V for a moment at the enable).
+
+At commit 3bbad40 the start-up deck at ff_hot, the ground current at tt and ss_cold and the load step at tt and ss_cold were rerun (figures to follow in this note).
 
 ## Open points
 
-- The recovery at ss_cold, 7.8 us against 10 us, is set by the fast path's coupled node, which keeps the pass device low until it has returned. The clamp's window at ss_cold is about 100 mV wide. A clamp of the coupled node from above (review row F3) would remove the cause.
+- Row short_release_peak is missed at ss_cold (1.773 V against 1.26 V). The cause is the fast path's saturation after the release, not the limit (section Release at ss_cold). A clamp of XN from above (review row F3) should be tried first.
 - The bench takes the 1 Ohm short from the regulated operating point with SSDONE high, so the soft-start clamp and the power-good restart of the architecture are not in it.
-- C(S1B) grows by about 36 fF of wiring and the drains of XMS and XMCL. The search's settling (row first_strobe_settled, open) was not rerun.
+- C(S1B) grows by the wiring to the limit and the drain of XMS. The search's settling (row first_strobe_settled, open) was not rerun.
