@@ -17,6 +17,7 @@ A 1 Ohm short of 20 us at 1 mA drew 33, 80 and 143 mA at ss_cold, tt and ff_hot,
 - **Replica.** XMR (w=5u l=0.5u) is 1/200 of the pass device, with its gate on GATE and its source on VIN. A cascode (XMC, w=20u) holds its drain near VOUT, biased by XMB, a PMOS diode from VOUT with an NBIAS unit below it. In a short the cascode's gate falls to VSS and the replica's drain sits 1.3 to 1.5 V above VSS, so at 1.8 V the replica keeps about 0.5 V across it against the pass device's 1.8 V, and the limit at ss_cold stays within 7% of the one at tt. The bias block's NADAPT replica is not used (review row P2).
 - **Threshold.** The replica current flows into SENSE, where XMTH (75 NBIAS units, 75 uA) sinks it. Below the limit XMTH is in triode and holds SENSE within about 30 mV of VSS.
 - **S1B sink.** Above the threshold the excess flows into the diode XMDX and is mirrored with a gain of two by XMS out of S1B, so the second stage sinks less and GATE rises. In a short S1B must give up the whole 30 uA tail, so the replica carries about 90 uA (75 + 15) at the limit, about 18 mA of pass current. S1B stays at the level that carries the limit current (1.14 to 1.23 V) instead of winding up to its rail.
+
 The block draws the replica current (0.5 uA at 0.1 mA) and the cascode bias (1 uA). While EN_H is low, SENSE is held at VSS, so the sink is off and S1B sees only its drain.
 
 ## Release at ss_cold (open)
@@ -38,10 +39,10 @@ We tried a clamp of S1B inside the limit block, all on the schematic with the sh
 
 The tracking clamp is a PMOS from S1B to VSS whose gate follows a long NMOS diode (w=0.5u, the length above) at 1 uA through a PMOS level shift. The window at ss_cold is narrow. A clamp above about 1.5 V lets the ring through, and one below about 1.35 V keeps VOUT below its band for close to 10 us. With l=7u S1B rose to at most 1.50 V after a release at ss_cold (1.61 and 1.65 V at tt and ff_hot) and XM2 sank at most 0.9 mA there.
 
-With the clamp always on (commit a4f361c), the sweep of the benches below at that commit showed two faults. The soft start also pushes XN above its rest, so the clamp held S1B at 1.23 V during the ramp and VOUT crept up at 0.1 V/us. At ss_cold READY rose with VOUT at 1.0 V, and the ground current, read 4 us later, was 204 uA against 112 uA before. The rejection at DC also fell from 80 to 54 dB at ff_hot and 1.8 V, which we put down to the clamp conducting a little near S1B's 5 mA level. Arming the clamp from the limit (commit 7b094fb) restored the rejection, but the load step at ss_cold then settled in 3.9 us against 3 us, and the ground current at ss_cold was still 189 uA. ARMN had no pull-up while PBIAS was still at VIN, so at the operating point with EN low it could sit low, and ARM charged as soon as EN_H released it. The clamp was then armed from every enable and held S1B through the soft start. A PMOS holding ARMN at VIN while EN_H was low (commit a4ae150) fixed that. At that commit the short's rows were all met (17.4 to 18.7 mA, at most 1.211 V, at most 7.8 us, loopcore extracted) and so were the rows of the next section. `signoff sim signoff/sialdo.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2` then showed two more faults:
+With the clamp always on (commit a4f361c), the sweep of the benches below at that commit showed two faults. The soft start also pushes XN above its rest, so the clamp held S1B at 1.23 V during the ramp and VOUT crept up at 0.1 V/us. At ss_cold READY rose with VOUT at 1.0 V, and the ground current, read 4 us later, was 204 uA against 112 uA before. The rejection at DC also fell from 80 to 54 dB at ff_hot and 1.8 V, which we put down to the clamp conducting a little near S1B's 5 mA level. Arming the clamp from the limit (commit 7b094fb) restored the rejection, but the load step at ss_cold then settled in 3.9 us against 3 us, and the ground current at ss_cold was still 189 uA. ARMN had no pull-up while PBIAS was still at VIN, so at the operating point with EN low it could sit low, and ARM charged as soon as EN_H released it. The clamp was then armed from every enable and held S1B through the soft start. A PMOS holding ARMN at VIN while EN_H was low (commit a4ae150) fixed that. At that commit the short's rows were all met (17.4 to 18.7 mA, at most 1.211 V, at most 7.8 us, loopcore extracted) and so were those in section Rows the limit can touch. `signoff sim signoff/sialdo.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2` then showed two more faults:
 
 - At ff_hot the start-up deck found no operating point (gmin and source stepping and the transient operating point all failed), so rows regulation, enable_time and trim_residual have no value there. With the clamp and its arming taken out of the netlist the same deck converges, and with only the clamp's series switch removed it still fails, so the cause lies in the clamp, its reference or its arming. We did not find it.
-- At ss_cold with 0.8 uA planted on S1B, VOUT jumped to 0.36 V at the end of calibration and then crept up at 0.1 V/us, as with the armed clamp, and READY came at 23.3 us (17.3 us in the case without the planted current). The surge at the end of calibration evidently trips the limit for a moment and arms the clamp. Arming only after the limit has acted for a microsecond or so (a current-limited charge of ARM) would be the next step.
+- At ss_cold with 0.8 uA planted on S1B, VOUT jumped to 0.36 V at the end of calibration and then crept up at 0.1 V/us, as with the armed clamp, and READY came at 23.3 us (17.3 us in the case without the planted current). Most likely the surge at the end of calibration trips the limit for a moment and arms the clamp. We did not probe it. Arming only after the limit has acted for a microsecond or so (a current-limited charge of ARM) would be the next step.
 
 We took the clamp and its arming out again (commit 3bbad40), since they cost locked rows that were met. A clamp of XN from above (review row F3) would remove the cause of the ring and should be tried before another clamp of S1B.
 
