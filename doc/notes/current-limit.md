@@ -89,17 +89,17 @@ The undershoot at ss_cold fell from 134.7 to 99.9 mV. That bench starts from EN 
 
 The limit stays off in the load step and at 5 mA with VIN at 1.8 V. The settling and line-step figures at 5 mA are unchanged, and in the schematic load step at ss_cold SENSE stays at 26 mV at 5 mA (0.19 V for a moment at the enable).
 
-At commit 3bbad40 (the limit alone) we reran the following, loopcore extracted, with `signoff sim signoff/sialdo.toml iq loadstep --corner tt,ss_cold --samples 0 -j 1` and `signoff sim signoff/sialdo.toml startup --corner ff_hot --samples 0 -j 1`.
+At commit 3bbad40 (the limit alone) we reran the following, loopcore extracted, with `signoff sim signoff/sialdo.toml iq loadstep --corner tt,ss_cold --samples 0 -j 1` and `signoff sim signoff/sialdo.toml startup --corner tt` (and `--corner ss_cold`, `--corner ff_hot`) `--samples 0 -j 1`.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
 | Ground current at 0.1 mA (uA) | 144.72 | 112.19 | not rerun | at most 150, at tt |
 | Undershoot (mV) | 55.86 | 99.63 | not rerun | at most 150 |
 | Settling (us) | 1.012 | 1.026 | not rerun | at most 3 |
-| Start-up output error at 1 mA (mV) | | | 0.178 | at most 6 |
-| Enable to READY with VOUT within 1% (us) | | | 15.44 | at most 20 |
-| Trim residual (LSB) | | | -0.20 | -1 to 1 |
-| Start-up with 0.8 uA planted on S1A / S1B, output error (mV) | | | 0.55 / 0.24 | at most 6 |
+| Start-up output error at 1 mA (mV) | 0.246 | 0.129 | 0.178 | at most 6 |
+| Enable to READY with VOUT within 1% (us) | 16.18 | 17.34 | 15.44 | at most 20 |
+| Trim residual (LSB) | -0.28 | -0.15 | -0.20 | -1 to 1 |
+| Start-up with 0.8 uA planted on S1A / S1B, output error (mV) | 0.49 / 0.03 | 0.24 / 0.50 | 0.55 / 0.24 | at most 6 |
 
 The ground current at tt is 144.72 uA against 144.75 uA before, although the replica and the cascode bias should add about 1.5 uA. We did not trace the difference. Loop gain, line step and supply rejection were not rerun at this commit.
 
