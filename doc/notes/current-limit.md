@@ -9,20 +9,23 @@ A 1 Ohm short of 20 us at 1 mA drew 33, 80 and 143 mA at ss_cold, tt and ff_hot,
 | VIN, VSS | supplies |
 | GATE | gate of the pass replica |
 | VOUT | bias of the replica's cascode |
-| S1B | the node the limit pulls down |
-| NBIAS | threshold and cascode bias |
-| PBIAS | not used (kept for a GATE clamp, review row F2) |
+| S1B | the node the limit pulls down and, after a release, clamps |
+| NBIAS | threshold, cascode bias and clamp level shift |
+| PBIAS | clamp reference and arming current |
 | EN_H | everything off while low |
 
 - **Replica.** XMR (w=5u l=0.5u) is 1/200 of the pass device, with its gate on GATE and its source on VIN. A cascode (XMC, w=20u) holds its drain near VOUT, biased by XMB, a PMOS diode from VOUT with an NBIAS unit below it. In a short the cascode's gate falls to VSS and the replica's drain sits 1.3 to 1.5 V above VSS, so at 1.8 V the replica keeps about 0.5 V across it against the pass device's 1.8 V, and the limit at ss_cold stays within 7% of the one at tt. The bias block's NADAPT replica is not used (review row P2).
 - **Threshold.** The replica current flows into SENSE, where XMTH (75 NBIAS units, 75 uA) sinks it. Below the limit XMTH is in triode and holds SENSE within about 30 mV of VSS.
 - **S1B sink.** Above the threshold the excess flows into the diode XMDX and is mirrored with a gain of two by XMS out of S1B, so the second stage sinks less and GATE rises. In a short S1B must give up the whole 30 uA tail, so the replica carries about 90 uA (75 + 15) at the limit, about 18 mA of pass current. S1B stays at the level that carries the limit current (1.14 to 1.23 V) instead of winding up to its rail.
 
-The block draws the replica current (0.5 uA at 0.1 mA) and the cascode bias (1 uA). While EN_H is low, SENSE is held at VSS, so the sink is off and S1B sees only its drain.
+- **S1B clamp.** XMCL, a PMOS from S1B to VSS, conducts once S1B passes CREF, the gate voltage of a long NMOS (XMRN, w=0.5u l=7u) at 2 uA, so the clamp follows the second stage's threshold. A level shift (XMPD, XMPN) sets its gate. The next section gives the reason and the length of XMRN.
+- **Arming.** The clamp is off (its gate held at VIN by XMPU) until the limit has acted. SENSE then pulls ARMN low, and ARM charges from one PBIAS unit (XMAQ) into a 0.9 pF gate cap (XMCA), so the limit must act for 0.8 to 1.5 us before ARM passes half VIN. ARM is discharged by about 50 nA, so the clamp stays armed for about 20 us after the limit lets go. The clamp's reference (XMRP, two PBIAS units) is switched in only while ARM is high (XMRSW, through the inverter XMIBP and XMIBN).
 
-## Release at ss_cold (open)
+In regulation the block draws the replica current (0.5 uA at 0.1 mA) and the cascode bias (1 uA). While EN_H is low, SENSE and ARM are held at VSS and ARMN at VIN, so S1B sees neither the sink nor the clamp.
 
-With the limit alone VOUT peaks at 1.209 and 1.220 V at tt and ff_hot after the release, but at 1.773 V at ss_cold, where it rings between 0.6 and 1.8 V for about 2.5 us (figures below). Row short_release_peak is therefore missed at ss_cold.
+## Release and the S1B clamp
+
+With the limit alone VOUT peaks at 1.209 and 1.220 V at tt and ff_hot after the release, but at 1.773 V at ss_cold, where it rings between 0.6 and 1.8 V for about 2.5 us (commit 3bbad40 of the limit's branch, same command as in section Results).
 
 The cause is the fast path, not the limit. A release lifts VOUT by 1.2 V within tens of nanoseconds. The fast path's coupled node XN follows it to about 1.2 V above its rest and needs microseconds to return through its 300 kOhm. Its source half then sits in saturation and drives GATE up with 0.8 to 2 mA, and it no longer damps the loop. As soon as GATE rises the replica current falls below the threshold, the limit lets go of S1B, and the tail charges Cm. At ss_cold the second stage can outpull the saturated fast path (S1B at 1.4 to 1.6 V, 0.8 to 1.1 mA in XM2), so the error amplifier alone drives the pass device, and an integral loop without its proportional path rings. At tt and ff_hot the fast path wins and VOUT climbs back from below.
 
@@ -44,7 +47,12 @@ With the clamp always on (commit a4f361c), the sweep of the benches below at tha
 - At ff_hot the start-up deck found no operating point (gmin and source stepping and the transient operating point all failed), so rows regulation, enable_time and trim_residual have no value there. With the clamp and its arming taken out of the netlist the same deck converges, and with only the clamp's series switch removed it still fails, so the cause lies in the clamp, its reference or its arming. We did not find it.
 - At ss_cold with 0.8 uA planted on S1B, VOUT jumped to 0.36 V at the end of calibration and then crept up at 0.1 V/us, as with the armed clamp, and READY came at 23.3 us (17.3 us in the case without the planted current). Most likely the surge at the end of calibration trips the limit for a moment and arms the clamp. We did not probe it. Arming only after the limit has acted for a microsecond or so (a current-limited charge of ARM) would be the next step.
 
-We took the clamp and its arming out again (commit 3bbad40), since they cost locked rows that were met. A clamp of XN from above (review row F3) would remove the cause of the ring and should be tried before another clamp of S1B.
+The limit's branch took the clamp and its arming out again (commit 3bbad40). In the integrated tree, with the linear soft start, the new sequencer and the clamp as at commit a4ae150, neither fault appeared in a full `signoff run signoff/sialdo.toml -j 8` at commit a767653: the start-up deck found its operating point in every case at ff_hot, and with 0.8 uA on S1B READY came 15.3 us after EN at every corner. VOUT still crept during the soft start at tt with the offset on S1B (0.2 V/us from 0.57 V, VOUT within 1% 13.96 us after EN against 11.65 us without the offset), so the clamp did arm there. We kept the clamp and changed two things:
+
+- The clamp's reference draws only while the clamp is armed (XMRSW). This also takes 2 uA out of the ground current.
+- ARM charges from one PBIAS unit instead of a switch, so a surge of the limit shorter than about a microsecond, as at the end of calibration, no longer arms the clamp.
+
+A clamp of XN from above (review row F3) would remove the cause of the ring, and may let the S1B clamp go.
 
 ## Results
 
