@@ -34,8 +34,9 @@ XMHYS HYS VGOODB_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XCTAP TAP VSS cap_cmim w=30u l=30u $ 1.3 pF, tau near 2.2 us at tt and above 1 us at ff
 
 * FAST DIVIDER
-* 7 of 15 units and no cap, so a dip below about 1.29 V reaches the VIN comparator within
-* the divider's own RC, an estimated 0.2 us, instead of the tap filter's microseconds.
+* FAST is 7 of 15 units up, so a dip below about 1.29 V reaches the VIN comparator within
+* the divider's own response instead of the tap filter's microseconds. FASTB1, 6 of 15 units
+* up, feeds the dip detector on VDDD.
 XRF1 VIN FASTT1 VSS rhigh w=0.5u l=150u
 XRF2 FASTT1 FASTT2 VSS rhigh w=0.5u l=150u
 XRF3 FASTT2 FASTT3 VSS rhigh w=0.5u l=150u
@@ -51,6 +52,13 @@ XRF12 FASTB3 FASTB4 VSS rhigh w=0.5u l=150u
 XRF13 FASTB4 FASTB5 VSS rhigh w=0.5u l=150u
 XRF14 FASTB5 FASTB6 VSS rhigh w=0.5u l=150u
 XRF15 FASTB6 VSS VSS rhigh w=0.5u l=150u
+
+* FAST DIVIDER COMPENSATION
+* Caps in the divider's ratio let FASTB1 follow a VIN edge at once. The top cap is 10% above
+* the 2:3 ratio because the upper units' own capacitance to VSS lifts the tap after a fall,
+* and any error left then decays only with the caps' 4 us time constant.
+XCFTOP VIN FASTB1 cap_cmim w=27.5u l=27.5u $ 1.1 pF across the upper 9 units
+XCFBOT FASTB1 VSS cap_cmim w=32u l=32u $ 1.5 pF across the lower 6 units
 
 * BIAS
 * A resistor sets the current from VIN, so it rises with VIN (0.1 to 0.5 uA over the corners).
@@ -160,9 +168,9 @@ XMOUTN VGOOD VGOOD_L VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 XMOUTP VGOOD VGOOD_L VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FAULT STRETCH
-* TRIP is copied to VDDD as the VGOOD copy is, and a fault charges STRETCH at once. It then
-* decays through rppd, whose spread and temperature coefficient are far below rhigh's, so
-* FAULT stays high about 0.7 RC (near 0.3 us) after GOOD returns, at least two clocks.
+* TRIP is copied to VDDD as the VGOOD copy is, and a fault on it or on FDET charges STRETCH
+* at once. It then decays through rppd, whose spread and temperature coefficient are far below
+* rhigh's, so FAULT stays high about 0.7 RC (near 0.3 us) after both return, at least two clocks.
 XMFDOWN FGOOD TRIP VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFPULL FGOOD TRIP VDDD VDDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off while TRIP is at VIN, above VDDD
 XMFSET STRETCH FGOOD VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charges 1 pF in a few ns against the resistor
@@ -173,7 +181,21 @@ XMFB1N FAULTB STRETCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 XMFB1P FAULTB STRETCH VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFB2N FAULT FAULTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFB2P FAULT FAULTB VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFSETD STRETCH FDET VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the dip detector's own set, as XMFSET
 XCWFGOOD FGOOD VSS cparasitic c=5f
 XCWFAULTB FAULTB VSS cparasitic c=2f
+
+* DIP DETECTOR
+* FASTB1 (6/15 of VIN) against VREF on VDDD, which a VIN dip does not starve, so FAULT rises
+* below about VIN 1.5 V within the tap's compensated edge. The tap reaches 1.32 V at VIN 3.3 V,
+* within the lv gate rating. FDET is low on a fault and sets STRETCH beside FGOOD.
+XRFBIAS VDDD NFBIAS VSS rhigh w=0.5u l=1000u $ about 3.3 MOhm, near 0.3 uA at tt
+XMFBIAS NFBIAS NFBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFTAIL FTAIL NFBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one copy, so the detector draws twice the bias
+XMFTAP FMIR FASTB1 FTAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, leaves the tail headroom at 0.6 V
+XMFREF FDET VREF FTAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFMIR FMIR FMIR VDDD VDDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching, FDET has gain to spare
+XMFOUT FDET FMIR VDDD VDDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCWFDET FDET VSS cparasitic c=2f
 
 .ends uvlo
