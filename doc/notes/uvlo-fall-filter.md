@@ -73,7 +73,7 @@ The figures of the first two items are from ngspice runs outside signoff (the di
 
 ## Long dips
 
-The row uvlo_dip_long asks VGOOD_H to fall on a 5 us dip of VIN to 1.2 V at every corner. With the design above it does not at ss_cold, -20 C (1.8 and 3.3 V) and 27 C, 3.3 V. We made three attempts on the cell, and none met every row, so the cell stays as described above and the row stays on the pending list.
+The row uvlo_dip_long asks VGOOD_H to fall on a 5 us dip of VIN to 1.2 V at every corner. With the design above it does not at ss_cold, -20 C (1.8 and 3.3 V) and 27 C, 3.3 V. The caps later added across the fast divider for the FAULT line's dip detector make FAST follow VIN faster, and the row is now missed only at ss_cold, 3.3 V, -20 C and 27 C (doc/notes/uvlo-fault-line.md). We made three attempts on the cell, and none met every row, so the cell stays as described above and the row stays on the pending list.
 
 Every attempt was run with `signoff sim signoff/sialdo.toml uvlo --corner ss_cold -j 2`, the last two also at tt and ff_hot, all on 2026-12-25 on the schematic with the attempt's cell over commit 81f0250. The node waveforms and the bias-branch figures below are from ngspice runs outside signoff of the same bench and corner decks, and of the bias branch alone (its diode, resistor, one unit copy and a four-unit load).
 
