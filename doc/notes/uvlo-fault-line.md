@@ -41,7 +41,7 @@ Every other uvlo row keeps its status: the VIN current is unchanged at 2.30 uA a
 | vout_err_mv (mV) | 0.29 | 0.35 to 0.37 | at most 6 |
 | ready_early | 0 | 0 | 0 |
 
-`signoff sim signoff/sialdo.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` at commit cc484a9 still finds the regulator's operating point with the new hint, VOUT within 2.43 mV of 1.2 V, and psrr_lowest stays where it was (-3.57 to -4.94 dB, pending).
+`signoff sim signoff/sialdo.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2` at commit 3ed0f3d still finds the regulator's operating point with the new hint, VOUT within 2.43 mV of 1.2 V, and psrr_lowest stays where it was (-3.57 to -4.94 dB, pending).
 
 The start-up deck, the other benches of the regulator, the ff_hot corner of vin_ramp and the mismatch samples were not run.
 
