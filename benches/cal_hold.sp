@@ -16,13 +16,8 @@ IBIAS bsup ibias 1u
 CIBIAS ibias 0 1p
 
 * LOGIC
-<<<<<<< HEAD
 * EN and CAL rise as the sequencer raises them with VIN long valid, and its first STROBE
 * comes 4.4 us after EN, at 5.4 us. CAL then stays high and the code stays at 10000.
-=======
-* EN and CAL rise as the sequencer raises them in the start-up bench. With the 30-clock bias
-* phase the first STROBE comes at 5.4 us. CAL then stays high and the code stays at 10000.
->>>>>>> softstart
 VHIGH high_src 0 {vddd}
 RHIGH high_src high 1k
 VLOW low_src 0 0

@@ -35,7 +35,8 @@ BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
 * SHORT
-* 1 S from 23 to 43 us with 1 ns edges; the post reads the same times
+* 1 S from 23 to 43 us with 1 ns edges; the post reads the same times. READY returns up
+* to 15 us after the release (ss_cold), so the run goes on 21 us past it.
 VSHORT gshort 0 pwl(0 0 23u 0 23.001u 1 43u 1 43.001u 0)
 BSHORT vout 0 i=v(vout)*v(gshort)
 
@@ -49,7 +50,7 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .control
 optran 1 1 1 10n 10u 0
 save v(vout) v(ready) v(vddd)
-tran 20n 58u
+tran 20n 64u
 wrdata short_ready.txt v(vout) v(ready) v(vddd)
 .endc
 .end

@@ -13,15 +13,18 @@
 .param en_rise=5u
 .param en_drop=0
 .param vin_step=0
-* dip_at, where set, dips VIN to 1.2 V for 0.5 us from that time (records only).
+* dip_at, where set, dips VIN to 1.2 V for 0.5 us from that time, and the run allows a restart
+* of the search after it (records only).
 .param dip_at=1
 
 * RUN LENGTH
 * READY rises 15.3 us after EN's last rise with VIN long valid. After a VIN step the lock-out's
-* tap filter holds VGOOD low for up to 14 us (ss_cold), and the search then waits 8 us more.
-* The run ends 5 us after READY, where VOUT's mean over the last 2 us is read.
+* tap filter holds VGOOD low for up to 14 us at 1.8 V (ss_cold) and under 4 us above it, and
+* the search then waits 8 us more. The run ends 5 us after READY, where VOUT's mean over the
+* last 2 us is read.
 .param en_last={en_drop > 0 ? en_drop + 2u : en_rise}
-.param ready_est={max(en_last + 15.3u, vin_step*36.5u)}
+.param step_ready={vdd < 2 ? 36.5u : 26u}
+.param ready_est={max(max(en_last + 15.3u, vin_step*step_ready), (dip_at < 1)*(dip_at + 16u))}
 .csparam tstop={ready_est + 5u}
 .param drop_at={en_drop > 0 ? en_drop : 1}
 

@@ -43,7 +43,7 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option reltol=1e-3
 .control
 save v(vout) v(vin) v(ready) v(vddd) v(half) v(xdut.vgood)
-tran 20n 60u
+tran 20n 50u
 wrdata vin_ramp.txt v(vout) v(vin) v(ready) v(vddd)
 meas tran t_vgood when v(xdut.vgood)=v(half) rise=1
 meas tran vin_vgood find v(vin) when v(xdut.vgood)=v(half) rise=1

@@ -229,12 +229,11 @@ A figure quoted here names its run.
        still drifting at 40 us. The PBIAS precharge switch, with its body on VIN, stops 45 mV short of
        its level at ss_cold, and the bias filter takes about 100 us to close the gap.
      - medium
-     - None yet. The switch in its own well settled the bias and cut the dip to 75.4 mV, but the soft start
-       at ss_cold then overshot by 96.7 mV against the 100 mV row, so it was withdrawn
-       (doc/notes/pbias-precharge.md). The model bench compares the model with the transistors started
-       from their operating point (doc/notes/model-loadstep-settling.md).
-     - sim/slow_settle.sp at ss_cold through sim/records.toml (by hand), the trial CI run of a38df97 for
-       the withdrawn change, and loadstep and vin_ramp at every corner (run in CI).
+     - The PBIAS precharge switch sits in its own well, and for the rest of CAL after 1.4 to 2.2 us each filter
+       cap is tied to its own unit diode, so PBIAS and NBIAS are within 2 mV of their settled levels at READY.
+       The linear soft start keeps the first stage out of its rails at full bias (R7).
+     - bias rows at every corner (run in CI), and the load step at ss_cold, 67.3 mV against 134.7 mV before
+       (doc/notes/pbias-precharge.md). Done.
    * - M2
      - The fast path's output is not limited near 110 uA as its comments say. It sinks 2.5 mA at full droop
        and sources 1.5 mA at tt.
@@ -266,17 +265,20 @@ A figure quoted here names its run.
        clocks since the VIN-ramp fix, CAL rises at the third clock edge after EN and VGOOD, and READY at
        edge 203, 20.3 us after them.
      - low
-     - The RTL's parameters are the reference. README and the datasheet give the sequence from them.
-     - rtl checks every output against these edges at every clock (run in CI, doc/notes/sequencer-bench.md).
+     - The RTL now has 30 bias clocks, and the search also waits until VGOOD has been high 80 clocks. With VIN
+       long valid READY rises 15.3 us after EN. README and the datasheet give the sequence from the RTL's
+       parameters.
+     - rtl checks every output against these edges at every clock, and startup prints t_enable_us with row
+       startup_enable_time (run in CI). Done.
    * - L2
      - READY rises 20.3 us after EN and VGOOD, later than the 20 us within which the specification asks
        for VOUT within 1% with calibration done. VOUT is there 16.3 to 17.4 us after EN, and READY waits
        a further 2 us (SETTLE_CLOCKS of 20) after the soft start.
      - low
-     - None. The row judges VOUT, not READY, and the datasheet says that READY is the later of the two.
-       A shorter settle count moves READY toward the soft start's end, where the VIN-ramp row
-       vin_ramp_ready_early checks that READY never rises before VOUT is within 1%.
-     - startup t_ready_us at every corner and vin_ramp ready_early (run in CI), rtl's edge checks.
+     - READY now rises 15.3 us after EN with VIN long valid, so both READY and VOUT's entry into 1% are inside
+       the 20 us.
+     - startup t_ready_us and t_enable_us at every corner and vin_ramp ready_early (run in CI). Done. With VIN
+       stepped at time zero (P4) both miss.
    * - R1
      - A 1.5 V VIN rise within about 1 us at ss_cold and 5 mA drags the VREF-present comparator low, and
        VGOOD_H falls for 85 ns. EN_H drops, the bias filters empty and VOUT sits at 0 V for tens of us.
@@ -291,10 +293,13 @@ A figure quoted here names its run.
      - VGOOD rose through a 60 nA pull-up and hid VGOOD_H's 85 ns pulse, so READY stayed high over a dead
        regulator.
      - high
-     - VGOOD is an inverter on VDDD with hv gates on VGOOD_H, then the lv inverter, within 3 ns of VGOOD_H.
-       READY falling on a dead output needs the power-good flag, which is not built yet.
-     - uvlo row uvlo_copy_skew at every corner and crossing (run in CI). The short bench's READY row is
-       not built yet.
+     - VGOOD is an inverter on VDDD with hv gates on VGOOD_H, then the lv inverter, within 3 ns of VGOOD_H. A
+       power-good flag (cells/pgood.spice, VFB against about 0.9 VREF, filtered for about 1 us) makes the
+       sequencer lower READY and SSDONE while VOUT is out of regulation, and rerun the soft start once it is
+       back (doc/notes/pgood.md).
+     - uvlo row uvlo_copy_skew at every corner and crossing, the pgood block rows at the crossings, and rows
+       short_ready_fall, short_ready_early and short_ready_error of the short with the sequencer at tt and
+       ss_cold (run in CI). Done.
    * - R3
      - VIN from 1.8 to 3.3 V in 1 us at 5 mA lifts VOUT by 611 to 643 mV, because the fast path's sink
        half senses against VIN.
@@ -307,11 +312,13 @@ A figure quoted here names its run.
      - A 1 Ohm short of 20 us at 1 mA draws 33 to 143 mA, and the wound-up integrator lifts VOUT to up to
        3.03 V at its release.
      - high
-     - Current limit on S1B with its own replica (doc/notes/current-limit.md). The clamped soft-start
-       node and the power-good restart are planned for the next change.
-     - short rows short_current, short_release_peak, short_recovery and operating_point_short at every
-       corner: 17.7 to 18.7 mA and at most 2.7 us at commit 3bbad40, but VOUT peaks at 1.773 V at
-       ss_cold after the release (row open, see P1). The READY row waits for the power-good flag.
+     - Current limit in loopcore with its own cascoded 1/200 replica, acting on S1B, and a clamp of S1B that a
+       limit lasting about a microsecond arms, for the release (doc/notes/current-limit.md). The soft-start
+       node is held to about 100 mV above VFB, and the power-good flag reruns the soft start after the short
+       (R2).
+     - short rows short_current, short_release_peak, short_recovery and operating_point_short at every corner,
+       and the short with the sequencer at tt and ss_cold (run in CI). The short's first nanosecond still peaks
+       at 218 to 245 mA before the loop acts. Done.
    * - R5
      - Rejection at 5 mA falls through 0 dB near 2.8 MHz, with 6.6 dB of gain at 8 MHz.
      - medium
@@ -336,8 +343,12 @@ A figure quoted here names its run.
      - At ss_cold with bcs passives the soft start overshoots by 35 mV, and the bias is 45 mV short when CAL
        falls (M1).
      - medium
-     - Linear soft start and the precharge switch in its own well (planned for the next change).
-     - Not built yet. startup prints overshoot_mv at every corner (run in CI).
+     - The soft start is a PBIAS unit into CSOFT, buffered onto INP (about 0.3 V/us), and the PBIAS precharge
+       switch sits in its own well, with a fine phase on the unit diodes for the rest of CAL (doc/notes/refsel-
+       soft-start.md, doc/notes/pbias-precharge.md).
+     - startup row startup_overshoot at every corner (at most 30 mV), bias rows bias_settled_pbias and
+       bias_settled_nbias (at most 2 mV at READY against 100 us later) at every corner, and the refsel rows at
+       the crossings (run in CI). The ss_cold crossing with bcs passives was not rerun. Done.
    * - R8
      - The model's fit at ss, 85 C and 1.8 V gives the second stage -1.27 uA and 2e-31 F.
      - low
@@ -358,17 +369,15 @@ A figure quoted here names its run.
    * - P1
      - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
      - high
-     - The limit acts on S1B. The loop still rings at ss_cold after the release, because the fast
-       path's coupled node sits far above its rest and its source half saturates. A clamp of S1B armed
-       by the limit met the row but cost the ff_hot start-up operating point and was taken out
+     - The limit acts on S1B. With the limit alone the loop still rang at ss_cold after the release (peak 1.77
+       V), because the fast path's coupled node saturates, so the limit also arms a clamp of S1B
        (doc/notes/current-limit.md).
-     - short row short_release_peak at every corner: 1.209, 1.773 and 1.220 V at tt, ss_cold and
-       ff_hot at commit 3bbad40 (open).
+     - short row short_release_peak at every corner (run in CI). Done.
    * - P2
      - The bias block's NADAPT replica is in triode at 1.8 V and reads 12 mA as 9 mA.
      - medium
      - The limit's own cascoded 1/200 replica (cells/limit.spice).
-     - short row short_current at every corner (17.7 to 18.7 mA at commit 3bbad40).
+     - short row short_current at every corner (run in CI). Done.
    * - P3
      - A release delay timed by the lock-out's own bias spreads 2.7 to 1 over the corners.
      - medium
@@ -379,18 +388,18 @@ A figure quoted here names its run.
      - VIN stepped to 2.5 V and EN raised 1 us later: VOUT is within 1% only 20.9 to 24.9 us after EN with
        an analog delay.
      - medium
-     - The clocked delay of P3. The lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the
-       step, and the 80 clocks count from there, so READY rises later than the review's 19.1 us
-       (doc/notes/startup-cases.md).
-     - startup with vin_step at every corner, rows startup_vin_step_ready and startup_vin_step_enable
-       (run in CI). Open: see signoff/pending.
+     - The clocked delay of P3. The lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the step,
+       and the 80 clocks count from there, so READY rises later than the review's 19.1 us (doc/notes/startup-
+       cases.md).
+     - startup with vin_step at every corner, rows startup_vin_step_ready and startup_vin_step_enable (run in
+       CI). Open: both miss at ss_cold and startup_vin_step_enable at every corner, see signoff/pending. A
+       faster release of the lock-out on a rising VIN is needed.
    * - P5
      - A 0.5 us dip to 1.2 V during the MSB decision collapses S1A and S1B, and the search keeps a wrong
        code.
      - medium
-     - FAULT restarts the sequence while CAL is high. The lock-out's FAULT is its comparators' fault
-       stretched to about 0.3 us, but the comparators do not flag a 0.5 us dip to 1.2 V
-       (doc/notes/uvlo-fault-line.md).
-     - rtl bench (a fault in each phase), uvlo rows uvlo_fault_dip, uvlo_fault_width and
-       uvlo_fault_quiet at every corner (run in CI). Open: the dip is not flagged. The dip during the
-       search at ss_cold is not recorded.
+     - FAULT restarts the sequence while CAL is high. FAULT comes from a comparator on VDDD, which a dip of VIN
+       does not starve, on the lock-out's fast divider with capacitors across it in its ratio, stretched to
+       about 0.8 us (doc/notes/uvlo-fault-line.md).
+     - rtl bench (a fault in each phase), uvlo rows uvlo_fault_dip, uvlo_fault_width and uvlo_fault_quiet at
+       every corner (run in CI), and a 0.5 us dip during the MSB decision at ss_cold, recorded by hand (doc/notes/startup-cases.md): the search restarted and ended on the clean start's code in each of three cases, with READY 4.6 us later. Done.

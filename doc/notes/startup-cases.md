@@ -36,3 +36,15 @@ The mismatch row trimmed_error was run once at tt, `signoff sim signoff/sialdo.t
 ## VIN stepped at time zero
 
 After the step the lock-out releases only once its filtered tap has passed VREF. A scratch bench of the lock-out alone on the same step (`signoff sim` with a scratch configuration under /tmp, corners tt, ss_cold and ff_hot) gave VGOOD's rise at 3.46, 13.83 and 1.45 us. The search waits 80 clocks from there, so EN to READY is 22.5, 32.9 and 20.5 us, and the review's 19.1 us (P4) does not hold. startup_vin_step_enable misses at all three corners and startup_vin_step_ready at ss_cold, and both stand in signoff/pending. Meeting them needs a faster release of the lock-out on a rising VIN, or a shorter VGOOD count, which the 20 us VIN ramp of the vin_ramp bench bounds.
+
+## Dip during the search
+
+The start-up deck's parameter dip_at dips VIN to 1.2 V for 0.5 us, with 50 ns edges, from that time (review P5). We ran it through the records configuration at ss_cold with the dip from 9.0 to 9.5 us, over the first STROBE at 9.4 us: `signoff sim sim/records.toml startup --corner ss_cold --samples 0 -j 1 --at dip_at=9u` on 2026-12-25, on the tree of commit 98643e3 (the lock-out's VDDD fault detector merged), with the dip's run length added to the deck. The clean starts are the same cases in the full `signoff run signoff/sialdo.toml -j 8` at commit a767653, whose lock-out had no working FAULT yet but is otherwise the same regulator.
+
+| Case | Code, dip at 9 us | Code, clean start | EN to READY, dip (us) | EN to READY, clean (us) | Error after the dip (mV) |
+|---|---|---|---|---|---|
+| no planted offset | 16 | 16 | 19.90 | 15.30 | 0.31 |
+| 0.8 uA on S1A | 28 | 28 | 19.90 | 15.30 | 0.02 |
+| 0.8 uA on S1B | 4 | 4 | 19.90 | 15.30 | 0.61 |
+
+FAULT restarted the sequence from the bias phase, so READY came 4.6 us later, and each search ended on the clean start's code. We did not run the dip with FAULT disconnected, so the run does not show which code the search would have kept without the restart.
