@@ -161,7 +161,7 @@ The model's records in doc/records/ were rerun with the exponential sink (`make 
 
 ## Current limit and soft start
 
-The model now holds the current limit as the circuit does: a sink at S1B of glim times the replica's pass current above ilim, through a softplus knee of ilim_knee. glim is 2/200 from the sizes (the replica is 1/200 of the pass device and its excess is mirrored twice out of S1B), and ilim_knee is 0.3 mA. ilim comes from the transistors' current in a 1 Ohm short. sialdo_meas/fit_limit.py runs loopcore, its bias and the pass device at DC into 1 Ohm with INN on VFB, so that the first stage puts its whole tail into S1B and the limit alone holds the pass current, and sets ilim to that current less the knee's inverse of itail over glim (about 3 mA). The model bench prints the transistors' and the model's short current. `signoff sim signoff/sialdo.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on the integration tree of 2026-12-25 gave 17.67 and 17.93 mA at tt, 18.81 and 17.24 mA at ss_cold and 18.03 and 17.82 mA at ff_hot, with the undershoot within 0.57, 5.54 and 0.22% of the transistors'. The clamp of S1B that the limit arms for the release is not in the model, since no model row covers the release.
+The model now holds the current limit as the circuit does: a sink at S1B of glim times the replica's pass current above ilim, through a softplus knee of ilim_knee. glim is 2/200 from the sizes (the replica is 1/200 of the pass device and its excess is mirrored twice out of S1B), and ilim_knee is 0.3 mA. ilim comes from the transistors' current in a 1 Ohm short. sialdo_meas/fit_limit.py runs loopcore, its bias and the pass device at DC into 1 Ohm with INN on VFB, so that the first stage puts its whole tail into S1B and the limit alone holds the pass current, and sets ilim to that current less the knee's inverse of itail over glim (about 3 mA). The model bench prints the transistors' and the model's short current. `signoff sim signoff/sialdo.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on 2026-12-25, on the tree of commit 4148683 with the limit's start values added, gave 17.67 and 17.93 mA at tt, 18.81 and 17.24 mA at ss_cold and 18.03 and 17.82 mA at ff_hot, with the undershoot within 0.57, 5.54 and 0.22% of the transistors'. The clamp of S1B that the limit arms for the release is not in the model, since no model row covers the release.
 
 The limit's cascode bias draws 1 uA from VOUT, which the fast path's fixture sees as about 25 uS at VOUT. That conductance bent the coupling's start value (cc read 0.76 nF at tt) and stopped the fit, so the admittance fit now carries a conductance gvout beside the fast path's own terms. gvout is not in the model card, as it is tiny beside the pass device's output conductance.
 
