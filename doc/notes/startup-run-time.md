@@ -17,4 +17,4 @@ The bias phase later grew to 8 us (doc/notes/vin-ramp-calibration.md), so VOUT i
 
 With the search started 30 bias clocks after CAL, EN now rises at 5 us, READY near 20.3 us, and the run ends 5 us after READY, at 25.3 us (doc/notes/startup-cases.md).
 
-In the full `signoff run signoff/sialdo.toml -j 8` at commit a767653, with two helpers' runs on the same eight cores (a load near 12), three VIN-ramp runs passed their 8-minute limit (tripled by the records' patience only outside CI) and gave no figure. Alone, a 60 us VIN-ramp run took 4.6 minutes at tt under a lighter load. The run now ends at 50 us, 5 us after READY in the case with VREF late by 25 us, and the bench's limit is 12 minutes, since a 2-core machine runs each case at about the same speed but with less left for the others. The short bench's run went from 45 to 37 us for the same reason: 5 us before the short, 20 us of short and 12 us after the release, more than the 10 us that its recovery row allows.
+In the full `signoff run signoff/sialdo.toml -j 8` at commit a767653, with two helpers' runs on the same eight cores (a load near 12), three VIN-ramp runs passed their 8-minute limit and gave no figure. Alone, a 60 us VIN-ramp run took 4.6 minutes at tt under a lighter load. The run now ends at 50 us, 5 us after READY in the case with VREF late by 25 us, and the bench's limit is 12 minutes, since a 2-core machine runs each case at about the same speed but with less left for the others. The short bench's run went from 45 to 37 us for the same reason: 5 us before the short, 20 us of short and 12 us after the release, more than the 10 us that its recovery row allows.
