@@ -116,3 +116,7 @@ The ground current at tt is 144.72 uA against 144.75 uA before, although the rep
 - Row short_release_peak is missed at ss_cold (1.773 V against 1.26 V). The cause is the fast path's saturation after the release, not the limit (section Release at ss_cold). A clamp of XN from above (review row F3) should be tried first.
 - The bench takes the 1 Ohm short from the regulated operating point with SSDONE high, so the soft-start clamp and the power-good restart of the architecture are not in it.
 - C(S1B) grows by the wiring to the limit and the drain of XMS. The search's settling (row first_strobe_settled, open) was not rerun.
+
+## DC bench for the planted fault
+
+Under the planted fault a short-bench run took about 7 minutes against under a minute without it, and the fault's three corners cost 21 minutes of the CI run of be7c135's simulation time. benches/blocks/limit_dc.sp takes the same short at DC: loopcore, its bias and the pass device into 1 Ohm with INN on VFB, as the model's fit of the limit does, and row limit_dc_current holds the current to 12 to 25 mA at every corner and at the temperature and supply crossings. `signoff sim signoff/sialdo.toml limit_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25 (tree of be7c135 with the bench added) gave 17.9 to 19.9 mA over the twelve cases, within 1.2 mA of the transient short's mean, in seconds. The planted fault now aims at that row. On a scratch copy with the patch applied and the layout redrawn, the same bench at 27 C and 2.5 V gave 1.83 to 1.84 mA at the three corners, so the row fails.
