@@ -49,11 +49,7 @@ XMPU CSH ARM VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMAN ARMN SENSE VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ on once SENSE rises
 XMAP ARMN PBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PBIAS unit, drawn only while the limit acts
 XMAH ARMN EN_H VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ARMN high from the outset, before PBIAS is up
-* ARM charges from one PBIAS unit, so the limit must act for about a microsecond before
-* the clamp arms. The surge as GATE is released at the end of calibration is shorter, and
-* armed the clamp through the soft start when ARM charged at once.
-XMAQ ARMQ PBIAS VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PBIAS unit, 0.8 to 1.5 us to half VIN on XMCA
-XMAC ARM ARMN ARMQ VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAC ARM ARMN VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCA VSS ARM VSS VSS sg13_hv_nmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 0.9 pF hold, inverted while armed
 XMAD ARM NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 50 nA
 XMAE ARM ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ disarmed while EN_H is low

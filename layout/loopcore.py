@@ -107,8 +107,7 @@ DEVICES = {
     # limit: clamp arming
     "lim.MAN": ("n", 4, 0.5, 1, 1, "lim.ARMN", "lim.SENSE", "VSS", "VSS"),
     "lim.MAP": ("p", 4, 2, 1, 1, "lim.ARMN", "PBIAS", "VIN", "VIN"),
-    "lim.MAC": ("p", 2, 0.5, 1, 1, "lim.ARM", "lim.ARMN", "lim.ARMQ", "VIN"),
-    "lim.MAQ": ("p", 4, 2, 1, 1, "lim.ARMQ", "PBIAS", "VIN", "VIN"),
+    "lim.MAC": ("p", 2, 0.5, 1, 1, "lim.ARM", "lim.ARMN", "VIN", "VIN"),
     "lim.MAH": ("p", 1, 0.5, 1, 1, "lim.ARMN", "EN_H", "VIN", "VIN"),
     "lim.MCA": ("n", 16, 16, 1, 1, "VSS", "lim.ARM", "VSS", "VSS"),
     "lim.MAD": ("n", 0.5, 10, 1, 1, "lim.ARM", "NBIAS", "VSS", "VSS"),
@@ -151,7 +150,7 @@ BLOCKS = {
         ["lim.MCL", "lim.MPD", "lim.MRP", "lim.MPU", "lim.MAP", "lim.MAC", "lim.MAH"],
         [("lim.MTH", "2/2"), "lim.MRN", "lim.MPN", "lim.MPS"],
         ["lim.MCA", "lim.MAD", "lim.MAN", "lim.MAE", "lim.MIBN"],
-        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP", "lim.MRSW", "lim.MIBP", "lim.MAQ"],
+        ["lim.MR", "lim.MC", "lim.MB", "lim.MENP", "lim.MRSW", "lim.MIBP"],
     ],
     "trim": [
         "array",

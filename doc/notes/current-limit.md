@@ -19,7 +19,7 @@ A 1 Ohm short of 20 us at 1 mA drew 33, 80 and 143 mA at ss_cold, tt and ff_hot,
 - **S1B sink.** Above the threshold the excess flows into the diode XMDX and is mirrored with a gain of two by XMS out of S1B, so the second stage sinks less and GATE rises. In a short S1B must give up the whole 30 uA tail, so the replica carries about 90 uA (75 + 15) at the limit, about 18 mA of pass current. S1B stays at the level that carries the limit current (1.14 to 1.23 V) instead of winding up to its rail.
 
 - **S1B clamp.** XMCL, a PMOS from S1B to VSS, conducts once S1B passes CREF, the gate voltage of a long NMOS (XMRN, w=0.5u l=7u) at 2 uA, so the clamp follows the second stage's threshold. A level shift (XMPD, XMPN) sets its gate. The next section gives the reason and the length of XMRN.
-- **Arming.** The clamp is off (its gate held at VIN by XMPU) until the limit has acted. SENSE then pulls ARMN low, and ARM charges from one PBIAS unit (XMAQ) into a 0.9 pF gate cap (XMCA), so the limit must act for 0.8 to 1.5 us before ARM passes half VIN. ARM is discharged by about 50 nA, so the clamp stays armed for about 20 us after the limit lets go. The clamp's reference (XMRP, two PBIAS units) is switched in only while ARM is high (XMRSW, through the inverter XMIBP and XMIBN).
+- **Arming.** The clamp is off (its gate held at VIN by XMPU) until the limit has acted. SENSE then pulls ARMN low, and XMAC charges ARM, a 0.9 pF gate cap (XMCA). ARM is discharged by about 50 nA, so the clamp stays armed for about 20 us after the limit lets go. The clamp's reference (XMRP, two PBIAS units) is switched in only while ARM is high (XMRSW, through the inverter XMIBP and XMIBN).
 
 In regulation the block draws the replica current (0.5 uA at 0.1 mA) and the cascode bias (1 uA). While EN_H is low, SENSE and ARM are held at VSS and ARMN at VIN, so S1B sees neither the sink nor the clamp.
 
@@ -47,10 +47,11 @@ With the clamp always on (commit a4f361c), the sweep of the benches below at tha
 - At ff_hot the start-up deck found no operating point (gmin and source stepping and the transient operating point all failed), so rows regulation, enable_time and trim_residual have no value there. With the clamp and its arming taken out of the netlist the same deck converges, and with only the clamp's series switch removed it still fails, so the cause lies in the clamp, its reference or its arming. We did not find it.
 - At ss_cold with 0.8 uA planted on S1B, VOUT jumped to 0.36 V at the end of calibration and then crept up at 0.1 V/us, as with the armed clamp, and READY came at 23.3 us (17.3 us in the case without the planted current). Most likely the surge at the end of calibration trips the limit for a moment and arms the clamp. We did not probe it. Arming only after the limit has acted for a microsecond or so (a current-limited charge of ARM) would be the next step.
 
-The limit's branch took the clamp and its arming out again (commit 3bbad40). In the integrated tree, with the linear soft start, the new sequencer and the clamp as at commit a4ae150, neither fault appeared in a full `signoff run signoff/sialdo.toml -j 8` at commit a767653: the start-up deck found its operating point in every case at ff_hot, and with 0.8 uA on S1B READY came 15.3 us after EN at every corner. VOUT still crept during the soft start at tt with the offset on S1B (0.2 V/us from 0.57 V, VOUT within 1% 13.96 us after EN against 11.65 us without the offset), so the clamp did arm there. We kept the clamp and changed two things:
+The limit's branch took the clamp and its arming out again (commit 3bbad40). In the integrated tree, with the linear soft start, the new sequencer and the clamp as at commit a4ae150, neither fault appeared in a full `signoff run signoff/sialdo.toml -j 8` at commit a767653: the start-up deck found its operating point in every case at ff_hot, and with 0.8 uA on S1B READY came 15.3 us after EN at every corner. VOUT still crept during the soft start at tt with the offset on S1B (0.2 V/us from 0.57 V, VOUT within 1% 13.96 us after EN against 11.65 us without the offset), so the clamp did arm there. We kept the clamp and changed one thing:
 
-- The clamp's reference draws only while the clamp is armed (XMRSW). This also takes 2 uA out of the ground current.
-- ARM charges from one PBIAS unit instead of a switch, so a surge of the limit shorter than about a microsecond, as at the end of calibration, no longer arms the clamp.
+- The clamp's reference draws only while the clamp is armed (XMRSW). This also takes 2 uA out of the ground current, and the start-up deck at ff_hot found its operating point in every case with it.
+
+We also tried charging ARM from one PBIAS unit (XMAQ in series with XMAC), so that only a limit lasting about a microsecond would arm the clamp. In the CI run of be7c135 the loop-gain bench then found no operating point at ss_cold (gmin and source stepping and the transient operating point all failed on the ninth of its operating points), so the locked phase-margin rows had no value. The node between the two devices floats while the clamp is disarmed. With XMAC's source back on VIN the same bench passes at ss_cold (`signoff sim signoff/sialdo.toml loopgain --corner ss_cold --samples 0`, scratch copy of be7c135 with the change, 62.8 and 64.5 deg). The clamp therefore still arms on the surge at the end of calibration in the start-up case with 0.8 uA planted on S1B at tt, where VOUT creeps during the soft start but is within 1% 14 us after EN, inside every row (open point below).
 
 A clamp of XN from above (review row F3) would remove the cause of the ring, and may let the S1B clamp go.
 
@@ -120,3 +121,5 @@ The ground current at tt is 144.72 uA against 144.75 uA before, although the rep
 ## DC bench for the planted fault
 
 Under the planted fault a short-bench run took about 7 minutes against under a minute without it, and the fault's three corners cost 21 minutes of the CI run of be7c135's simulation time. benches/blocks/limit_dc.sp takes the same short at DC: loopcore, its bias and the pass device into 1 Ohm with INN on VFB, as the model's fit of the limit does, and row limit_dc_current holds the current to 12 to 25 mA at every corner and at the temperature and supply crossings. `signoff sim signoff/sialdo.toml limit_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25 (tree of be7c135 with the bench added) gave 17.9 to 19.9 mA over the twelve cases, within 1.2 mA of the transient short's mean, in seconds. The planted fault now aims at that row. On a scratch copy with the patch applied and the layout redrawn, the same bench at 27 C and 2.5 V gave 1.83 to 1.84 mA at the three corners, so the row fails.
+
+- The clamp arms on the surge of pass current as GATE is released at the end of calibration when an offset is planted on S1B at tt, and VOUT then creeps at about 0.2 V/us in the soft start (within 1% 13.96 us after EN against 11.65 us without the offset, full run at commit a767653). Every row holds, but the arming should need the limit to act for longer than that surge, without a floating node.
