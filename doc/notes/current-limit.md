@@ -57,15 +57,17 @@ A clamp of XN from above (review row F3) would remove the cause of the ring, and
 
 ## Results
 
-From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples 0 -j 1` on 2026-12-25 at commit 3bbad40 (the limit alone), loopcore extracted:
+From `signoff sim signoff/sialdo.toml short --corner tt,ss_cold,ff_hot --samples 0 -j 3` on 2026-12-25 on the tree of commit be7c135 (the 37 us bench, and ARM charged through XMAQ, which arms the clamp within the 20 us short as XMAC alone does), loopcore extracted:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| short_ma (mA) | 17.74 | 18.69 | 17.78 | 12 to 25 |
+| short_ma (mA) | 17.58 | 18.91 | 17.86 | 12 to 25 |
 | short_peak_ma (mA) | 228 | 245 | 218 | printed only |
-| release_peak_v (V) | 1.209 | 1.773 | 1.220 | at most 1.26, missed at ss_cold |
-| recover_us (us) | 1.33 | 2.70 | 1.52 | at most 10 |
+| release_peak_v (V) | 1.203 | 1.200 | 1.211 | at most 1.26 |
+| recover_us (us) | 3.93 | 7.93 | 1.56 | at most 10 |
 | vout_op_err_mv (mV) | 0.28 | 0.39 | 0.20 | at most 24 |
+
+With the limit alone (commit 3bbad40 of the limit's branch) the release peaked at 1.209, 1.773 and 1.220 V and VOUT was back in 1.33, 2.70 and 1.52 us. The clamp costs recovery time at ss_cold, where VOUT returns from below.
 
 The peak in the short lasts under 1 ns at its onset, before the limit can act. The current then dips to about 1 mA while the fast path recovers and reaches the limit level within about 150 ns. A clamp of GATE for that peak is a later change (review row F2).
 
@@ -112,14 +114,13 @@ At commit 3bbad40 (the limit alone) we reran the following, loopcore extracted, 
 
 The ground current at tt is 144.72 uA against 144.75 uA before, although the replica and the cascode bias should add about 1.5 uA. We did not trace the difference. Loop gain, line step and supply rejection were not rerun at this commit.
 
-## Open points
-
-- Row short_release_peak is missed at ss_cold (1.773 V against 1.26 V). The cause is the fast path's saturation after the release, not the limit (section Release at ss_cold). A clamp of XN from above (review row F3) should be tried first.
-- The bench takes the 1 Ohm short from the regulated operating point with SSDONE high, so the soft-start clamp and the power-good restart of the architecture are not in it.
-- C(S1B) grows by the wiring to the limit and the drain of XMS. The search's settling (row first_strobe_settled, open) was not rerun.
-
 ## DC bench for the planted fault
 
 Under the planted fault a short-bench run took about 7 minutes against under a minute without it, and the fault's three corners cost 21 minutes of the CI run of be7c135's simulation time. benches/blocks/limit_dc.sp takes the same short at DC: loopcore, its bias and the pass device into 1 Ohm with INN on VFB, as the model's fit of the limit does, and row limit_dc_current holds the current to 12 to 25 mA at every corner and at the temperature and supply crossings. `signoff sim signoff/sialdo.toml limit_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2` on 2026-12-25 (tree of be7c135 with the bench added) gave 17.9 to 19.9 mA over the twelve cases, within 1.2 mA of the transient short's mean, in seconds. The planted fault now aims at that row. On a scratch copy with the patch applied and the layout redrawn, the same bench at 27 C and 2.5 V gave 1.83 to 1.84 mA at the three corners, so the row fails.
 
+## Open points
+
+- The S1B clamp is there because the fast path saturates after the release (section Release and the S1B clamp). A clamp of XN from above (review row F3) may let it go, and would shorten the recovery at ss_cold (7.9 us against 10 us allowed).
+- The bench takes the 1 Ohm short from the regulated operating point with SSDONE high, so the soft-start clamp and the power-good restart of the architecture are not in it.
+- C(S1B) grows by the wiring to the limit and the drains of XMS and XMCL. Row first_strobe_settled (open) reads 44 to 70% at the three corners with it.
 - The clamp arms on the surge of pass current as GATE is released at the end of calibration when an offset is planted on S1B at tt, and VOUT then creeps at about 0.2 V/us in the soft start (within 1% 13.96 us after EN against 11.65 us without the offset, full run at commit a767653). Every row holds, but the arming should need the limit to act for longer than that surge, without a floating node.
