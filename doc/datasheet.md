@@ -159,11 +159,12 @@ The rejection rows are taken at VIN 1.8 V at every corner, and the noise rows at
 
 The following rows are not met:
 
-- The lowest supply rejection from 10 Hz to 100 MHz is -4.96 dB near 8 MHz (ff_hot at 1.8 V in the CI run named above the tables), against 0 dB. The feedforward that makes GATE follow VIN has rolled off there, where the loop's gain falls through one.
-- The first STROBE reads S1B-S1A 201.5% away from its settled value at ss_cold (11.1% at tt), against 10%, because the bias is still settling during calibration.
-- A 5 us dip of VIN to 1.2 V is flagged by the lock-out only after 5.1 to 7.1 us at ss_cold.
+- The lowest supply rejection from 10 Hz to 100 MHz is LOWEST_PSRR near 8 MHz (ff_hot at 1.8 V in the CI run named above the tables), against 0 dB. The feedforward that makes GATE follow VIN has rolled off there, where the loop's gain falls through one.
+- The first STROBE reads S1B-S1A 44 to 70% away from its settled value, against 10%, because S1B still settles from its level at CAL rise when the search starts 3 us after it. The codes and the trimmed error over the mismatch run are met.
+- A 5 us dip of VIN to 1.2 V is flagged by the lock-out's filtered path only after more than 5 us at ss_cold and 3.3 V.
+- With VIN stepped to its level at time zero and EN 1 us later, READY rises up to 32.9 us after EN and VOUT is within 1% only 30.5 us after EN at ss_cold, because the lock-out's tap filter delays VGOOD and the search waits 8 us after it.
 - No row covers it yet, but a dip of VIN that ends while the lock-out's fall filter still runs lets VGOOD_H fall as VIN returns, for 60 to 943 ns at 3.3 V and 2.3 to 6.0 us at 1.8 V (a run outside CI, doc/notes/uvlo-fall-filter.md). While VGOOD_H is low the regulator behaves as with EN low, so such a dip turns the regulator off after VIN is back; the whole regulator was not run on this case.
-- Output noise misses its 40 uVrms stretch row (62.1 uVrms at ff_hot in the same run). Meeting it needs a lower divider impedance or a bypass across the divider's upper half.
+- Output noise misses its 40 uVrms stretch row (NOISE_MAX at ff_hot in the same run). Meeting it needs a lower divider impedance or a bypass across the divider's upper half.
 
 Supply rejection at 100 kHz now meets its 30 dB stretch row (at least 43.7 dB).
 
@@ -190,11 +191,11 @@ The soft start is a PBIAS unit current into the soft-start capacitor, buffered o
 
 EN low, or VIN or VREF below the lock-out's thresholds, resets the sequencer at once and holds the pass device off. The next release runs the whole sequence again, calibration included. The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF above 0.3 to 0.5 V, and trips when VIN falls below 1.35 to 1.50 V. Its divider tap is filtered with a time constant of at least 1 us. EN may be high before VIN is valid, since the lock-out then holds the same state.
 
-START_UP_PARAGRAPH
+The start-up bench at tt (curve below, CI_RUN) raises EN at 5 us, by which time VGOOD has been high long enough, as in use. CAL falls 9.3 us after EN, VOUT enters 1.2 V +-1% 11.65 us after EN and READY rises 15.3 us after EN, with the final code 16. Over the three corners VOUT is within 1% 11.07 to 12.73 us after EN, against the specification's 20 us, and the soft start overshoots by at most 10.8 mV.
 
 ![Start-up at 1 mA, tt](datasheet/startup.png)
 
-VIN_STEP_PARAGRAPH
+With VIN stepped to its level at time zero and EN raised 1 us later, the lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the step, and the search then waits 8 us more. READY then rises 20.5 to 32.9 us after EN and VOUT is within 1% 16.3 to 30.5 us after EN in the same CI run, so the enable time is missed at ss_cold in that case (open). Raise EN at least 8 us after VIN is valid, or allow for the longer start.
 
 ## Protection
 
@@ -202,21 +203,21 @@ VIN_STEP_PARAGRAPH
 
 loopcore holds a replica of the pass device at 1/200 of its width, with its gate on GATE and its drain held at VOUT by a cascode, so that it reads the pass current in saturation and in dropout alike. Above a threshold of 75 NBIAS units (15 mA of pass current) the excess is mirrored out of S1B. The second stage then sinks less and GATE rises, and S1B stays at the level that carries the limit current instead of winding up to its rail. In a short the first stage puts its whole tail into S1B, so the current settles about 3 mA above the threshold.
 
-SHORT_PARAGRAPH
+In the short bench (curve below, CI_RUN), 1 Ohm is put across VOUT for 20 us at 1 mA from the regulated operating point. The short draws 17.6 to 18.9 mA over the three corners, against the project's 12 to 25 mA, and 17.9 to 19.9 mA at DC over the corners and the temperature and supply crossings. After the release VOUT peaks at 1.211 V at most and is back within 1% in 1.6 to 7.9 us.
 
 ![1 Ohm short for 20 us at 1 mA](datasheet/short.png)
 
-After a release the fast path's sense node sits far above its rest and its source half saturates. A clamp on S1B, armed only once the limit has acted and held for about 20 us, stops the error amplifier from outpulling it, so VOUT returns from below instead of ringing (doc/notes/current-limit.md). The short's first nanosecond is not limited: the current peaks at PEAK_RANGE before the loop can act, which a clamp of GATE from below is planned to remove.
+After a release the fast path's sense node sits far above its rest and its source half saturates. A clamp on S1B, armed only once the limit has acted and held for about 20 us, stops the error amplifier from outpulling it, so VOUT returns from below instead of ringing (doc/notes/current-limit.md). The short's first nanosecond is not limited: the current peaks at 218 to 245 mA for under a nanosecond before the loop can act, which a clamp of GATE from below is planned to remove.
 
 ### Power good and restart
 
 A comparator holds VFB against about 0.9 VREF with gates only on both pins, filtered for about 1 us, so the load step's undershoot does not trip it. Its output PGOOD, on VDDD, goes to the sequencer. From Done, PGOOD low for two clocks lowers READY and SSDONE, so INP goes back to the soft-start node, which the clamp holds near the output. Once PGOOD is high again the soft start and settle phases run again with the trim kept, and READY rises.
 
-SHORT_READY_PARAGRAPH
+The same short after READY with the sequencer (CI_RUN, tt and ss_cold) lowers READY 1.3 to 1.5 us after the short's start, and READY rises again 10.9 and 15.2 us after the release, with VOUT then within 0.34 mV of 1.2 V. READY is never high while VOUT is outside 1% from 2 us after the short's start.
 
 ### Lock-out fault line
 
-The lock-out also gives the sequencer FAULT, the comparators' fault before the fall filter, stretched to 250 to 386 ns on VDDD. While CAL is high FAULT restarts the sequence from the bias phase, because a dip during a decision collapses S1A and S1B and the search would keep a wrong code. The comparators run from VIN, though, and a 0.5 us dip to 1.2 V starves them before they can flag it, so FAULT does not rise on that dip and the restart is not yet effective (rows uvlo_fault_dip and uvlo_fault_width, open). DIP_PARAGRAPH
+The lock-out also gives the sequencer FAULT on VDDD. A comparator on VDDD, which a dip of VIN does not starve, compares the lock-out's fast divider (with capacitors across it in its ratio) with VREF and trips near VIN 1.5 V, and its output is stretched on VDDD. While CAL is high FAULT restarts the sequence from the bias phase, because a dip during a decision collapses S1A and S1B and the search would keep a wrong code. A 0.5 us dip to 1.2 V raises FAULT for 758 to 916 ns at every corner and crossing in the CI run named above the tables, and FAULT stays low on VIN steps between 1.8 and 3.3 V with 100 ns edges. A dip over the MSB decision at ss_cold restarted the search, which ended on the clean start's code (doc/notes/startup-cases.md).
 
 ## Application conditions
 
