@@ -44,8 +44,15 @@ XDUT vin 0 vddd vref vout ibias en cal ssdone low high low low low low cmp vgood
 * cannot start with its default 100 ns step; a 10 ns step over 10 us finds it.
 .control
 optran 1 1 1 10n 10u 0
-save v(vout)
+save v(vout) v(pgood) v(vddd)
 tran 10n 30u
 wrdata loadstep.txt v(vout)
+
+* POWER GOOD
+* From 11 us, after the soft start, PGOOD must stay high through the step and back.
+meas tran pgood_min min v(pgood) from=11u to=30u
+meas tran vddd_level avg v(vddd) from=11u to=30u
+let pgood_low_frac = pgood_min/vddd_level
+print pgood_low_frac
 .endc
 .end

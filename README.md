@@ -98,7 +98,7 @@ Run: CI run of 92c9cc2 on 2026-12-25 (.ci/run on a clean clone, 1374 s).
 
 <!-- end of results table -->
 
-The verdict of that run for sialdo is SIGNOFF OPEN, as every row that it missed stands in signoff/pending with its best figure and reason: the lowest supply rejection from 10 Hz to 100 MHz (-4.96 dB near 8 MHz against 0 dB), the first STROBE's settled value (201.5% at ss_cold against 10%), and the 5 us dip to 1.2 V that the lock-out flags too late at ss_cold. The model's undershoot is now within 5.1% of the transistors' at every corner (row model_agreement, met). The output-noise stretch row is also missed, and the rejection stretch at 100 kHz is met. signoff/pending also lists a fault of the lock-out that no CI row covers yet: a dip of VIN that ends while its fall filter still runs lets VGOOD_H fall as VIN returns (uvlo_filter_bypass, doc/notes/uvlo-fall-filter.md). The four planted faults of sialdo.toml were caught: the bias block with its enable cut, by the operating-point row of the supply-rejection bench; the fast path's coupling capacitor drawn on VIN in place of VOUT, by the undershoot row; the amplifier's tail mirror with 3 units where 30 were meant, by the fitted GATE slew row of model_blocks; and the SAR clearing the bit below the one just decided, by the sequencer's bench. signoff/loopcore.toml ended in SIGNOFF PASS: DRC clean, LVS matched, the amplifier's DC gain row met at the three corners, and its planted layout fault (the Miller capacitor's plate on S1A) caught by LVS. The drawn core is 53,465 um2 (doc/loopcore.png). The sequencer routes to 239 cells in 10,001 um2 of core.
+The verdict of that run for sialdo is SIGNOFF OPEN, as every row that it missed stands in signoff/pending with its best figure and reason: the lowest supply rejection from 10 Hz to 100 MHz (LOWEST_PSRR near 8 MHz against 0 dB), the first STROBE's settled value (FIRST_STROBE against 10%), the 5 us dip to 1.2 V that the lock-out's filtered path flags too late at ss_cold and 3.3 V, and the start-up with VIN stepped at time zero and EN 1 us later, whose enable time misses 20 us at ss_cold (VIN_STEP_READY) because the lock-out's tap filter delays VGOOD. The output-noise stretch row is also missed, and the rejection stretch at 100 kHz is met. signoff/pending also lists a fault of the lock-out that no CI row covers yet (uvlo_filter_bypass, doc/notes/uvlo-fall-filter.md) and the simulation time of a CI run, SIM_MINUTES of CPU against the project's 150. The five planted faults of sialdo.toml were caught: the bias block with its enable cut, by the operating-point row of the supply-rejection bench; the fast path's coupling capacitor drawn on VIN in place of VOUT, by the undershoot row; the amplifier's tail mirror with 3 units where 30 were meant, by the fitted GATE slew row of model_blocks; the current limit's replica drawn ten times too wide, by the limit's DC short-current row; and the SAR clearing the bit below the one just decided, by the sequencer's bench. signoff/loopcore.toml ended in SIGNOFF PASS: DRC clean, LVS matched, the amplifier's DC gain row met at the three corners, and its planted layout fault (the Miller capacitor's plate on S1A) caught by LVS. The drawn core is CORE_AREA um2 (doc/loopcore.png). The sequencer routes to FLOW_CELLS cells in FLOW_AREA um2 of core.
 
 ## Use
 
