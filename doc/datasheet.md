@@ -211,7 +211,7 @@ After a release the fast path's sense node sits far above its rest and its sourc
 
 ### Power good and restart
 
-A comparator holds VFB against about 0.9 VREF with gates only on both pins, filtered for about 1 us, so the load step's undershoot does not trip it. Its output PGOOD, on VDDD, goes to the sequencer. From Done, PGOOD low for two clocks lowers READY and SSDONE, so INP goes back to the soft-start node, which the clamp holds near the output. Once PGOOD is high again the soft start and settle phases run again with the trim kept, and READY rises.
+A comparator holds VFB against about 0.9 VREF with gates only on both pins, filtered for about 1 us, so the load step's undershoot does not trip it. PGOOD stays high through the 0.1 to 5 mA step with 1 us edges and back at every corner. Its output PGOOD, on VDDD, goes to the sequencer. From Done, PGOOD low for two clocks lowers READY and SSDONE, so INP goes back to the soft-start node, which the clamp holds near the output. Once PGOOD is high again the soft start and settle phases run again with the trim kept, and READY rises.
 
 The same short after READY with the sequencer (CI_RUN, tt and ss_cold) lowers READY 1.3 to 1.5 us after the short's start, and READY rises again 10.9 and 15.2 us after the release, with VOUT then within 0.34 mV of 1.2 V. READY is never high while VOUT is outside 1% from 2 us after the short's start.
 
