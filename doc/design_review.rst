@@ -297,7 +297,8 @@ A figure quoted here names its run.
        power-good flag (cells/pgood.spice, VFB against about 0.9 VREF, filtered for about 1 us) makes the
        sequencer lower READY and SSDONE while VOUT is out of regulation, and rerun the soft start once it is
        back (doc/notes/pgood.md).
-     - uvlo row uvlo_copy_skew at every corner and crossing, the pgood block rows at the crossings, and rows
+     - uvlo row uvlo_copy_skew at every corner and crossing, the pgood block rows at the crossings, row loadstep_pgood
+       (PGOOD high through the load step) at every corner, and rows
        short_ready_fall, short_ready_early and short_ready_error of the short with the sequencer at tt and
        ss_cold (run in CI). Done.
    * - R3
