@@ -38,6 +38,9 @@ XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood
 .include ../benches/regulated_hints.spice
 
 .option method=gear reltol=1e-4 rshunt=1e12
+* KLU finds the operating point at ff_hot and 0.1 mA, where Sparse 1.3 stopped on the transient
+* operating point once the lock-out's VDDD fault detector was in (CI run of 02ab370).
+.option klu
 .control
 save v(vout) v(vin)
 tran 10n 70u
