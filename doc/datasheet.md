@@ -298,7 +298,7 @@ The two sets of samples in the mismatch curve are sorted separately. Over the 30
 
 ![Load step of the transistors and the model](datasheet/loadstep.png)
 
-The model bench starts both runs from their operating point (doc/notes/model-loadstep-settling.md), so this step is shallower than the load-step bench's at ss_cold, where that bench's step comes before the bias has settled. At tt the transistors dip 70.7 mV and the model 69.9 mV in that run, and the CI run named above the tables gives 70.7 and 69.9 mV there, 72.4 and 68.7 mV at ss_cold and 72.5 and 72.1 mV at ff_hot.
+The model bench starts both runs from their operating point (doc/notes/model-loadstep-settling.md), so this step is shallower than the load-step bench's at ss_cold, where that bench's step comes before the bias has settled. At tt the transistors dip 70.7 mV and the model 69.9 mV in that run. The CI run named above the tables, with the current limit in both, gives 70.6 and 70.3 mV at tt, 72.4 and 68.4 mV at ss_cold and 72.5 and 72.4 mV at ff_hot.
 
 The model's records (below) give the undershoot of the 0.1 to 5 mA step against the load's edge time, since the specification's 1 us edge is slower than some TIA loads. The curve is the model's, fitted to the extracted core, whose undershoot with 1 us edges row model_agreement compares with the transistors' at every corner. In the record of commit eecafa7 the model dips 68.7 to 72.1 mV with 1 us edges, 331 to 360 mV with 300 ns edges and 1.12 to 1.13 V with 100 ns edges, where VOUT nearly collapses. The fast path's sink half is now bounded near 40 uA, so GATE cannot follow a load edge much faster than 1 us, and the 100 pF alone cannot carry 5 mA for the few hundred nanoseconds that GATE needs. Loads with edges under about 1 us need their own decoupling or a slower turn-on.
 
