@@ -5,11 +5,16 @@
 .param iload=1m
 .param vref_delay=0
 
+* CASES
+* ramp is the time VIN takes from 0 to vdd. The run ends 25 us after the ramp, at 50 us at least.
+.param ramp=20u
+.csparam tstop={max(50u, ramp + 25u)}
+
 * SUPPLIES
-* VIN and the bias pin's supply ramp from 0 to vdd in 20 us.
-VIN vin 0 pwl(0 0 20u {vdd})
+* VIN and the bias pin's supply ramp from 0 to vdd in ramp.
+VIN vin 0 pwl(0 0 {ramp} {vdd})
 VDDD vddd 0 {vddd}
-VBSUP bsup 0 pwl(0 0 20u {vdd})
+VBSUP bsup 0 pwl(0 0 {ramp} {vdd})
 
 * REFERENCE AND BIAS
 * VREF rises at vref_delay, so 0 gives a reference present from the start.
@@ -45,7 +50,7 @@ XDUT vin 0 vddd vref vout ibias en clk ready sialdo_ms
 .option klu
 .control
 save v(vout) v(vin) v(ready) v(vddd) v(half) v(xdut.vgood)
-tran 20n 50u
+tran 20n $&tstop
 wrdata vin_ramp.txt v(vout) v(vin) v(ready) v(vddd)
 meas tran t_vgood when v(xdut.vgood)=v(half) rise=1
 meas tran vin_vgood find v(vin) when v(xdut.vgood)=v(half) rise=1
