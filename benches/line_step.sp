@@ -30,7 +30,7 @@ VLOAD iset 0 {load}
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood slew sialdo
 
 * OPERATING POINT
 * Hints for the whole regulated state: with VOUT and VFB alone the tt point fell back to a

@@ -37,7 +37,7 @@ VLOAD iset 0 pwl(0 100u 12u 100u 13u 5m 22u 5m 23u 100u)
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-XDUT vin 0 vddd vref vout ibias en cal ssdone low high low low low low cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias en cal ssdone low high low low low low cmp vgood fault pgood slew sialdo
 
 .option method=gear reltol=1e-4 rshunt=1e12
 * With EN low, gmin and source stepping can leave every node NaN, and the transient operating point

@@ -27,7 +27,7 @@ CIBIAS ibias 0 1p
 * The core sits in a wrapper instanced as XDUT, so that the regulated-state hints of
 * benches/regulated_hints.spice reach its nodes under the same names as in sialdo (xdut.xcore).
 .subckt coredut vin vss vddd vref vfb vout gate ibias s1a s1b high low vgood
-XCORE vin vss vddd vref vfb vout gate ibias s1a s1b high low high high low low low low vgood fault pgood core
+XCORE vin vss vddd vref vfb vout gate ibias s1a s1b high low high high low low low low vgood fault pgood slew core
 .ends coredut
 XDUT vin 0 vddd vref vfb vout gate ibias s1a s1b high low vgood coredut
 VPROBE gpass gate dc 0 ac 1

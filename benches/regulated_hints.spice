@@ -5,12 +5,13 @@
 * operating point all fail (doc/notes/supply-crossings.md). A hint only seeds Newton's first
 * iterations, so a dead regulator still shows in the VOUT error that each bench prints.
 
-* lock-out: VGOOD_H high, its fault lines low, its fall filter charged, its dip detector quiet and FAULT low
+* lock-out: VGOOD_H high, its fault lines low, its fall filter charged, its dip detector quiet, FAULT low and SLEW low
 .nodeset v(xdut.xcore.xuvlo.good)={vdd} v(xdut.xcore.xuvlo.norm)={vdd} v(xdut.xcore.xuvlo.norm0)={vdd}
 .nodeset v(xdut.xcore.xuvlo.lowvin)=0 v(xdut.xcore.xuvlo.lowref)=0 v(xdut.xcore.xuvlo.trip)=0
 .nodeset v(xdut.xcore.xuvlo.delay)={vdd} v(xdut.xcore.xuvlo.late)=0 v(xdut.xcore.xuvlo.sn)=0 v(xdut.xcore.xuvlo.sp)=0
 .nodeset v(xdut.xcore.xuvlo.held)={vdd} v(xdut.xcore.xuvlo.vgoodb_h)=0 v(xdut.xcore.vgood_h)={vdd}
 .nodeset v(xdut.xcore.xuvlo.fgood)={vddd} v(xdut.xcore.xuvlo.stretch)=0 v(xdut.xcore.xuvlo.faultb)={vddd} v(xdut.xcore.xuvlo.fdet)={vddd}
+.nodeset v(xdut.xcore.xuvlo.slx)={vddd}
 
 * enable, calibration and soft-start lines after the level shifters
 .nodeset v(xdut.xcore.en_h)={vdd} v(xdut.xcore.enb_h)=0 v(xdut.xcore.enls_h)={vdd} v(xdut.xcore.enlsb_h)=0 v(xdut.xcore.enm_h)=0

@@ -35,7 +35,7 @@ VSHORT gshort 0 pwl(0 0 5u 0 5.001u 1 25u 1 25.001u 0)
 VSENSE vout vshort 0
 BSHORT vshort 0 i=v(vshort)*v(gshort)
 
-XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood slew sialdo
 
 * OPERATING POINT
 .include ../benches/regulated_hints.spice

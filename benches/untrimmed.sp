@@ -29,7 +29,7 @@ VLOAD iset 0 {iload}
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias high low high low high low low low low cmp vgood fault pgood slew sialdo
 
 * OPERATING POINT
 * hints for the regulated state, without which ff at -20 C and 1.8 V finds none

@@ -6,7 +6,9 @@
 .param vref_delay=0
 
 * CASES
-* ramp is the time VIN takes from 0 to vdd. The run ends 25 us after the ramp, at 50 us at least.
+* ramp is the time VIN takes from 0 to vdd. The search starts once VIN has stopped rising, and
+* the run ends 25 us after the ramp, at 50 us at least, so READY rises 2.5 to 14 us before the
+* end in the rows' cases.
 .param ramp=20u
 .csparam tstop={max(50u, ramp + 25u)}
 

@@ -5,7 +5,7 @@
 .include uvlo.spice
 .include pgood.spice
 
-.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGOOD FAULT PGOOD
+.subckt core VIN VSS VDDD VREF VFB VOUT GATE IBIAS S1A S1B EN CAL SSDONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGOOD FAULT PGOOD SLEW
 
 * LEVEL SHIFTERS
 XLSEN VIN VSS VDDD EN ENLS_H ENLSB_H levelshift
@@ -19,7 +19,7 @@ XLST0 VIN VSS VDDD TRIM0 T0 TB0 levelshift
 
 * UNDERVOLTAGE LOCK-OUT
 * While VGOOD_H is low the core sees EN low.
-XUVLO VIN VSS VDDD VREF VGOOD_H VGOOD FAULT uvlo
+XUVLO VIN VSS VDDD VREF VGOOD_H VGOOD FAULT SLEW uvlo
 XMENN1 ENB_H ENLS_H ENM_H VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter's NMOS
 XMENN2 ENM_H VGOOD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMENP1 ENB_H ENLS_H VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

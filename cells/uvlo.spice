@@ -1,4 +1,4 @@
-.subckt uvlo VIN VSS VDDD VREF VGOOD_H VGOOD FAULT
+.subckt uvlo VIN VSS VDDD VREF VGOOD_H VGOOD FAULT SLEW
 
 * VIN DIVIDER
 * 23 equal rhigh units, 7.5 MOhm at tt. The tap sits 8 units up: 0.6 V at VIN 1.725 V.
@@ -197,5 +197,28 @@ XMFREF FDET VREF FTAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 XMFMIR FMIR FMIR VDDD VDDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching, FDET has gain to spare
 XMFOUT FDET FMIR VDDD VDDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCWFDET FDET VSS cparasitic c=2f
+
+* SLEW DETECTOR
+* SLEW is high while VIN rises faster than 10 to 17.5 mV/us over the corners, so that the
+* sequencer can hold the offset search until a VIN ramp has ended. CSLEW's current C dVIN/dt
+* lifts SLS through RSL above the reference diode's level SLB, and the sense device, half the
+* reference's size, then outruns a pull-up equal to the reference current. The threshold is
+* the offset nVt ln 2 (about 25 mV) over RSL CSLEW (about 2.5 us), and rppd keeps the latter
+* near constant over temperature. The clamps hold SLS within a diode of SLB, so SLEW falls
+* within 4.4 to 10.5 us of the end of a rise or a step.
+XMSLB SLP NFBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one copy of the dip detector's bias
+XMSLPD SLP SLP VDDD VDDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSLPB SLB SLP VDDD VDDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reference current
+XMSLPU SLX SLP VDDD VDDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, equal to the reference
+XMSLD SLB SLB VSS VSS sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, weak inversion
+XRSL SLB SLS VSS rppd w=0.5u l=1800u $ about 1 MOhm, a tenth of rhigh's temperature coefficient
+XCSLEW VIN SLS cap_cmim w=41u l=41u $ 2.5 pF
+XMSLM SLX SLS VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, half the reference current at SLB's level
+XMSLC SLS SLS SLB VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ upper clamp, a low-threshold diode
+XMSLR SLB SLB SLS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lower clamp on a VIN fall, keeps the lv clamp's gate within its rating
+XMSLIN SLEW SLX VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSLIP SLEW SLX VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCWSLX SLX VSS cparasitic c=2f
+XCWSLEW SLEW VSS cparasitic c=10f $ route to the sequencer
 
 .ends uvlo

@@ -7,7 +7,7 @@ The first review's findings are DR1 to DR13. A second review, also by reading al
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
 the review of its change for V1 (U1 to U5) by reading. The findings M1 to M4 came from the runs that fit the
 Verilog-A model and from its calibration record, L1 from the sequencer's self-checking bench and L2 from the
-datasheet's runs. R1 to R9 came from runs of the signed design where its own benches did not go, and P1 to
+datasheet's runs. R1 to R10 came from runs of the signed design where its own benches did not go, and P1 to
 P5 from reading the plan's change for supply edges, overload and power good. The last column names the run
 that covers each finding and whether that run has been made.
 A figure quoted here names its run.
@@ -134,8 +134,8 @@ A figure quoted here names its run.
      - VIN ramped from 0 with EN and VDDD up: calibration on a dead supply, READY with VOUT near 0, VOUT
        following VIN to 2.43 V.
      - high
-     - The uvlo block gates EN_H in core and holds the sequencer in reset while VGOOD is low. The bias
-       phase lasts 8 us, so a search starts only after a 20 us VIN ramp has ended.
+     - The uvlo block gates EN_H in core and holds the sequencer in reset while VGOOD is low. The search
+       waits until VGOOD has been high 8 us, which covers a 20 us VIN ramp (R10 for slower ones).
      - vin_ramp at every corner, VREF from the start and late, rows vin_ramp_peak, vin_ramp_error and
        vin_ramp_ready_early (run in CI). The U3 dip and the 2.5 to 1.4 V dip were run by hand
        (doc/notes/uvlo-dips.md). Done.
@@ -367,6 +367,11 @@ A figure quoted here names its run.
      - doc/records/model_loadstep.md (`make records-model`, by hand, rerun at commit eecafa7 with the
        model's exponential sink) and its datasheet curve. The model dips 1.12 to 1.13 V with 100 ns edges
        and 331 to 360 mV with 300 ns edges, which the datasheet states.
+   * - R10
+     - VIN ramped over 35 to 40 us, EN high: the search trims the ramp as offset, 6.2 to 6.7 mV.
+     - high
+     - SLEW from the lock-out holds the search while VIN rises (doc/notes/vin-ramp-calibration.md).
+     - vin_ramp_slow_error rows, uvlo slew rows (run in CI).
    * - P1
      - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
      - high

@@ -9,9 +9,9 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_input_delay -max 20.0 -clock clk [get_ports {en vgood}]
 set_input_delay -min 0.0 -clock clk [get_ports {en vgood}]
 
-# FAULT and PGOOD are asynchronous and each lands on one sampling flop.
-set_input_delay -max 20.0 -clock clk [get_ports {fault pgood}]
-set_input_delay -min 0.0 -clock clk [get_ports {fault pgood}]
+# FAULT, PGOOD and SLEW are asynchronous and each lands on one sampling flop.
+set_input_delay -max 20.0 -clock clk [get_ports {fault pgood slew}]
+set_input_delay -min 0.0 -clock clk [get_ports {fault pgood slew}]
 
 # The comparator decides within 50 ns of STROBE, which is launched one clock before cmp is sampled.
 set_input_delay -max 60.0 -clock clk [get_ports cmp]

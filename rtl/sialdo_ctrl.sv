@@ -9,7 +9,8 @@ module sialdo_ctrl #(
     parameter int RAMP_CLOCKS = 40,      // soft start
     parameter int SETTLE_CLOCKS = 20,    // from SSDONE to READY
     parameter bit KEEP_ON_HIGH = 1'b1,   // cmp high means S1B is low, so the trial bit stays
-    parameter int FINAL_STEP = 1         // codes added after the search
+    parameter int FINAL_STEP = 1,        // codes added after the search
+    parameter int SLEW_CLOCKS = 4000     // longest wait for VIN to stop rising, 400 us
 ) (
     input  logic       clk,
     input  logic       en,
@@ -17,6 +18,7 @@ module sialdo_ctrl #(
     input  logic       fault,            // unfiltered lock-out fault, at least two clocks long
     input  logic       cmp,
     input  logic       pgood,            // VFB near its level
+    input  logic       slew,             // VIN rising, from the lock-out's slew detector
     output logic       ready,
     output logic       strobe,
     output logic       cal,
@@ -35,6 +37,7 @@ module sialdo_ctrl #(
   } state_t;
 
   localparam int COUNT_BITS = 7;
+  localparam int WAIT_BITS = $clog2(SLEW_CLOCKS + 1);
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   // EN SYNCHRONISER
@@ -83,8 +86,31 @@ module sialdo_ctrl #(
     end
   end
 
-  // SEQUENCER AND SAR
+  // VIN SLEW
+  // A rising VIN reaches the first stage's mirror through the Miller and feedforward caps and
+  // reads as offset, so the search neither starts nor goes on while SLEW is high. Ripple
+  // can hold SLEW high for good, so after SLEW_CLOCKS of waiting, longer than any ramp above
+  // the detector's threshold takes, it is ignored until the next enable.
   state_t state;
+  logic slew_seen;
+  logic [WAIT_BITS-1:0] slew_wait;
+  logic slew_spent;
+  logic slew_hold;
+
+  assign slew_spent = (slew_wait == WAIT_BITS'(SLEW_CLOCKS));
+  assign slew_hold = slew_seen & ~slew_spent;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
+      slew_seen <= 1'b0;
+      slew_wait <= '0;
+    end else begin
+      slew_seen <= slew;
+      if (slew_hold && (state == BIAS || state == SEARCH)) slew_wait <= slew_wait + 1'b1;
+    end
+  end
+
+  // SEQUENCER AND SAR
   logic [COUNT_BITS-1:0] count;
   logic [2:0] bit_index;
   logic [4:0] trial;
@@ -118,12 +144,12 @@ module sialdo_ctrl #(
         end
 
         // A fault holds the bias phase at its start. Once BIAS_CLOCKS have passed, the search
-        // still waits for VGOOD to have been high VGOOD_CLOCKS, so that a VIN ramp has ended.
+        // still waits for VGOOD to have been high VGOOD_CLOCKS and for VIN to stop rising.
         BIAS: begin
           if (fault_seen) begin
             count <= '0;
           end else if (count == COUNT_BITS'(BIAS_CLOCKS - 1)) begin
-            if (vgood_settled) begin
+            if (vgood_settled && !slew_hold) begin
               state     <= SEARCH;
               count     <= '0;
               bit_index <= 3'd4;
@@ -135,9 +161,10 @@ module sialdo_ctrl #(
           end
         end
 
-        // A dip of VIN collapses S1A and S1B, so a fault anywhere in the search restarts it.
+        // A dip of VIN collapses S1A and S1B, and a rise shifts them, so a fault or SLEW
+        // anywhere in the search restarts it.
         SEARCH: begin
-          if (fault_seen) begin
+          if (fault_seen || slew_hold) begin
             state     <= BIAS;
             count     <= '0;
             bit_index <= 3'd4;

@@ -107,15 +107,16 @@ CEN en 0 20f
 
 * LOCK-OUT AND POWER GOOD
 * The model has no lock-out and no power-good flag, so VGOOD and PGOOD are held at VDDD
-* and FAULT at ground.
+* and FAULT and SLEW at ground.
 RGOOD vddd vgood 1k
 RFAULT fault 0 1k
 RPGOOD vddd pgood 1k
+RSLEW slew 0 1k
 
 * SEQUENCER
-AIN [clk en vgood fault cmp pgood] [clk_d en_d vgood_d fault_d cmp_d pgood_d] sense
+AIN [clk en vgood fault cmp pgood slew] [clk_d en_d vgood_d fault_d cmp_d pgood_d slew_d] sense
 .model sense adc_bridge in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=100p fall_delay=100p
-ACTRL [clk_d en_d vgood_d fault_d cmp_d pgood_d] [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] ctrl
+ACTRL [clk_d en_d vgood_d fault_d cmp_d pgood_d slew_d] [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
 AOUT [ready_d strobe_d cal_d ss_d t4_d t3_d t2_d t1_d t0_d] [ready strobe cal ssdone trim4 trim3 trim2 trim1 trim0] drive
 .model drive dac_bridge out_low=0 out_high={{vddd}} t_rise=100p t_fall=100p

@@ -44,7 +44,7 @@ CLOAD vout 0 2p
 VSTR strobe_src 0 pwl(0 0 5u 0 5.001u {vddd} 5.1u {vddd} 5.101u 0)
 RSTR strobe_src strobe 1k
 
-XDUT vin 0 vddd vref vout ibias high cal ssdone strobe t4 t3 t2 t1 t0 cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias high cal ssdone strobe t4 t3 t2 t1 t0 cmp vgood fault pgood slew sialdo
 
 * Without a hint some codes at ss_cold land on the dead operating point.
 .nodeset v(vout)=1.2 v(xdut.vfb)=0.6

@@ -38,7 +38,7 @@ VLOAD iset 0 1m
 BLOAD vout 0 i=v(iset)*tanh(v(vout)/0.1)
 CLOAD vout 0 2p
 
-XDUT vin 0 vddd vref vout ibias en cal ssdone low high low low low low cmp vgood fault pgood sialdo
+XDUT vin 0 vddd vref vout ibias en cal ssdone low high low low low low cmp vgood fault pgood slew sialdo
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

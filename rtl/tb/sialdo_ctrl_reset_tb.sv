@@ -9,6 +9,7 @@ module sialdo_ctrl_reset_tb;
   logic fault;
   logic cmp;
   logic pgood;
+  logic slew;
   logic ready;
   logic strobe;
   logic cal;
@@ -22,6 +23,7 @@ module sialdo_ctrl_reset_tb;
       .fault(fault),
       .cmp(cmp),
       .pgood(pgood),
+      .slew(slew),
       .ready(ready),
       .strobe(strobe),
       .cal(cal),
@@ -46,6 +48,7 @@ module sialdo_ctrl_reset_tb;
       .fault(fault),
       .cmp(cmp),
       .pgood(pgood),
+      .slew(slew),
       .ready(powered_ready),
       .strobe(powered_strobe),
       .cal(powered_cal),
@@ -79,6 +82,7 @@ module sialdo_ctrl_reset_tb;
     fault = 1'bx;
     cmp = 1'bx;
     pgood = 1'bx;
+    slew = 1'bx;
     powered_en = 1'bx;
     #100;
 
@@ -102,6 +106,7 @@ module sialdo_ctrl_reset_tb;
     // sequencers reach READY on a known code.
     fault = 1'b0;
     pgood = 1'b1;
+    slew = 1'b0;
     cmp = 1'b0;
     en = 1'b1;
     vgood = 1'b1;

@@ -14,6 +14,7 @@ module sialdo_ctrl_tb;
   localparam int FINAL_STEP = 1;
   localparam int MID_CODE = 16;
   localparam int TOP_CODE = 31;
+  localparam int SLEW_CLOCKS = 4000;
 
   // Rising edges counted from the first one after EN and VGOOD are both high. With VGOOD
   // long high the search starts at SHORT_START, with both raised together at LONG_START.
@@ -38,6 +39,7 @@ module sialdo_ctrl_tb;
   logic fault;
   logic cmp;
   logic pgood;
+  logic slew;
   logic ready;
   logic strobe;
   logic cal;
@@ -51,6 +53,7 @@ module sialdo_ctrl_tb;
       .fault(fault),
       .cmp(cmp),
       .pgood(pgood),
+      .slew(slew),
       .ready(ready),
       .strobe(strobe),
       .cal(cal),
@@ -116,6 +119,8 @@ module sialdo_ctrl_tb;
   bit expect_ready;
   bit recovering;
   bit fault_sample;
+  bit slew_sample;
+  int slew_waited;                        // clocks the search has waited on SLEW since EN
   logic [1:0] pgood_samples;
   int restarts;
   int reruns;
@@ -174,11 +179,15 @@ module sialdo_ctrl_tb;
   // One edge of the expected sequence, from the samples the sequencer took at the edge before
   task automatic advance(input int n, input int vgood_before);
     bit fault_before;
+    bit hold;
     logic [1:0] pgood_before;
     fault_before = fault_sample;
     pgood_before = pgood_samples;
     fault_sample = fault;
     pgood_samples = {pgood_samples[0], pgood};
+    hold = slew_sample && (slew_waited < SLEW_CLOCKS);
+    if (hold && expect_cal) slew_waited = slew_waited + 1;
+    slew_sample = (slew === 1'b1);
 
     if (n == CAL_RISE) begin
       expect_cal = 1'b1;
@@ -187,8 +196,12 @@ module sialdo_ctrl_tb;
       if (search_start >= 0) restarts = restarts + 1;
       bias_start = n;
       search_start = -1;
+    end else if (expect_cal && search_start >= 0 && hold) begin
+      restarts = restarts + 1;
+      bias_start = n;
+      search_start = -1;
     end else if (expect_cal && search_start < 0) begin
-      if (n >= bias_start + BIAS_CLOCKS && vgood_before >= VGOOD_CLOCKS) begin
+      if (n >= bias_start + BIAS_CLOCKS && vgood_before >= VGOOD_CLOCKS && !hold) begin
         search_start = n;
         search_strobes = 0;
       end
@@ -220,6 +233,8 @@ module sialdo_ctrl_tb;
     expect_ready = 1'b0;
     recovering = 1'b0;
     fault_sample = 1'b0;
+    slew_sample = 1'b0;
+    slew_waited = 0;
     pgood_samples = 2'b11;
   endtask
 
@@ -293,8 +308,12 @@ module sialdo_ctrl_tb;
   endtask
 
   task automatic wait_ready();
+    wait_ready_within(400);
+  endtask
+
+  task automatic wait_ready_within(input int clocks);
     int limit;
-    limit = edges + 400;
+    limit = edges + clocks;
     do begin
       @(posedge clk);
       #2;
@@ -392,6 +411,31 @@ module sialdo_ctrl_tb;
     drop_run(1'b0, 30.0);
   endtask
 
+  // SLEW high for the given time from the given edge: in the bias phase the search waits for
+  // it, in the search it is redone from the start, and once CAL has fallen it is ignored
+  task automatic slew_at(input int at_edge, input real width_ns, input int phase_kind);
+    int restarts_before;
+    int fall_edge;
+    set_model(3.5, NOMINAL_FRACTION);
+    restarts_before = restarts;
+    release_run();
+    wait_edges(at_edge);
+    #(10.0);
+    slew = 1'b1;
+    #(width_ns);
+    slew = 1'b0;
+    fall_edge = edges;
+    wait_ready();
+    check_end($sformatf("SLEW of %0.0f ns at edge %0d", width_ns, at_edge));
+    checks = checks + 1;
+    case (phase_kind)
+      0: if (search_start <= fall_edge) fail($sformatf("SLEW at edge %0d did not hold the search", at_edge));
+      1: if (restarts != restarts_before + 1) fail($sformatf("SLEW at edge %0d gave %0d restarts", at_edge, restarts - restarts_before));
+      default: if (restarts != restarts_before) fail($sformatf("SLEW at edge %0d restarted the search", at_edge));
+    endcase
+    drop_run(1'b0, 30.0);
+  endtask
+
   // PGOOD low for the given time once READY is high
   task automatic pgood_low(input real width_ns, input bit reruns_expected);
     int reruns_before;
@@ -421,6 +465,7 @@ module sialdo_ctrl_tb;
 
   int cut_edges[11];
   int fault_edges[10];
+  int slew_edges[7];
   int lead_clocks[3];
   real fractions[3];
 
@@ -434,6 +479,7 @@ module sialdo_ctrl_tb;
     vgood = 1'b1;
     fault = 1'b0;
     pgood = 1'b1;
+    slew = 1'b0;
     cmp = 1'bx;
     offset_mv = 0.0;
     fraction = NOMINAL_FRACTION;
@@ -536,6 +582,31 @@ module sialdo_ctrl_tb;
       fault_at(fault_edges[phase], 210.0, phase < 7);
       fault_at(fault_edges[phase], 1000.0, phase < 7);
     end
+
+    // SLEW IN EVERY PHASE
+    // In the bias phase the search waits for SLEW to fall; in the search SLEW restarts it.
+    slew_edges[0] = CAL_RISE + 1;                           // bias
+    slew_edges[1] = CAL_RISE + BIAS_CLOCKS - 2;             // end of bias
+    slew_edges[2] = SHORT_START + 3;                        // first bit
+    slew_edges[3] = SHORT_START + 3 * BIT_CLOCKS + BIT_CLOCKS - 3;  // seen as STROBE would rise
+    slew_edges[4] = SHORT_START + SEARCH_CLOCKS - 2;        // seen at the last decision
+    slew_edges[5] = SHORT_START + SEARCH_CLOCKS + 5;        // soft start
+    slew_edges[6] = SHORT_START + SEARCH_CLOCKS + RAMP_CLOCKS + SETTLE_CLOCKS + 5;  // done
+    foreach (slew_edges[phase]) begin
+      slew_at(slew_edges[phase], 250.0, (phase < 2) ? 0 : (phase < 5) ? 1 : 2);
+      slew_at(slew_edges[phase], 6000.0, (phase < 2) ? 0 : (phase < 5) ? 1 : 2);
+    end
+
+    // SLEW HIGH FOR GOOD
+    // Ripple can hold SLEW high; the search then starts once it has waited SLEW_CLOCKS.
+    set_model(-1.5, NOMINAL_FRACTION);
+    slew = 1'b1;
+    release_run();
+    wait_ready_within(SLEW_CLOCKS + 400);
+    check_end("SLEW high for good");
+    check_start("SLEW high for good", CAL_RISE + 1 + SLEW_CLOCKS);
+    slew = 1'b0;
+    drop_run(1'b0, 30.0);
 
     // POWER GOOD IN DONE
     // One low sample is ignored; two lower READY and SSDONE, and the soft start reruns.

@@ -202,13 +202,13 @@ Once EN is high and the lock-out has released, the sequencer runs through the ph
 | Phase | Clocks | Time at 10 MHz | State |
 |---|---|---|---|
 | EN synchroniser | 2 to 3 | 0.2 to 0.3 us | CAL rises, the bias turns on, trim at mid code 10000 |
-| Bias | 30, and until VGOOD has been high 80 | 3 to 8 us | pass gate held at VIN, both amplifier inputs at VREF, Cm off S1B |
+| Bias | 30, and until VGOOD has been high 80 and SLEW is low | 3 us, longer after a VIN rise | pass gate held at VIN, both amplifier inputs at VREF, Cm off S1B |
 | Search | 5 x 12 | 6 us | per bit 11 settling clocks and one STROBE clock, MSB first |
 | Soft start | 40 | 4 us | CAL low, INP ramps linearly from VSS to VREF, VOUT follows |
 | Settle | 20 | 2 us | SSDONE high, INP tied to VREF |
 | Done | | | READY high |
 
-The sequencer counts clocks from VGOOD's rise on a counter of its own, which only VGOOD low clears, and the search waits until VGOOD has been high 80 clocks. With VIN long valid, as in use, the bias phase is 30 clocks and READY rises 15.3 us after EN. When VIN and EN rise together, the search waits for the VIN ramp to end, so that it does not run on a rising supply.
+The sequencer counts clocks from VGOOD's rise on a counter of its own, which only VGOOD low clears, and the search waits until VGOOD has been high 80 clocks. With VIN long valid, as in use, the bias phase is 30 clocks and READY rises 15.3 us after EN. The search also waits while VIN rises, because during CAL a rising VIN reaches the first stage's mirror through the Miller and feedforward capacitors and would be trimmed as offset. The lock-out's SLEW line (below) is high while VIN rises faster than about 10 to 17.5 mV/us; the search does not start while it is high, and SLEW during the search restarts it. When VIN and EN rise together, the search therefore starts after the VIN ramp has ended, whatever its length. Ripple on VIN can hold SLEW high, so once the sequencer has waited 4000 clocks (400 us) on SLEW it ignores it until the next enable. SLEW has no effect once CAL has fallen.
 
 During the search the comparator reads S1B against S1A at the end of each STROBE clock, and each bit is kept or cleared by its sign. The search ends on the last code below balance. The regulated balance lies above the calibrated one, because the second stage sinks the load replica's current in regulation, so the sequencer adds one code when the search ends. Together with the DAC's fractional unit this centres the residual at tt and keeps it within one code (0.87 mV at VOUT) at every corner.
 
@@ -243,6 +243,10 @@ The same short after READY with the sequencer (CI run of 02ab370, tt and ss_cold
 ### Lock-out fault line
 
 The lock-out also gives the sequencer FAULT on VDDD. A comparator on VDDD, which a dip of VIN does not starve, compares the lock-out's fast divider (with capacitors across it in its ratio) with VREF and trips near VIN 1.5 V, and its output is stretched on VDDD. While CAL is high FAULT restarts the sequence from the bias phase, because a dip during a decision collapses S1A and S1B and the search would keep a wrong code. A 0.5 us dip to 1.2 V raises FAULT for 758 to 916 ns at every corner and crossing in the CI run named above the tables, and FAULT stays low on VIN steps between 1.8 and 3.3 V with 100 ns edges. A dip over the MSB decision at ss_cold restarted the search, which ended on the clean start's code (doc/notes/startup-cases.md).
+
+### Lock-out slew line
+
+The lock-out also gives the sequencer SLEW on VDDD, high while VIN rises. A 2.5 pF capacitor from VIN drives a node that 1 MOhm of rppd ties to a reference diode's level, and a sense device of half the reference's size trips against a pull-up equal to the reference current once C dVIN/dt has lifted that node by about 25 mV. In the uvlo block bench (CI run named above the tables) SLEW stays low with VIN steady and on rises of 1 and 4 mV/us, is high at the end of a 40 mV/us rise, and falls 4.4 to 10.5 us after a rise or a 1 V step ends, at every corner and crossing. On a rise whose slope grows by 0.5 mV/us each microsecond it rises at 10.0 to 17.5 mV/us. It draws no DC current from VIN, and about 0.4 to 1.4 uA from VDDD. With EN high through a VIN ramp from 0 to 3.3 V in 35 us (ff_hot) or 40 us (tt and ss_cold), the start-up ends 0.06 to 0.22 mV from 1.2 V, against 6.24 to 6.74 mV without SLEW (doc/notes/vin-ramp-calibration.md). The ripple that holds SLEW high was not run on the project's benches.
 
 ## Application conditions
 

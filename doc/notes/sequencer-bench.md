@@ -2,15 +2,16 @@
 
 ## Sequencer
 
-rtl/sialdo_ctrl.sv holds the enable sequence and the SAR search. EN and VGOOD low reset it at once, and the release goes through a two-flop synchroniser. Two more inputs change the sequence once it runs:
+rtl/sialdo_ctrl.sv holds the enable sequence and the SAR search. EN and VGOOD low reset it at once, and the release goes through a two-flop synchroniser. Three more inputs change the sequence once it runs:
 
 | Input | Sampled | Effect |
 |---|---|---|
 | vgood | shift register of 80 flops, cleared while vgood is low | the search starts once 30 bias clocks have passed and vgood has been high 80 clocks |
 | fault | one flop | while CAL is high, back to the start of the bias phase with trim 10000, so the search is redone |
 | pgood | two flops | in DONE, two low samples lower READY and SSDONE; once a sample is high again, RAMP and SETTLE run with the trim kept |
+| slew | one flop | the search does not start while it is high, and it restarts the search as fault does; after 4000 clocks of it in BIAS and SEARCH it is ignored until the next enable |
 
-EN does not clear the VGOOD count, so with VIN long valid the search starts 30 clocks after CAL rises and READY rises 153 clocks (15.3 us) after EN. With VIN and EN rising together the search waits for VGOOD's own 80 clocks, as the 80-clock bias phase did before. A fault during the bias phase holds its counter at zero, so the 30 bias clocks count from the fault's end. FAULT and PGOOD are asynchronous. One sampling flop each is enough at 10 MHz, as for cmp, and it gives every state flop the same sample.
+EN does not clear the VGOOD count, so with VIN long valid the search starts 30 clocks after CAL rises and READY rises 153 clocks (15.3 us) after EN. With VIN and EN rising together the search waits for VGOOD's own 80 clocks, as the 80-clock bias phase did before. A fault during the bias phase holds its counter at zero, so the 30 bias clocks count from the fault's end. SLEW does not clear the bias counter, so the search starts at the first edge after SLEW's fall once the 30 bias clocks have passed. FAULT, PGOOD and SLEW are asynchronous. One sampling flop each is enough at 10 MHz, as for cmp, and it gives every state flop the same sample.
 
 The VGOOD count is a shift register rather than a binary counter (doc/notes/vgood-age.md).
 
@@ -43,6 +44,7 @@ The bench also counts as a failure:
 - a search that does not end with five strobes since its last start, on its code, with READY high,
 - a search that starts on another edge than expected in the cases of the enable order,
 - a fault during CAL that does not restart the search, or one after CAL that does,
+- a SLEW in the bias phase that does not hold the search, a SLEW in the search that does not restart it once, or a SLEW after CAL that restarts it,
 - a PGOOD pulse that lowers READY when it should not, or leaves it high when it should, or a rerun that changes the trim.
 
 It runs these cases:
@@ -52,6 +54,7 @@ It runs these cases:
 - offsets of -20, -16.5, +15.5, +16 and +20 LSB, which reach both ends and the saturation at 31,
 - EN, and separately VGOOD, dropped in each of 11 places (synchroniser, bias, each of the five bits, STROBE high, soft start, settle, done) and raised again, followed by a full sequence with another offset,
 - FAULT high for 210 ns and for 1 us at ten places: twice in the bias phase, in three bits, where STROBE would rise, at the last decision, in the soft start, in settle and in done,
+- SLEW high for 250 ns and for 6 us at seven places: twice in the bias phase, in the first bit, where STROBE would rise, at the last decision, in the soft start and in done, and SLEW high from before the enable, where the search must start 4001 edges after CAL rises and end normally,
 - PGOOD low in DONE for 60 ns (no sample), 150 ns (one sample), 250 ns and 5 us (two or more samples), and PGOOD low from the enable until SETTLE, which must change nothing,
 - each of the five decisions made unknown in turn. trim must then come out unknown, because a decision read as 0 would hide the fault. The model decides on the unknown code after that, so the later decisions are unknown too and are not failures in this case.
 
@@ -66,7 +69,7 @@ flow/run.sh runs the stock flow from $FLOW_HOME up to finish into build/flow, on
 | Port | Max (ns) | Min (ns) | Reason |
 |---|---|---|---|
 | en, vgood | 20 | 0 | reach only the asynchronous resets |
-| fault, pgood | 20 | 0 | asynchronous, one sampling flop each |
+| fault, pgood, slew | 20 | 0 | asynchronous, one sampling flop each |
 | cmp | 60 | 5 | decided within 50 ns of STROBE, sampled one clock after STROBE rises |
 | outputs | 20 | 0 | 10 fF load each |
 
@@ -91,7 +94,7 @@ The bench has fewer checks than before because the sequences with VGOOD long hig
 
 ## Planted fault
 
-tests/faults/sar_clears_bit_below.patch makes the SAR clear the bit below a rejected trial bit instead of the trial bit. On a copy of the tree with the patch applied, `python3 scripts/rtl_bench.py` printed failures = 27157. The same script was also run on copies with these changes, none of which is committed:
+tests/faults/sar_clears_bit_below.patch makes the SAR clear the bit below a rejected trial bit instead of the trial bit. On a copy of the tree with the patch applied, `python3 scripts/rtl_bench.py` printed failures = 27157. tests/faults/sequencer_ignores_slew.patch lets the search start while SLEW is high; on a copy of rtl/ and scripts/ with it applied the same script printed failures = 576. The same script was also run on copies with these changes, none of which is committed:
 
 | Change to the RTL | failures |
 |---|---|
@@ -104,6 +107,8 @@ tests/faults/sar_clears_bit_below.patch makes the SAR clear the bit below a reje
 | the trim set to 10000 on the rerun after PGOOD | 138 |
 | the VGOOD count cleared by EN as well | 56108 |
 | no way out of the wait for PGOOD | 1434 |
+| SLEW in the search ignored (changed in the working tree and undone) | 1053 |
+| no limit to the wait on SLEW (changed in the working tree and undone) | 1328 |
 
 With the VGOOD count as a saturating binary counter cleared while VGOOD is low, the self-checking bench passed and the reset test printed reset_unknowns = 1 (doc/notes/vgood-age.md).
 
