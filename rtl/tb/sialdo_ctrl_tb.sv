@@ -391,18 +391,26 @@ module sialdo_ctrl_tb;
     drop_run(1'b0, 30.0);
   endtask
 
+  // A sequence released, with FAULT (slew_line 0) or SLEW (slew_line 1) high for the given
+  // time from just after the given edge
+  task automatic pulse_after(input bit slew_line, input int at_edge, input real width_ns);
+    release_run();
+    wait_edges(at_edge);
+    #(10.0);
+    if (slew_line) slew = 1'b1;
+    else fault = 1'b1;
+    #(width_ns);
+    if (slew_line) slew = 1'b0;
+    else fault = 1'b0;
+  endtask
+
   // FAULT high for the given time from the given edge; the search must be redone from the
   // start, or left alone once CAL has fallen
   task automatic fault_at(input int at_edge, input real width_ns, input bit in_cal);
     int restarts_before;
     set_model(-4.5, NOMINAL_FRACTION);
     restarts_before = restarts;
-    release_run();
-    wait_edges(at_edge);
-    #(10.0);
-    fault = 1'b1;
-    #(width_ns);
-    fault = 1'b0;
+    pulse_after(1'b0, at_edge, width_ns);
     wait_ready();
     check_end($sformatf("fault of %0.0f ns at edge %0d", width_ns, at_edge));
     checks = checks + 1;
@@ -418,12 +426,7 @@ module sialdo_ctrl_tb;
     int fall_edge;
     set_model(3.5, NOMINAL_FRACTION);
     restarts_before = restarts;
-    release_run();
-    wait_edges(at_edge);
-    #(10.0);
-    slew = 1'b1;
-    #(width_ns);
-    slew = 1'b0;
+    pulse_after(1'b1, at_edge, width_ns);
     fall_edge = edges;
     wait_ready();
     check_end($sformatf("SLEW of %0.0f ns at edge %0d", width_ns, at_edge));
