@@ -147,11 +147,11 @@ Every row that the run missed stands in signoff/pending with its best figure and
 | EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid |
 | READY | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation |
 
-The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 3 us of bias settling (and until VGOOD has been high 8 us) and a 6 us search, releases the pass gate into a 4 us linear soft start, and raises READY 2 us after it, 15.3 us after EN with VIN long valid (the sequencer's bench checks each edge). VOUT is within 1% of 1.2 V 11.1 to 12.7 us after EN over the corners of the CI run above. The search also waits while the lock-out's slew detector sees VIN rising faster than about 10 to 17.5 mV/us, because during CAL a rising VIN reaches the first stage's mirror and would be trimmed as offset, so when VIN and EN rise together it starts after the VIN ramp has ended, whatever its length; after 400 us of waiting, as ripple could hold the detector, it goes ahead. With VIN stepped to its level 1 us before EN, READY comes 20.5 to 32.9 us after EN, which misses the 20 us of the enable row at ss_cold (open, see signoff/pending). doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
+The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 3 us of bias settling (and until VGOOD has been high 8 us) and a 6 us search, releases the pass gate into a 4 us linear soft start, and raises READY 2 us after it, 15.3 us after EN with VIN long valid (the sequencer's bench checks each edge). VOUT is within 1% of 1.2 V 11.6 to 12.7 us after EN over the corners of the CI run above. The search also waits while the lock-out's slew detector sees VIN rising faster than about 10 to 17.5 mV/us (its block bench in the CI run above), because during CAL a rising VIN reaches the first stage's mirror and would be trimmed as offset, so when VIN and EN rise together it starts after the VIN ramp has ended, whatever its length; after 400 us of waiting, as ripple could hold the detector, it goes ahead. With VIN stepped to its level 1 us before EN, READY comes 20.5 to 32.9 us after EN, which misses the 20 us of the enable row at ss_cold (open, see signoff/pending). doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
 
-A 1 Ohm short at 1 mA draws 17.6 to 18.9 mA, held by the current limit, and after its release VOUT peaks at 1.211 V at most and is back within 1% in at most 7.9 us. READY falls within 1.5 us of the short and rises again once VOUT is back and the soft start has rerun, with the trim kept. A dip of VIN to 1.2 V during the search restarts the search through the lock-out's FAULT line.
+In the CI run above, a 1 Ohm short at 1 mA draws 17.6 to 18.9 mA, held by the current limit, and after its release VOUT peaks at 1.211 V at most and is back within 1% in at most 7.9 us. READY falls within 1.5 us of the short and rises again once VOUT is back and the soft start has rerun, with the trim kept. A dip of VIN to 1.2 V during the search restarts the search through the lock-out's FAULT line.
 
-VIN may step while the regulator runs. A step from 1.8 to 3.3 V and back with 5 us edges moves VOUT by at most 9.9 mV on the way up and 11.6 mV on the way down at 0.1 and 5 mA over the three corners of the CI run above, and by at most 13.6 mV at the crossings of doc/notes/supply-crossings.md. Ripple on VIN is rejected by at least 43.7 dB at 100 kHz, but near 8 MHz, where the loop's gain falls through one, it reaches VOUT amplified by up to 5 dB (row psrr_lowest, open). The lock-out ignores VIN steps between 1.8 and 3.3 V with 100 ns edges and a 0.5 us dip to 1.2 V, and VGOOD follows VGOOD_H within 4 ns. A dip that ends while the fall filter still runs lets VGOOD_H fall as VIN returns (open, uvlo_filter_bypass in signoff/pending).
+VIN may step while the regulator runs. A step from 1.8 to 3.3 V and back with 5 us edges moves VOUT by at most 9.6 mV on the way up and 11.6 mV on the way down at 0.1 and 5 mA over the three corners of the CI run above, and by at most 13.6 mV at the crossings of doc/notes/supply-crossings.md. Ripple on VIN is rejected by at least 43.7 dB at 100 kHz, but near 8 MHz, where the loop's gain falls through one, it reaches VOUT amplified by up to 5 dB (row psrr_lowest, open). The lock-out ignores VIN steps between 1.8 and 3.3 V with 100 ns edges and a 0.5 us dip to 1.2 V, and VGOOD follows VGOOD_H within 4 ns. A dip that ends while the fall filter still runs lets VGOOD_H fall as VIN returns (open, uvlo_filter_bypass in signoff/pending).
 
 ## Model
 
