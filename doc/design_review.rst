@@ -7,7 +7,7 @@ The first review's findings are DR1 to DR13. A second review, also by reading al
 S4. The review of the first transistor design (V1 to V9) was made from simulations of the landed design, and
 the review of its change for V1 (U1 to U5) by reading. The findings M1 to M4 came from the runs that fit the
 Verilog-A model and from its calibration record, L1 from the sequencer's self-checking bench and L2 from the
-datasheet's runs. R1 to R10 came from runs of the signed design where its own benches did not go, and P1 to
+datasheet's runs. R1 to R11 came from runs of the signed design where its own benches did not go, and P1 to
 P5 from reading the plan's change for supply edges, overload and power good. The last column names the run
 that covers each finding and whether that run has been made.
 A figure quoted here names its run.
@@ -372,6 +372,12 @@ A figure quoted here names its run.
      - high
      - SLEW from the lock-out holds the search while VIN rises (doc/notes/vin-ramp-calibration.md).
      - vin_ramp_slow_error rows, uvlo slew rows (run in CI).
+   * - R11
+     - At 5 mA READY can pulse once before its final rise; VDDD rising with EN delays the start; ground
+       current omits the sequencer.
+     - low
+     - README and datasheet state all three.
+     - None: the benches start at 1 mA, VDDD up.
    * - P1
      - A clamp on INP alone lets S1B wind to its rail during a short, and VOUT reaches VIN at the release.
      - high

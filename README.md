@@ -133,6 +133,8 @@ Run: CI run of a60bd44 on 2026-12-26 (.ci/run on a clean clone).
 
 Every row that the run missed stands in signoff/pending with its best figure and reason: the lowest supply rejection from 10 Hz to 100 MHz (-4.94 dB near 8 MHz against 0 dB), the first STROBE's settled value (44 to 69% at the three corners against 10%), the 5 us dip to 1.2 V that the lock-out's filtered path flags too late at ss_cold and 3.3 V, and the start-up with VIN stepped at time zero and EN 1 us later, whose enable time misses 20 us at ss_cold (30.5 us) because the lock-out's tap filter delays VGOOD. The output-noise stretch row is also missed, and the rejection stretch at 100 kHz is met. signoff/pending also lists a fault of the lock-out that no CI row covers yet (uvlo_filter_bypass, doc/notes/uvlo-fall-filter.md) and the simulation time of a CI run, 201.0 min of CPU against the project's 150. The six planted faults of sialdo.toml were caught: the bias block with its enable cut, by the operating-point row of the supply-rejection bench; the fast path's coupling capacitor drawn on VIN in place of VOUT, by the undershoot row; the amplifier's tail mirror with 3 units where 30 were meant, by the fitted GATE slew row of model_blocks; the current limit's replica drawn ten times too wide, by the limit's DC short-current row; the SAR clearing the bit below the one just decided, and the search starting while SLEW is high, each by the sequencer's bench. signoff/loopcore.toml ended in SIGNOFF PASS: DRC clean, LVS matched, the amplifier's DC gain row met at the three corners, and its planted layout fault (the Miller capacitor's plate on S1A) caught by LVS. The drawn core is 65,457 um2 (doc/loopcore.png). The sequencer routes to 494 cells in 24,400 um2 of core.
 
+The ground-current row counts the current from VIN less the load. The sequencer's own VDDD current while CLK runs is not included and was not simulated, since every bench runs the sequencer as RTL; the flow's vectorless power report on the routed sequencer estimates 112 uW at the slow Liberty corner and 174 uW at the fast one in the CI run of 8f1a8b3 (the datasheet gives the detail).
+
 ## Use
 
 | Port | Level | Function |
@@ -144,10 +146,10 @@ Every row that the run missed stands in signoff/pending with its best figure and
 | VREF | 0.6 V | reference, gates only, no DC load |
 | IBIAS | 1 uA | current sourced into the pin |
 | CLK | VDDD | 10 MHz, free running |
-| EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid |
-| READY | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation |
+| EN | VDDD | low holds the pass device off and resets the logic; may be high before VIN is valid, but should rise at least 8 us after VDDD |
+| READY | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation; can pulse for one clock at 5 mA before its final rise (see the datasheet's Calibration and start-up) |
 
-The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 3 us of bias settling (and until VGOOD has been high 8 us) and a 6 us search, releases the pass gate into a 4 us linear soft start, and raises READY 2 us after it, 15.3 us after EN with VIN long valid (the sequencer's bench checks each edge). VOUT is within 1% of 1.2 V 11.6 to 12.7 us after EN over the corners of the CI run above. The search also waits while the lock-out's slew detector sees VIN rising faster than about 10 to 17.5 mV/us (its block bench in the CI run above), because during CAL a rising VIN reaches the first stage's mirror and would be trimmed as offset, so when VIN and EN rise together it starts after the VIN ramp has ended, whatever its length; after 400 us of waiting, as ripple could hold the detector, it goes ahead. With VIN stepped to its level 1 us before EN, READY comes 20.5 to 32.9 us after EN, which misses the 20 us of the enable row at ss_cold (open, see signoff/pending). doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
+The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF present, and trips when VIN falls below 1.35 to 1.50 V. While it holds, the regulator behaves as with EN low. Once EN is high and the lock-out has released, the sequencer raises CAL at the third clock, holds it for 3 us of bias settling (and until VGOOD has been high 8 us) and a 6 us search, releases the pass gate into a 4 us linear soft start, and raises READY 2 us after it, 15.3 us after EN at 1 mA with VIN and VDDD long valid (the sequencer's bench checks each edge). At 5 mA at the slow corners VOUT can reach power good's level too late for the settle phase, so READY is high for one clock, the soft start reruns while VOUT dips, and READY rises for good 60 clocks after PGOOD is high again; the start-up bench runs at 1 mA only, so the project's runs give no figure for this case. VOUT is within 1% of 1.2 V 11.6 to 12.7 us after EN over the corners of the CI run above. The search also waits while the lock-out's slew detector sees VIN rising faster than about 10 to 17.5 mV/us (its block bench in the CI run above), because during CAL a rising VIN reaches the first stage's mirror and would be trimmed as offset, so when VIN and EN rise together it starts after the VIN ramp has ended, whatever its length; after 400 us of waiting, as ripple could hold the detector, it goes ahead. With VIN stepped to its level 1 us before EN, READY comes 20.5 to 32.9 us after EN, which misses the 20 us of the enable row at ss_cold (open, see signoff/pending). doc/datasheet.md gives the sequence clock by clock, the characteristics and the curves.
 
 In the CI run above, a 1 Ohm short at 1 mA draws 17.6 to 18.9 mA, held by the current limit, and after its release VOUT peaks at 1.211 V at most and is back within 1% in at most 7.9 us. READY falls within 1.5 us of the short and rises again once VOUT is back and the soft start has rerun, with the trim kept. A dip of VIN to 1.2 V during the search restarts the search through the lock-out's FAULT line.
 

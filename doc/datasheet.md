@@ -37,7 +37,7 @@ The control core (loopcore: the error amplifier, the fast path, the trim DAC and
 | IBIAS | input | 1 uA | current sourced into the pin, which sits on an NMOS diode to VSS |
 | CLK | input | VDDD | 10 MHz, free running |
 | EN | input | VDDD | low holds the pass device off, turns the bias off and resets the logic |
-| READY | output | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation |
+| READY | output | VDDD | high once calibration and soft start are done, low while VOUT is out of regulation; can pulse for one clock at 5 mA before its final rise (see Calibration and start-up) |
 
 ## Operating conditions
 
@@ -190,6 +190,8 @@ Run: CI run of a60bd44 on 2026-12-26 (.ci/run on a clean clone).
 
 The rejection rows are taken at VIN 1.8 V at every corner, and the noise rows at each corner's own VIN.
 
+The ground-current row counts the current from VIN less the load. The sequencer's own VDDD current while CLK runs is not included, and it was not simulated: every bench runs the sequencer as RTL through d_cosim, which draws no current. In the ground-current bench of the CI run of 8f1a8b3 the transistor blocks on VDDD drew 1.34 uA at tt. The flow's power report on the routed sequencer in the same run, vectorless with the clock at 10 MHz and OpenSTA's default activity on the other inputs, estimates 112 uW at the slow Liberty corner (1.08 V, 125 C) and 174 uW at the fast one (1.32 V, -40 C), about 104 and 132 uA from VDDD, of which the clock tree is 45%.
+
 The following rows are not met:
 
 - The lowest supply rejection from 10 Hz to 100 MHz is -4.94 dB near 8 MHz (ff_hot at 1.8 V in the CI run named above the tables), against 0 dB. The feedforward that makes GATE follow VIN has rolled off there, where the loop's gain falls through one.
@@ -216,19 +218,19 @@ Once EN is high and the lock-out has released, the sequencer runs through the ph
 | Settle | 20 | 2 us | SSDONE high, INP tied to VREF |
 | Done | | | READY high |
 
-The sequencer counts clocks from VGOOD's rise on a counter of its own, which only VGOOD low clears, and the search waits until VGOOD has been high 80 clocks. With VIN long valid, as in use, the bias phase is 30 clocks and READY rises 15.3 us after EN. The search also waits while VIN rises, because during CAL a rising VIN reaches the first stage's mirror through the Miller and feedforward capacitors and would be trimmed as offset. The lock-out's SLEW line (below) is high while VIN rises faster than about 10 to 17.5 mV/us; the search does not start while it is high, and SLEW during the search restarts it. When VIN and EN rise together, the search therefore starts after the VIN ramp has ended, whatever its length. Ripple on VIN can hold SLEW high, so once the sequencer has waited 4000 clocks (400 us) on SLEW it ignores it until the next enable. SLEW has no effect once CAL has fallen.
+The sequencer counts clocks from VGOOD's rise on a counter of its own, which only VGOOD low clears, and the search waits until VGOOD has been high 80 clocks. With VIN and VDDD long valid, as in use, the bias phase is 30 clocks and READY rises 15.3 us after EN at 1 mA. The search also waits while VIN rises, because during CAL a rising VIN reaches the first stage's mirror through the Miller and feedforward capacitors and would be trimmed as offset. The lock-out's SLEW line (below) is high while VIN rises faster than about 10 to 17.5 mV/us; the search does not start while it is high, and SLEW during the search restarts it. When VIN and EN rise together, the search therefore starts after the VIN ramp has ended, whatever its length. Ripple on VIN can hold SLEW high, so once the sequencer has waited 4000 clocks (400 us) on SLEW it ignores it until the next enable. SLEW has no effect once CAL has fallen.
 
 During the search the comparator reads S1B against S1A at the end of each STROBE clock, and each bit is kept or cleared by its sign. The search ends on the last code below balance. The regulated balance lies above the calibrated one, because the second stage sinks the load replica's current in regulation, so the sequencer adds one code when the search ends. Together with the DAC's fractional unit this centres the residual at tt and keeps it within one code (0.87 mV at VOUT) at every corner.
 
 The soft start is a PBIAS unit current into the soft-start capacitor, buffered onto INP, so INP rises at about 0.3 V/us and VOUT at about 0.6 V/us, and the first stage stays out of its rails at full bias. The ramp ends on VREF. Its node is also held to about 100 mV above VFB, so a ramp that starts after a collapse of VOUT starts from the output.
 
-EN low, or VIN or VREF below the lock-out's thresholds, resets the sequencer at once and holds the pass device off. The next release runs the whole sequence again, calibration included. The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF above 0.3 to 0.5 V, and trips when VIN falls below 1.35 to 1.50 V. Its divider tap is filtered with a time constant of at least 1 us. EN may be high before VIN is valid, since the lock-out then holds the same state.
+EN low, or VIN or VREF below the lock-out's thresholds, resets the sequencer at once and holds the pass device off. The next release runs the whole sequence again, calibration included. The lock-out releases when VIN rises through 1.70 to 1.75 V with VREF above 0.3 to 0.5 V, and trips when VIN falls below 1.35 to 1.50 V. Its divider tap is filtered with a time constant of at least 1 us. EN may be high before VIN is valid, since the lock-out then holds the same state. VGOOD is the lock-out's copy on VDDD, so a VDDD that rises with EN also starts the 80 clocks of the VGOOD count.
 
-The start-up bench at tt (curve below, CI run of 02ab370) raises EN at 5 us, by which time VGOOD has been high long enough, as in use. CAL falls 9.3 us after EN, VOUT enters 1.2 V +-1% 11.65 us after EN and READY rises 15.3 us after EN, with the final code 16. Over the three corners VOUT is within 1% 11.07 to 12.73 us after EN, against the specification's 20 us, and the soft start overshoots by at most 10.8 mV.
+The start-up bench at tt (curve below, CI run of 02ab370) raises EN at 5 us, by which time VGOOD has been high long enough, as in use. CAL falls 9.3 us after EN, VOUT enters 1.2 V +-1% 11.65 us after EN and READY rises 15.3 us after EN, with the final code 16. Over the three corners VOUT is within 1% 11.07 to 12.73 us after EN, against the specification's 20 us, and the soft start overshoots by at most 10.8 mV. The start-up bench runs at 1 mA only. At 5 mA at the slow corners VOUT can reach power good's level too late for the settle phase, because the settle phase enters Done without looking at PGOOD and PGOOD's 1 us filter is still low: READY is then high for one clock, the soft start reruns while VOUT dips, and READY rises for good 60 clocks after PGOOD is high again. The project's runs give no figure for this case.
 
 ![Start-up at 1 mA, tt](datasheet/startup.png)
 
-With VIN stepped to its level at time zero and EN raised 1 us later, the lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the step, and the search then waits 8 us more. READY then rises 20.5 to 32.9 us after EN and VOUT is within 1% 16.3 to 30.5 us after EN in the same CI run, so the enable time is missed at ss_cold in that case (open). Raise EN at least 8 us after VIN is valid, or allow for the longer start.
+With VIN stepped to its level at time zero and EN raised 1 us later, the lock-out's tap filter holds VGOOD low for 1.4 to 13.8 us after the step, and the search then waits 8 us more. READY then rises 20.5 to 32.9 us after EN and VOUT is within 1% 16.3 to 30.5 us after EN in the same CI run, so the enable time is missed at ss_cold in that case (open). Raise EN at least 8 us after VIN and VDDD are both valid, or allow for the longer start; with VDDD rising together with EN the enable time can exceed 20 us at 5 mA. The project's benches hold VDDD at its level from time zero, so they do not run that order.
 
 ## Protection
 
